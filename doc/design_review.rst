@@ -1,0 +1,97 @@
+.. ============================================================================
+.. design_review.rst : faults found in the plan and their cover
+.. ============================================================================
+
+=======================
+davret plan review
+=======================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reading and hand calculation, with no simulation. A second review of the plan added the cases S1 to S3. Each finding is listed below with its failing case, its severity, the fix taken and the test or run in this project that would fail if the fault came back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One CLK edge closes the latch, drops the wordline and starts the precharge. At ff 1.32 V a precharged RBL passes the sense trip in about 0.15 ns, so every read 0 is latched as 1, and a write is read back through its own bitlines.
+     - serious
+     - ``phase`` closes the latch first, then drops WCLK and RCLK, and starts the precharge at least 0.3 ns after the wordlines are low. The precharge ends before the wordlines rise.
+     - ``decoder`` bench (``t_nonoverlap_fall_ns``, ``t_lat_before_rwl_ns``) at ff; ``read`` bench, which contains ``phase``; ``macro`` bench, which checks Q just before the next CLK rise (``bit_errors``).
+   * - R2
+     - A macro that cannot overwrite a stored value in one direction still reads the pattern back after a power-up that sets every cell alike.
+     - serious
+     - The macro bench writes the complement of the pattern first, then the pattern, so every cell flips both ways.
+     - ``macro`` bench (``bit_errors``); ``test_committed_expectations_read`` checks the read list that the stimulus generator writes.
+   * - R3
+     - An ``adc_bridge`` with ``in_low`` below ``in_high`` passes an unknown, and Icarus steps the sequencer twice on one CLK fall. READY comes one cycle early and the wake time reads 10 ns short.
+     - serious
+     - Every bridge into ``d_cosim`` has ``in_low`` equal to ``in_high``. The macro bench counts CLK falls between the wake request and READY.
+     - ``macro`` bench (``ready_edge_errors``, own row ``wake_edges``); ``test_ready_one_edge_early_is_caught``.
+   * - R4
+     - At ff 1.32 V 70 C a periphery with one off device in every path leaks 105 to 240 nA in retention.
+     - serious
+     - The periphery runs from VDDP behind one header PMOS that opens in retention. The wordlines are clamped from VDD and the Q driver has two off devices in series. Off currents were measured before sizing.
+     - ``devices`` bench; ``sleep`` bench (``i_sleep_na``) at ff 1.32 V 70 C.
+   * - R5
+     - 100 hold samples at five corners, each re-solving the whole array at every butterfly point, take 170 to 250 core-minutes.
+     - serious
+     - Each sample solves VVSS once with the whole array, then sweeps the butterfly of one more cell biased at that VVSS.
+     - ``hold`` bench, whose run time is recorded in the design notes.
+   * - R6
+     - About 265 cycles of the whole macro, 200 of them sleeping with CLK running, take about 16 minutes a corner.
+     - serious
+     - CLK stops in retention. The macro bench has a 10 minute budget (its ``minutes`` key).
+     - ``macro`` bench time in the design notes.
+   * - M1
+     - The transparent latch passes the precharged RBL to Q at the start of every read, so an access time timed on any edge can read near zero.
+     - moderate
+     - ``t_access_ns`` is timed on the falling Q of a read 0 after a read 1. The datasheet states that Q may show 1 before the access time.
+     - ``read`` bench.
+   * - M2
+     - A read in the cycle that samples SLEEP is lost when isolation forces Q low a few hundred ps after the latch closes.
+     - moderate
+     - The DRAIN state keeps Q valid for one cycle before ISOLATE.
+     - ``macro`` bench, which reads word 7 in the cycle that samples a SLEEP pulse and checks it at the next CLK rise.
+   * - M3
+     - A one-cycle SLEEP pulse walks through every entry state before waking, 39 ns plus output delay at ss 0 C.
+     - moderate
+     - DRAIN and ISOLATE return to ACTIVE and GATE goes to WAKE when SLEEP is low.
+     - ``rtl/sequencer.sv``; ``macro`` bench with its one-cycle SLEEP pulse during a read.
+   * - M4
+     - A clock running in RETAIN costs about 1.3 uA at ff.
+     - moderate
+     - CLK may stop low in RETAIN. The sleep current is the static one.
+     - ``sleep`` bench (CLK held low); the datasheet gives the condition.
+   * - M5
+     - At ss 0 C a 2 us sleep never reaches the retention point, so the wake row would never wake from retention at its own corner.
+     - moderate
+     - The macro bench sleeps a second time for 1 ms, and ``t_wake_ns`` is the longer wake.
+     - ``macro`` bench (``vvss_wake2_mv``, ``vddp_wake2_mv``).
+   * - M6
+     - While VDDP ramps on wake, an unpowered row gate can lift a wordline.
+     - moderate
+     - The wordline clamps follow WL_HOLD, the complement of ACC_EN, and stay on until ACTIVE.
+     - ``rowdriver`` clamps; ``macro`` bench reads after each wake.
+   * - S1
+     - Only the leaf cells are drawn and checked, so a tiled array with a wrong mirror offset (a WWL touching the next RWL, a broken VVSS) passes every bench.
+     - serious
+     - The whole drawn core (array, RBL precharge and keepers) is to be listed as a drawn block with its own DRC, LVS and extraction, and the read bench is to take its critical column and worst row from that extraction.
+     - Not built yet: no layout exists. Listed in ``signoff/pending``.
+   * - S2
+     - No pin shows RETAIN. A host that stops CLK when READY falls leaves the sequencer in DRAIN, with footer and header on, and the sleep current far above its limit.
+     - serious
+     - The port table states that CLK must run through the fourth falling edge that samples SLEEP high. The macro bench stops CLK straight after that edge and checks that FOOT_ON is low.
+     - ``macro`` bench (``retain_entry_errors``, own row ``retain_entry``); ``test_footer_left_on_is_caught``.
+   * - S3
+     - At ss 0 C the 1 ms sleep may end before VDDP and the bitlines have collapsed, so a header too weak to restore VDDP from its settled level passes.
+     - moderate
+     - VDDP and VVSS at the end of the long sleep are printed by the macro bench and compared with the sleep bench's operating point at the same corner.
+     - ``macro`` bench (``vddp_wake2_mv``, ``vvss_wake2_mv``) against ``sleep`` bench (``vddp_mv``, ``vvss_mv``).

@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+# =============================================================================
+# macro_check.py : bit errors and wake time of the macro bench
+# =============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+COLUMNS = ["clk", "sleep", "ready"] + [f"q{bit}" for bit in range(8)] + ["foot_on", "vvss", "vddp"]
+
+
+class Trace:
+    """One wrdata file: a time and a value column for each vector, in COLUMNS order."""
+
+    def __init__(self, path):
+        rows = []
+        for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a row of numbers") from None
+            if len(values) != 2 * len(COLUMNS):
+                raise ValueError(f"{path}:{number}: {len(values)} columns, expected {2 * len(COLUMNS)}")
+            rows.append(values)
+        if len(rows) < 2:
+            raise ValueError(f"{path}: no waveform")
+        self.time = [row[0] for row in rows]
+        self.signals = {name: [row[2 * index + 1] for row in rows] for index, name in enumerate(COLUMNS)}
+
+    def at(self, name, when):
+        """Linear interpolation of a signal at a time inside the run."""
+        time, values = self.time, self.signals[name]
+        if not time[0] <= when <= time[-1]:
+            raise ValueError(f"{when:g} s lies outside the run")
+        low, high = 0, len(time) - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            low, high = (middle, high) if time[middle] <= when else (low, middle)
+        span = time[high] - time[low]
+        share = (when - time[low]) / span if span else 0.0
+        return values[low] + share * (values[high] - values[low])
+
+    def crossings(self, name, level, rising, start=0.0, stop=float("inf")):
+        """Times at which a signal crosses a level in one direction."""
+        found, time, values = [], self.time, self.signals[name]
+        for index in range(1, len(time)):
+            before, after = values[index - 1], values[index]
+            crossed = before < level <= after if rising else before > level >= after
+            if crossed:
+                moment = time[index - 1] + (level - before) / (after - before) * (time[index] - time[index - 1])
+                if start <= moment <= stop:
+                    found.append(moment)
+        return found
+
+
+def read_expect(path):
+    checks, marks = [], {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "check" and len(words) == 4:
+            checks.append((float(words[1]) * 1e-9, int(words[2]), int(words[3])))
+        elif words[0] == "mark" and len(words) == 3:
+            marks[words[1]] = float(words[2]) * 1e-9
+        else:
+            raise ValueError(f"{path}:{number}: unreadable line")
+    if not checks:
+        raise ValueError(f"{path}: no read checks")
+    return checks, marks
+
+
+def judge(trace, checks, marks, vdd):
+    half = vdd / 2
+    figures = {}
+
+    # reads
+    errors = 0
+    for when, _word, value in checks:
+        for bit in range(8):
+            if (trace.at(f"q{bit}", when) > half) != bool(value >> bit & 1):
+                errors += 1
+    figures["bit_errors"] = errors
+
+    # Retention is entered at the fourth CLK fall, after which CLK stays low.
+    stops = sorted(name for name in marks if name.startswith("stop"))
+    if not stops:
+        raise ValueError("no sleep entry in the expectations")
+    figures["retain_entry_errors"] = sum(trace.at("foot_on", marks[name] + 5e-9) > 0.1 * vdd for name in stops)
+
+    # wakes
+    wakes, edge_errors = [], 0
+    for name in sorted(name for name in marks if name.startswith("wake")):
+        falls = trace.crossings("sleep", half, rising=False, start=marks[name] - 1e-9)
+        if not falls:
+            raise ValueError(f"SLEEP never falls at {name}")
+        rises = trace.crossings("ready", half, rising=True, start=falls[0])
+        if not rises:
+            edge_errors += 1
+            continue
+        clock_falls = trace.crossings("clk", half, rising=False, start=falls[0], stop=rises[0])
+        edge_errors += len(clock_falls) != 2
+        wakes.append(rises[0] - falls[0])
+        figures[f"vvss_{name}_mv"] = trace.at("vvss", marks[name]) * 1e3
+        figures[f"vddp_{name}_mv"] = trace.at("vddp", marks[name]) * 1e3
+    if not wakes and not edge_errors:
+        raise ValueError("no wake in the expectations")
+    figures["ready_edge_errors"] = edge_errors
+    if wakes and errors == 0 and edge_errors == 0 and len(wakes) == len([m for m in marks if m.startswith("wake")]):
+        figures["t_wake_ns"] = max(wakes) * 1e9
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else float(sys.argv[1])
+    checks, marks = read_expect(Path(__file__).resolve().parent.parent / "bench" / "macro_expect.txt")
+    figures = judge(Trace(folder / "macro.dat"), checks, marks, vdd)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if "t_wake_ns" not in figures:
+        print("t_wake_ns is not printed: a read or the READY edge count failed")
+
+
+if __name__ == "__main__":
+    main()
