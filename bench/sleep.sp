@@ -41,7 +41,7 @@ xbd7 d7 low vddb 0 sg13g2_buf_2
 
 * DC analyses take each source's DC value (RETAIN), and the transient starts
 * from ACTIVE and walks DRAIN, ISOLATE and GATE to RETAIN at 40 ns.
-* Pattern switches close for the first operating point of each analysis
+* Pattern switches close for the first point of each analysis
 vpattern pattern_on 0 dc 1 pwl(0 1 1n 1 1.1n 0)
 
 vacc  acc_src  0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
@@ -88,6 +88,7 @@ let retention_errors = pattern_errors
 let i_sleep = -i(vvdd)[last]*1e9
 let vvss_op = v(xdut.vvss)[last]*1000
 let vddp_op = v(xdut.vddp)[last]*1000
+set vvss_reference = $&vvss_op
 echo "retention_errors = $&retention_errors"
 if retention_errors = 0
   echo "i_sleep_na = $&i_sleep"
@@ -95,14 +96,17 @@ if retention_errors = 0
   echo "vddp_mv = $&vddp_op"
 end
 
-* start-up of the clamp: from ACTIVE into RETAIN for 10 ms
+* Start-up of the clamp: from ACTIVE into RETAIN for 10 ms. The run starts
+* with uic, from every node at 0 V but the supplies and the pattern switches,
+* and is in ACTIVE within a few ns. Its own operating point (gmin stepping)
+* left a node that stopped the run at 4.4 us at ff with "timestep too small".
 save v(xdut.vvss) v(xdut.vddp) v(xdut.xarr.xr0c0.q)
 .include pattern_save.spice
-tran 1u 10m 0 100u
+tran 1u 10m 0 100u uic
 .include pattern_check.spice
 let settle_errors = pattern_errors
 meas tran vvss_end find v(xdut.vvss) at=10m
-let settle = abs(vvss_end*1000 - vvss_op)
+let settle = abs(vvss_end*1000 - $vvss_reference)
 echo "settle_errors = $&settle_errors"
 if settle_errors = 0
   echo "vvss_settle_mv = $&settle"

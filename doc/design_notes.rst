@@ -48,3 +48,41 @@ Every device that is off in retention was sized from the off currents below. The
 The NMOS off current rises with channel length, because the threshold falls with length on this process (constant-current VTN of 0.36 V at L = 0.13 um and 0.14 V at L = 1 um, ff 70 C). The PMOS behaves normally (VTP 0.34 V and 0.28 V). NMOS devices that are off in retention therefore stay at the minimum length, and PMOS devices that are off in retention use L = 0.18 um or more, which cuts their leakage by 3.5 times at ff 70 C.
 
 The plan's budget assumed 0.9 to 3 nA/um for an off NMOS and 2 to 3.5 nA/um for an off PMOS at L = 0.13 um. The measured 1.08 and 2.55 nA/um lie inside those ranges, so the budget's shares stand as planned.
+
+2. Design failures
+==================
+
+Each failure met while the first cut was built is listed below with its cause and its fix.
+
+2.1 Hold operating point lost every cell
+   With a nodeset on Q alone, gmin stepping dropped the nodesets and all 128 cells of a mismatch sample settled on the wrong side. Nodesets on Q, QB and VVSS let the hold bench converge without gmin stepping, and the bench now checks every storage node before it prints.
+
+2.2 Whole-macro operating point ignores nodesets
+   The operating point of the whole core needs gmin stepping at every corner and state tried (RETAIN and ACTIVE), and gmin stepping releases the nodesets, so every cell of the sleep bench came out metastable at about 0.63 V with VVSS at 0.68 V. More nodesets (bitlines, wordlines, VDDP, every node at 0 V), a larger ``itl1``, ``gmin`` and ``rshunt`` changed nothing. The sleep bench now closes one bench switch from VDD to each cell's high node (``bench/pattern_force.spice``) and sweeps their control from on to off in a DC analysis, so each point starts from the last and the final point is the unforced DC retention point. All 128 cells are checked at that point.
+
+2.3 Sleep transient stopped at 4.4 us
+   The 10 ms transient from ACTIVE, started from its own operating point, stopped with "timestep too small" on a storage node at 4.4 us at ff. Started with ``uic`` from the pattern switches, it runs to the end.
+
+2.4 Hold sample over its CPU budget
+   The butterfly sweep re-solves the whole array at each point, about 17 ms a point, so 281 points took about 7 s. A 25 mV step with the sweep only 50 mV past each rail brought a sample to about 3 s, at the cost of reading the SNM up to about 8 mV low.
+
+2.5 VVSS window at the skewed corners
+   The first footer (a 10 um switch, PU at L = 0.18 um) held VVSS at 151 mV at fs and 309 mV at sf. PU at L = 0.25 um cuts the PMOS share of the retention leakage, and an 8 um switch cuts its own leakage, which at fs was as large as the diode's. VVSS at fs (154 mV) still sits close to the 0.15 V floor of the plan.
+
+2.6 Retention voltage with VVSS raised
+   Stepping the retention supply down by raising VVSS above 1 V left the pull-downs under about 1.16 V of reverse body bias, and the output went 100 mV below VVSS. The drv bench steps the cell supply down with the cell ground at 0 V.
+
+2.7 SNM extraction missed a symmetric crossing
+   An exact zero gap at a symmetric crossing was not counted as a crossing, so the SNM read 0. A zero now counts as positive, and a test covers it.
+
+2.8 Wordline pulse from a late enable
+   An ACC_EN or WE change just after CLK fall, while the delayed wordline clock was still high, pulsed a wordline (``wrong_wordlines`` = 1 at tt in the decoder bench). Two enable latches in ``phase``, open only while both clocks are low, removed it at every corner tried.
+
+2.9 Sense trip too low
+   One wide PMOS over one narrow NMOS put the sense trip at only 0.55 VDD, and a wider PMOS barely moved it. A stack of two minimum NMOS under a 1.5 um PMOS brings it to about 0.6 VDD.
+
+2.10 Off current of wide single-finger devices
+   In the kit's models the off current of a wide single-finger device does not scale with its width (a 30 um PMOS at L = 0.25 um leaked 0.66 nA instead of about 11 nA). The header is drawn as 10 fingers of 3 um so that its leakage is not underestimated, and the figures of section 1 (W = 1 um) are not scaled to wide single fingers.
+
+2.11 Whole-macro transient too slow
+   At the sign-off's reltol of 1e-4 the whole macro ran about 1.5 s of CPU per simulated nanosecond, and a bench step of 50 ps capped ngspice's time step at 50 ps, so the first macro run timed out at 10 minutes. The macro bench now sets a 1 us step limit (every source edge is a breakpoint), reltol 1e-3 and KLU, which run 2.5 times faster. It judges logic levels only.
