@@ -2,6 +2,8 @@
 # Makefile : davret build, benches and tests
 # ==============================================================================
 
+export PDK := ihp-sg13g2
+
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 CORNER   ?= tt_1p20V_27C
@@ -78,6 +80,7 @@ macro: all
 	signoff sim $(CONFIG) macro --corner $(CORNER)
 
 test: all
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

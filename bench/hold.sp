@@ -18,83 +18,26 @@ vreq   foot_req 0 0
 xbuf   foot_on foot_req vdd 0 sg13g2_buf_2
 xfoot  foot_on vvss 0 footer
 
-xarray
-+ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ bl_off bl_off bl_off bl_off bl_off bl_off bl_off bl_off
-+ bl_off bl_off bl_off bl_off bl_off bl_off bl_off bl_off
-+ bl_off bl_off bl_off bl_off bl_off bl_off bl_off bl_off
-+ vdd vvss 0 array16x8
+* The array sits one level down, at xdut.xarr, where the pattern switches
+* reach its storage nodes.
+.subckt hold_array wl bl vdd vvss vss
+xarr
++ wl wl wl wl wl wl wl wl
++ wl wl wl wl wl wl wl wl
++ wl wl wl wl wl wl wl wl
++ wl wl wl wl wl wl wl wl
++ bl bl bl bl bl bl bl bl
++ bl bl bl bl bl bl bl bl
++ bl bl bl bl bl bl bl bl
++ vdd vvss vss array16x8
+.ends hold_array
+
+xdut wl_off bl_off vdd vvss 0 hold_array
 
 * stored pattern: word 0 = 10100011, word 15 = 01011100,
 * even words 01010101, odd words 10101010
-.nodeset v(vvss)=0.2
-.nodeset v(xarray.xr0c0.q)={vdd} v(xarray.xr0c0.qb)=0.2 v(xarray.xr0c1.q)={vdd} v(xarray.xr0c1.qb)=0.2
-+ v(xarray.xr0c2.q)=0.2 v(xarray.xr0c2.qb)={vdd} v(xarray.xr0c3.q)=0.2 v(xarray.xr0c3.qb)={vdd}
-+ v(xarray.xr0c4.q)=0.2 v(xarray.xr0c4.qb)={vdd} v(xarray.xr0c5.q)={vdd} v(xarray.xr0c5.qb)=0.2
-+ v(xarray.xr0c6.q)=0.2 v(xarray.xr0c6.qb)={vdd} v(xarray.xr0c7.q)={vdd} v(xarray.xr0c7.qb)=0.2
-.nodeset v(xarray.xr1c0.q)=0.2 v(xarray.xr1c0.qb)={vdd} v(xarray.xr1c1.q)={vdd} v(xarray.xr1c1.qb)=0.2
-+ v(xarray.xr1c2.q)=0.2 v(xarray.xr1c2.qb)={vdd} v(xarray.xr1c3.q)={vdd} v(xarray.xr1c3.qb)=0.2
-+ v(xarray.xr1c4.q)=0.2 v(xarray.xr1c4.qb)={vdd} v(xarray.xr1c5.q)={vdd} v(xarray.xr1c5.qb)=0.2
-+ v(xarray.xr1c6.q)=0.2 v(xarray.xr1c6.qb)={vdd} v(xarray.xr1c7.q)={vdd} v(xarray.xr1c7.qb)=0.2
-.nodeset v(xarray.xr2c0.q)={vdd} v(xarray.xr2c0.qb)=0.2 v(xarray.xr2c1.q)=0.2 v(xarray.xr2c1.qb)={vdd}
-+ v(xarray.xr2c2.q)={vdd} v(xarray.xr2c2.qb)=0.2 v(xarray.xr2c3.q)=0.2 v(xarray.xr2c3.qb)={vdd}
-+ v(xarray.xr2c4.q)={vdd} v(xarray.xr2c4.qb)=0.2 v(xarray.xr2c5.q)=0.2 v(xarray.xr2c5.qb)={vdd}
-+ v(xarray.xr2c6.q)={vdd} v(xarray.xr2c6.qb)=0.2 v(xarray.xr2c7.q)=0.2 v(xarray.xr2c7.qb)={vdd}
-.nodeset v(xarray.xr3c0.q)=0.2 v(xarray.xr3c0.qb)={vdd} v(xarray.xr3c1.q)={vdd} v(xarray.xr3c1.qb)=0.2
-+ v(xarray.xr3c2.q)=0.2 v(xarray.xr3c2.qb)={vdd} v(xarray.xr3c3.q)={vdd} v(xarray.xr3c3.qb)=0.2
-+ v(xarray.xr3c4.q)=0.2 v(xarray.xr3c4.qb)={vdd} v(xarray.xr3c5.q)={vdd} v(xarray.xr3c5.qb)=0.2
-+ v(xarray.xr3c6.q)=0.2 v(xarray.xr3c6.qb)={vdd} v(xarray.xr3c7.q)={vdd} v(xarray.xr3c7.qb)=0.2
-.nodeset v(xarray.xr4c0.q)={vdd} v(xarray.xr4c0.qb)=0.2 v(xarray.xr4c1.q)=0.2 v(xarray.xr4c1.qb)={vdd}
-+ v(xarray.xr4c2.q)={vdd} v(xarray.xr4c2.qb)=0.2 v(xarray.xr4c3.q)=0.2 v(xarray.xr4c3.qb)={vdd}
-+ v(xarray.xr4c4.q)={vdd} v(xarray.xr4c4.qb)=0.2 v(xarray.xr4c5.q)=0.2 v(xarray.xr4c5.qb)={vdd}
-+ v(xarray.xr4c6.q)={vdd} v(xarray.xr4c6.qb)=0.2 v(xarray.xr4c7.q)=0.2 v(xarray.xr4c7.qb)={vdd}
-.nodeset v(xarray.xr5c0.q)=0.2 v(xarray.xr5c0.qb)={vdd} v(xarray.xr5c1.q)={vdd} v(xarray.xr5c1.qb)=0.2
-+ v(xarray.xr5c2.q)=0.2 v(xarray.xr5c2.qb)={vdd} v(xarray.xr5c3.q)={vdd} v(xarray.xr5c3.qb)=0.2
-+ v(xarray.xr5c4.q)=0.2 v(xarray.xr5c4.qb)={vdd} v(xarray.xr5c5.q)={vdd} v(xarray.xr5c5.qb)=0.2
-+ v(xarray.xr5c6.q)=0.2 v(xarray.xr5c6.qb)={vdd} v(xarray.xr5c7.q)={vdd} v(xarray.xr5c7.qb)=0.2
-.nodeset v(xarray.xr6c0.q)={vdd} v(xarray.xr6c0.qb)=0.2 v(xarray.xr6c1.q)=0.2 v(xarray.xr6c1.qb)={vdd}
-+ v(xarray.xr6c2.q)={vdd} v(xarray.xr6c2.qb)=0.2 v(xarray.xr6c3.q)=0.2 v(xarray.xr6c3.qb)={vdd}
-+ v(xarray.xr6c4.q)={vdd} v(xarray.xr6c4.qb)=0.2 v(xarray.xr6c5.q)=0.2 v(xarray.xr6c5.qb)={vdd}
-+ v(xarray.xr6c6.q)={vdd} v(xarray.xr6c6.qb)=0.2 v(xarray.xr6c7.q)=0.2 v(xarray.xr6c7.qb)={vdd}
-.nodeset v(xarray.xr7c0.q)=0.2 v(xarray.xr7c0.qb)={vdd} v(xarray.xr7c1.q)={vdd} v(xarray.xr7c1.qb)=0.2
-+ v(xarray.xr7c2.q)=0.2 v(xarray.xr7c2.qb)={vdd} v(xarray.xr7c3.q)={vdd} v(xarray.xr7c3.qb)=0.2
-+ v(xarray.xr7c4.q)=0.2 v(xarray.xr7c4.qb)={vdd} v(xarray.xr7c5.q)={vdd} v(xarray.xr7c5.qb)=0.2
-+ v(xarray.xr7c6.q)=0.2 v(xarray.xr7c6.qb)={vdd} v(xarray.xr7c7.q)={vdd} v(xarray.xr7c7.qb)=0.2
-.nodeset v(xarray.xr8c0.q)={vdd} v(xarray.xr8c0.qb)=0.2 v(xarray.xr8c1.q)=0.2 v(xarray.xr8c1.qb)={vdd}
-+ v(xarray.xr8c2.q)={vdd} v(xarray.xr8c2.qb)=0.2 v(xarray.xr8c3.q)=0.2 v(xarray.xr8c3.qb)={vdd}
-+ v(xarray.xr8c4.q)={vdd} v(xarray.xr8c4.qb)=0.2 v(xarray.xr8c5.q)=0.2 v(xarray.xr8c5.qb)={vdd}
-+ v(xarray.xr8c6.q)={vdd} v(xarray.xr8c6.qb)=0.2 v(xarray.xr8c7.q)=0.2 v(xarray.xr8c7.qb)={vdd}
-.nodeset v(xarray.xr9c0.q)=0.2 v(xarray.xr9c0.qb)={vdd} v(xarray.xr9c1.q)={vdd} v(xarray.xr9c1.qb)=0.2
-+ v(xarray.xr9c2.q)=0.2 v(xarray.xr9c2.qb)={vdd} v(xarray.xr9c3.q)={vdd} v(xarray.xr9c3.qb)=0.2
-+ v(xarray.xr9c4.q)=0.2 v(xarray.xr9c4.qb)={vdd} v(xarray.xr9c5.q)={vdd} v(xarray.xr9c5.qb)=0.2
-+ v(xarray.xr9c6.q)=0.2 v(xarray.xr9c6.qb)={vdd} v(xarray.xr9c7.q)={vdd} v(xarray.xr9c7.qb)=0.2
-.nodeset v(xarray.xr10c0.q)={vdd} v(xarray.xr10c0.qb)=0.2 v(xarray.xr10c1.q)=0.2 v(xarray.xr10c1.qb)={vdd}
-+ v(xarray.xr10c2.q)={vdd} v(xarray.xr10c2.qb)=0.2 v(xarray.xr10c3.q)=0.2 v(xarray.xr10c3.qb)={vdd}
-+ v(xarray.xr10c4.q)={vdd} v(xarray.xr10c4.qb)=0.2 v(xarray.xr10c5.q)=0.2 v(xarray.xr10c5.qb)={vdd}
-+ v(xarray.xr10c6.q)={vdd} v(xarray.xr10c6.qb)=0.2 v(xarray.xr10c7.q)=0.2 v(xarray.xr10c7.qb)={vdd}
-.nodeset v(xarray.xr11c0.q)=0.2 v(xarray.xr11c0.qb)={vdd} v(xarray.xr11c1.q)={vdd} v(xarray.xr11c1.qb)=0.2
-+ v(xarray.xr11c2.q)=0.2 v(xarray.xr11c2.qb)={vdd} v(xarray.xr11c3.q)={vdd} v(xarray.xr11c3.qb)=0.2
-+ v(xarray.xr11c4.q)=0.2 v(xarray.xr11c4.qb)={vdd} v(xarray.xr11c5.q)={vdd} v(xarray.xr11c5.qb)=0.2
-+ v(xarray.xr11c6.q)=0.2 v(xarray.xr11c6.qb)={vdd} v(xarray.xr11c7.q)={vdd} v(xarray.xr11c7.qb)=0.2
-.nodeset v(xarray.xr12c0.q)={vdd} v(xarray.xr12c0.qb)=0.2 v(xarray.xr12c1.q)=0.2 v(xarray.xr12c1.qb)={vdd}
-+ v(xarray.xr12c2.q)={vdd} v(xarray.xr12c2.qb)=0.2 v(xarray.xr12c3.q)=0.2 v(xarray.xr12c3.qb)={vdd}
-+ v(xarray.xr12c4.q)={vdd} v(xarray.xr12c4.qb)=0.2 v(xarray.xr12c5.q)=0.2 v(xarray.xr12c5.qb)={vdd}
-+ v(xarray.xr12c6.q)={vdd} v(xarray.xr12c6.qb)=0.2 v(xarray.xr12c7.q)=0.2 v(xarray.xr12c7.qb)={vdd}
-.nodeset v(xarray.xr13c0.q)=0.2 v(xarray.xr13c0.qb)={vdd} v(xarray.xr13c1.q)={vdd} v(xarray.xr13c1.qb)=0.2
-+ v(xarray.xr13c2.q)=0.2 v(xarray.xr13c2.qb)={vdd} v(xarray.xr13c3.q)={vdd} v(xarray.xr13c3.qb)=0.2
-+ v(xarray.xr13c4.q)=0.2 v(xarray.xr13c4.qb)={vdd} v(xarray.xr13c5.q)={vdd} v(xarray.xr13c5.qb)=0.2
-+ v(xarray.xr13c6.q)=0.2 v(xarray.xr13c6.qb)={vdd} v(xarray.xr13c7.q)={vdd} v(xarray.xr13c7.qb)=0.2
-.nodeset v(xarray.xr14c0.q)={vdd} v(xarray.xr14c0.qb)=0.2 v(xarray.xr14c1.q)=0.2 v(xarray.xr14c1.qb)={vdd}
-+ v(xarray.xr14c2.q)={vdd} v(xarray.xr14c2.qb)=0.2 v(xarray.xr14c3.q)=0.2 v(xarray.xr14c3.qb)={vdd}
-+ v(xarray.xr14c4.q)={vdd} v(xarray.xr14c4.qb)=0.2 v(xarray.xr14c5.q)=0.2 v(xarray.xr14c5.qb)={vdd}
-+ v(xarray.xr14c6.q)={vdd} v(xarray.xr14c6.qb)=0.2 v(xarray.xr14c7.q)=0.2 v(xarray.xr14c7.qb)={vdd}
-.nodeset v(xarray.xr15c0.q)=0.2 v(xarray.xr15c0.qb)={vdd} v(xarray.xr15c1.q)=0.2 v(xarray.xr15c1.qb)={vdd}
-+ v(xarray.xr15c2.q)={vdd} v(xarray.xr15c2.qb)=0.2 v(xarray.xr15c3.q)={vdd} v(xarray.xr15c3.qb)=0.2
-+ v(xarray.xr15c4.q)={vdd} v(xarray.xr15c4.qb)=0.2 v(xarray.xr15c5.q)=0.2 v(xarray.xr15c5.qb)={vdd}
-+ v(xarray.xr15c6.q)={vdd} v(xarray.xr15c6.qb)=0.2 v(xarray.xr15c7.q)=0.2 v(xarray.xr15c7.qb)={vdd}
+.include pattern_force.spice
+vpattern pattern_on 0 1
 
 * ------------------------------------------------------------------------------
 * Butterfly cell
@@ -123,12 +66,17 @@ compose word0 values 1 1 0 0 0 1 0 1
 save vdd vvss
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach col 0 1 2 3 4 5 6 7
-    save xarray.xr{$row}c{$col}.q xarray.xr{$row}c{$col}.qb
+    save xdut.xarr.xr{$row}c{$col}.q xdut.xarr.xr{$row}c{$col}.qb
   end
 end
-op
-let vvss_v = v(vvss)
-let vdd_v = v(vdd)
+
+* Nodesets alone lost every cell in some samples, when the operating point
+* fell back to gmin stepping. The pattern switches are opened over a DC
+* sweep instead, each point starting from the last.
+dc vpattern 1 0 -0.5
+let last = length(v(vvss)) - 1
+let vvss_v = v(vvss)[last]
+let vdd_v = v(vdd)[last]
 
 * check every storage node
 let wrong = 0
@@ -141,11 +89,11 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if $row > 0 & $row < 15
       let bit = 1 - (($row + $col) % 2)
     end
-    let high = v(xarray.xr{$row}c{$col}.q)
-    let low = v(xarray.xr{$row}c{$col}.qb)
+    let high = v(xdut.xarr.xr{$row}c{$col}.q)[last]
+    let low = v(xdut.xarr.xr{$row}c{$col}.qb)[last]
     if bit = 0
-      let high = v(xarray.xr{$row}c{$col}.qb)
-      let low = v(xarray.xr{$row}c{$col}.q)
+      let high = v(xdut.xarr.xr{$row}c{$col}.qb)[last]
+      let low = v(xdut.xarr.xr{$row}c{$col}.q)[last]
     end
     if high < vdd_v - 0.1 | low > vvss_v + 0.1
       echo "error: cell r{$row}c{$col} lost its state"

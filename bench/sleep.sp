@@ -100,9 +100,11 @@ end
 * with uic, from every node at 0 V but the supplies and the pattern switches,
 * and is in ACTIVE within a few ns. Its own operating point (gmin stepping)
 * left a node that stopped the run at 4.4 us at ff with "timestep too small".
+* The step is held to 3 us: at fs the phase logic's delay chain flips as
+* VDDP collapses, about 20 us in, and steps of 5 us or more stop the run there.
 save v(xdut.vvss) v(xdut.vddp) v(xdut.xarr.xr0c0.q)
 .include pattern_save.spice
-tran 1u 10m 0 100u uic
+tran 1u 10m 0 3u uic
 .include pattern_check.spice
 let settle_errors = pattern_errors
 meas tran vvss_end find v(xdut.vvss) at=10m

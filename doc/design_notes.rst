@@ -86,3 +86,67 @@ Each failure met while the first cut was built is listed below with its cause an
 
 2.11 Whole-macro transient too slow
    At the sign-off's reltol of 1e-4 the whole macro ran about 1.5 s of CPU per simulated nanosecond, and a bench step of 50 ps capped ngspice's time step at 50 ps, so the first macro run timed out at 10 minutes. The macro bench now sets a 1 us step limit (every source edge is a breakpoint), reltol 1e-3 and KLU, which run 2.5 times faster. It judges logic levels only.
+
+2.12 Hold samples lost their pattern
+   In the first whole run 14 of the 500 hold samples (all at sf) fell back to gmin stepping and lost every cell despite the nodesets. The hold bench now sets the pattern with the same bench switches as the sleep bench and opens them over a DC sweep.
+
+2.13 Sleep transient stopped at fs
+   At fs 1.08 V 70 C the 10 ms transient from ACTIVE stopped with "timestep too small" about 20 us into retention, where the phase logic's delay chain flips as VDDP collapses through about 0.3 V. Steps of 10 us or more fail there, and a 3 us step limit runs to the end (2 minutes of CPU).
+
+2.14 Macro transient stopped at fs
+   The same collapse stops the macro bench at fs, 23 us into its long sleep, with its 1 us step limit at reltol 1e-3. That corner stays open in the pending list.
+
+3. Bench run times
+==================
+
+The CPU time of one run of each bench is listed below, as measured on this machine with eight runs sharing its cores. The whole run `signoff run signoff/davret.toml -j 7` took 22 minutes 53 seconds of wall time and 122 CPU-minutes, before the hold, sleep and macro changes of items 2.12 to 2.14.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in sign-off
+     - CPU time of one run
+     - Plan's budget
+   * - ``hold``
+     - 500 (100 samples at 5 corners)
+     - 3.3 to 5.4 s
+     - 3 s
+   * - ``drv``
+     - 100
+     - 1.2 s
+     - 3 s
+   * - ``read``
+     - 52 (50 samples at ff, ss at 0 and 70 C)
+     - 8 to 9 s
+     - 20 s
+   * - ``sleep``
+     - 5
+     - 2 minutes at fs with the 3 us step limit
+     - 60 s
+   * - ``energy``
+     - 1
+     - 88 s
+     - 60 s
+   * - ``macro``
+     - 5
+     - 13 to 17.5 minutes
+     - 10 minutes
+   * - ``sequencer``
+     - 1
+     - under 1 s
+     -
+   * - ``sequencer_flow``
+     - 1
+     - 45 to 50 s (two cores)
+     -
+   * - ``decoder``
+     - none (block bench)
+     - about 100 s
+     - 60 s
+   * - ``devices``
+     - none (``make devices``)
+     - 1 s
+     -
+
+The macro bench misses the plan's 10 minute budget by up to 75%, so its ``minutes`` key is 30. It sets the wall time of the whole run, since its five corners start together.

@@ -93,5 +93,5 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - S3
      - At ss 0 C the 1 ms sleep may end before VDDP and the bitlines have collapsed, so a header too weak to restore VDDP from its settled level passes.
      - moderate
-     - VDDP and VVSS at the end of the long sleep are printed by the macro bench and compared with the sleep bench's operating point at the same corner.
-     - ``macro`` bench (``vddp_wake2_mv``, ``vvss_wake2_mv``) against ``sleep`` bench (``vddp_mv``, ``vvss_mv``).
+     - The case holds. At ss 1.08 V 0 C the macro bench ends its 1 ms sleep with VDDP at 749 mV and VVSS at 189 mV, while the sleep bench's DC retention point at that corner is 91 mV and 261 mV. A run of the sleep circuit from ACTIVE at that corner reached 201 mV after 10 ms, then stopped with "timestep too small" at 12.6 ms. No fix is built yet.
+     - Still open, listed in ``signoff/pending``. The macro bench prints ``vddp_wake2_mv`` and ``vvss_wake2_mv`` for the comparison.
