@@ -71,9 +71,11 @@ cready ready 0 10f
 * reltol with KLU, which is 2.5 times faster.
 .option reltol=1e-3 klu
 
-* Breakpoints at every source edge bound the step in active cycles, so
-* the long step limit only acts in sleep.
-.tran 0.1n {t_stop} 0 1u
+* Breakpoints at every source edge bound the step in active cycles. In sleep
+* the step is held to 0.3 us: at fs the phase logic's delay chain flips as
+* VDDP collapses, about 20 us into the long sleep, and 1 us steps stop the run
+* there with "timestep too small".
+.tran 0.1n {t_stop} 0 0.3u
 
 .control
 save v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xcore.foot_on) v(xdut.xcore.vvss) v(xdut.xcore.vddp)

@@ -85,7 +85,7 @@ Each failure met while the first cut was built is listed below with its cause an
    In the kit's models the off current of a wide single-finger device does not scale with its width (a 30 um PMOS at L = 0.25 um leaked 0.66 nA instead of about 11 nA). The header is drawn as 10 fingers of 3 um so that its leakage is not underestimated, and the figures of section 1 (W = 1 um) are not scaled to wide single fingers.
 
 2.11 Whole-macro transient too slow
-   At the sign-off's reltol of 1e-4 the whole macro ran about 1.5 s of CPU per simulated nanosecond, and a bench step of 50 ps capped ngspice's time step at 50 ps, so the first macro run timed out at 10 minutes. The macro bench now sets a 1 us step limit (every source edge is a breakpoint), reltol 1e-3 and KLU, which run 2.5 times faster. It judges logic levels only.
+   At the sign-off's reltol of 1e-4 the whole macro ran about 1.5 s of CPU per simulated nanosecond, and a bench step of 50 ps capped ngspice's time step at 50 ps, so the first macro run timed out at 10 minutes. The macro bench now lets the step grow between source edges, which are breakpoints, and runs at reltol 1e-3 with KLU, 2.5 times faster. It judges logic levels only.
 
 2.12 Hold samples lost their pattern
    In the first whole run 14 of the 500 hold samples (all at sf) fell back to gmin stepping and lost every cell despite the nodesets. The hold bench now sets the pattern with the same bench switches as the sleep bench and opens them over a DC sweep.
@@ -94,7 +94,7 @@ Each failure met while the first cut was built is listed below with its cause an
    At fs 1.08 V 70 C the 10 ms transient from ACTIVE stopped with "timestep too small" about 20 us into retention, where the phase logic's delay chain flips as VDDP collapses through about 0.3 V. Steps of 10 us or more fail there, and a 3 us step limit runs to the end (2 minutes of CPU).
 
 2.14 Macro transient stopped at fs
-   The same collapse stops the macro bench at fs, 23 us into its long sleep, with its 1 us step limit at reltol 1e-3. That corner stays open in the pending list.
+   The same collapse stopped the macro bench at fs, 23 us into its long sleep, with a 1 us step limit at reltol 1e-3. A 0.3 us limit runs to the end with no bit error (16.7 minutes of CPU at fs).
 
 3. Bench run times
 ==================
