@@ -99,7 +99,7 @@ Each failure met while the first cut was built is listed below with its cause an
 3. Bench run times
 ==================
 
-The CPU time of one run of each bench is listed below, as measured on this machine with eight runs sharing its cores. The whole run `signoff run signoff/davret.toml -j 7` took 22 minutes 53 seconds of wall time and 122 CPU-minutes, before the hold, sleep and macro changes of items 2.12 to 2.14.
+The time of one run of each bench is listed below, as measured on this machine with eight runs sharing its eight cores. The whole run of `.ci/run` on a clean clone took 23 minutes 53 seconds of wall time and 144 CPU-minutes, before the wake bench was added.
 
 .. list-table::
    :header-rows: 1
@@ -122,15 +122,19 @@ The CPU time of one run of each bench is listed below, as measured on this machi
      - 20 s
    * - ``sleep``
      - 5
-     - 2 minutes at fs with the 3 us step limit
+     - 105 to 121 s
      - 60 s
+   * - ``wake``
+     - 5
+     - 2.4 minutes at ss
+     - 
    * - ``energy``
      - 1
      - 88 s
      - 60 s
    * - ``macro``
      - 5
-     - 13 to 17.5 minutes
+     - 16.5 to 17.5 minutes
      - 10 minutes
    * - ``sequencer``
      - 1
@@ -149,4 +153,13 @@ The CPU time of one run of each bench is listed below, as measured on this machi
      - 1 s
      -
 
-The macro bench misses the plan's 10 minute budget by up to 75%, so its ``minutes`` key is 30. It sets the wall time of the whole run, since its five corners start together.
+The macro bench misses the plan's 10 minute budget by up to 75%, so its ``minutes`` key is 30 and not 10. It sets the wall time of the whole run, since its five corners start together.
+
+4. Open observations
+====================
+
+The points below were seen in scratch decks that are not part of the project, and no row judges them yet.
+
+- When the 16 write bitlines and 8 read bitlines precharge together, VDDP dips by about 220 mV at tt and 160 mV at ss for about 100 ps. The dip is charge sharing with the roughly 300 fF on VDDP, and a header of 80 um instead of 30 um still dipped by about 210 mV. A decoupling capacitor of about 1 pF on VDDP would hold it, and it would not leak in retention, where VDDP collapses.
+- The address is not latched, so it must stay stable until the wordlines fall, about 1 ns after CLK fall at ss 1.08 V 0 C. That is the whole hold time of the port table, with no margin. The benches change inputs 2 ns after CLK fall.
+- The header of 10 fingers of 3 um at L = 0.25 um brought VDDP above 0.95 VDD 1.32 ns after FOOT_ON rose at ss 1.08 V 0 C, against the plan's 4 ns, with 300 fF of VDDP and 24 bitlines of 30 fF as load.

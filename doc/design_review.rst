@@ -9,7 +9,7 @@ davret plan review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation. A second review of the plan added the cases S1 to S3. Each finding is listed below with its failing case, its severity, the fix taken and the test or run in this project that would fail if the fault came back.
+The plan was reviewed before design work by reading and hand calculation, with no simulation. A second review of the plan added the cases S1 to S3. S2 and S3 were run on the built design, and S1 waits for the drawn core. Each finding is listed below with its failing case, its severity, the fix taken and the test or run in this project that would fail if the fault came back.
 
 .. list-table::
    :header-rows: 1
@@ -93,5 +93,5 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - S3
      - At ss 0 C the 1 ms sleep may end before VDDP and the bitlines have collapsed, so a header too weak to restore VDDP from its settled level passes.
      - moderate
-     - The case holds. At ss 1.08 V 0 C the macro bench ends its 1 ms sleep with VDDP at 749 mV and VVSS at 189 mV, while the sleep bench's DC retention point at that corner is 91 mV and 261 mV. A run of the sleep circuit from ACTIVE at that corner reached 201 mV after 10 ms, then stopped with "timestep too small" at 12.6 ms. No fix is built yet.
-     - Still open, listed in ``signoff/pending``. The macro bench prints ``vddp_wake2_mv`` and ``vvss_wake2_mv`` for the comparison.
+     - The case holds: at ss 1.08 V 0 C the macro bench ends its 1 ms sleep with VDDP at 749 mV, against 91 mV at the DC retention point. A wake bench now starts from that DC point (VDDP, VVSS and the bitlines where their leakages settle, the pattern held by bench switches that open at 1 ns), steps the sequencer's outputs at the CLK falls of WAKE and ACTIVE, and reads every word. At ss 0 C it wakes from VDDP at 91 mV with no bit error, in 18.4 ns.
+     - ``wake`` bench, own row ``settled_wake`` at every corner.

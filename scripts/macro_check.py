@@ -116,10 +116,11 @@ def judge(trace, checks, marks, vdd):
 
 
 def main():
+    bench = sys.argv[1] if len(sys.argv) > 1 else "macro"
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else float(sys.argv[1])
-    checks, marks = read_expect(Path(__file__).resolve().parent.parent / "bench" / "macro_expect.txt")
-    figures = judge(Trace(folder / "macro.dat"), checks, marks, vdd)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    checks, marks = read_expect(Path(__file__).resolve().parent.parent / "bench" / f"{bench}_expect.txt")
+    figures = judge(Trace(folder / f"{bench}.dat"), checks, marks, vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if "t_wake_ns" not in figures:

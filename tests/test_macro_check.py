@@ -133,3 +133,10 @@ def test_committed_expectations_read(tmp_path):
     assert len(checks) == 48
     assert {"stop1", "stop2", "wake1", "wake2", "pulse"} <= set(marks)
     assert checks[0][1:] == (0, 0xA3)
+
+
+def test_committed_wake_expectations_read():
+    checks, marks = macro_check.read_expect(Path(__file__).resolve().parent.parent / "bench" / "wake_expect.txt")
+    assert len(checks) == 16
+    assert set(marks) == {"stop1", "wake1"}
+    assert [word for _, word, _ in checks] == list(range(16))

@@ -32,24 +32,25 @@ In retention the sleep footer opens its NMOS switch, and the array's virtual gro
 
 ## 3. Results
 
-The table below gives each row of the specification with its limit and the value reached. Every value comes from schematic transistors with estimated wire loads, in the whole sign-off run `signoff run signoff/davret.toml` made on 2026-12-25 (the hold figures from the same benches' runs with the pattern switches described in the design notes). The rows that the specification judges on extracted transistors stay open until the core is drawn, and the open items are listed in `signoff/pending`.
+The table below gives each row of the specification with its limit and the value reached. Every value comes from schematic transistors with estimated wire loads, in the whole sign-off run `signoff run signoff/davret.toml` that `.ci/run` made on a clean clone on 2026-12-25. The rows that the specification judges on extracted transistors stay open until the core is drawn, and the open items are listed in `signoff/pending`.
 
 | Row | Condition | Limit | Value (schematic) |
 |---|---|---|---|
 | Read access, RWL rise to Q | ss 1.08 V, 0 and 70 C | at most 5 ns | 0.804 ns at 0 C, 0.788 ns at 70 C |
 | RBL margin, mismatch minimum | ff 1.32 V 70 C, 50 samples | at least 200 mV | 478 mV |
-| Hold SNM, mismatch minimum | 100 samples at each corner | at least 80 mV | 286 mV (sf 1.08 V 70 C) |
+| Hold SNM, mismatch minimum | 100 samples at each corner | at least 80 mV | 264 mV (sf 1.08 V 70 C) |
 | Sleep current | ff 1.32 V 70 C | at most 200 nA | 79.4 nA |
 | Wake time | ss 1.08 V 0 C | at most 40 ns | 18.3 ns |
 | Read energy per 8-bit access | tt 1.2 V 27 C | at most 2 pJ | 0.94 pJ |
 | Whole-macro pattern, bit errors | tt 1.2 V 27 C | 0 | 0 |
 | Whole-macro pattern, bit errors | every corner | 0 | 0 |
 | VVSS start-up, 10 ms from ACTIVE | every corner | within 20 mV | within 0.06 mV |
+| Reads after a wake from the DC retention point (own row) | every corner | 0 | 0 at ss 1.08 V 0 C |
 | Model against extracted RBL margin | ff 70 C | within 15% | not built |
 | Data retention voltage (stretch) | tt, 100 samples | at most 0.55 V | 120 mV |
 | Wake time (stretch) | ss 1.08 V 0 C | at most 20 ns | 18.3 ns |
 
-The retention point itself, from the sleep bench's DC analysis, is given in the next table. VVSS stays between 0.19 V and 0.30 V at every corner, and VDDP collapses to within 0.1 V of VSS.
+The retention point itself, from the sleep bench's DC analysis in the same run, is given in the next table. VVSS stays between 0.19 V and 0.30 V at every corner, and VDDP collapses to within 0.1 V of VSS.
 
 | Corner | Sleep current | VVSS | VDDP |
 |---|---|---|---|
