@@ -99,7 +99,7 @@ Each failure met while the first cut was built is listed below with its cause an
 3. Bench run times
 ==================
 
-The time of one run of each bench is listed below, as measured on this machine with eight runs sharing its eight cores. The whole run of `.ci/run` on a clean clone took 23 minutes 53 seconds of wall time and 144 CPU-minutes, before the wake bench was added.
+The time of one run of each bench is listed below, as measured on this machine with eight runs sharing its eight cores. The whole run of ``.ci/run`` on a clean clone took 23 minutes 53 seconds of wall time and 144 CPU-minutes, before the wake bench was added.
 
 .. list-table::
    :header-rows: 1
