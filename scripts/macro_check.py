@@ -94,7 +94,10 @@ def judge(trace, checks, marks, vdd):
 
     # wakes
     wakes, edge_errors = [], 0
-    for name in sorted(name for name in marks if name.startswith("wake")):
+    requests = sorted(name for name in marks if name.startswith("wake"))
+    if not requests:
+        raise ValueError("no wake in the expectations")
+    for name in requests:
         falls = trace.crossings("sleep", half, rising=False, start=marks[name] - 1e-9)
         if not falls:
             raise ValueError(f"SLEEP never falls at {name}")
@@ -107,10 +110,11 @@ def judge(trace, checks, marks, vdd):
         wakes.append(rises[0] - falls[0])
         figures[f"vvss_{name}_mv"] = trace.at("vvss", marks[name]) * 1e3
         figures[f"vddp_{name}_mv"] = trace.at("vddp", marks[name]) * 1e3
-    if not wakes and not edge_errors:
-        raise ValueError("no wake in the expectations")
     figures["ready_edge_errors"] = edge_errors
-    if wakes and errors == 0 and edge_errors == 0 and len(wakes) == len([m for m in marks if m.startswith("wake")]):
+
+    # Every wake that found no READY counted as an edge error, so a clean
+    # count means every wake was timed.
+    if errors == 0 and edge_errors == 0:
         figures["t_wake_ns"] = max(wakes) * 1e9
     return figures
 

@@ -140,3 +140,11 @@ def test_committed_wake_expectations_read():
     assert len(checks) == 16
     assert set(marks) == {"stop1", "wake1"}
     assert [word for _, word, _ in checks] == list(range(16))
+
+
+def test_no_wake_or_no_sleep_entry_fails(tmp_path):
+    trace = write_trace(tmp_path / "macro.dat")
+    with pytest.raises(ValueError):
+        macro_check.judge(trace, [(60 * NS, 0, 0xA3)], {"stop1": 5 * NS}, VDD)
+    with pytest.raises(ValueError):
+        macro_check.judge(trace, [(60 * NS, 0, 0xA3)], {"wake1": 19.5 * NS}, VDD)
