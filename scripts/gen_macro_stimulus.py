@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# gen_macro_stimulus.py : pin waveforms and read checks of the macro bench
+# gen_macro_stimulus.py : pin waveforms and read checks, macro and wake
 # =============================================================================
 """Types out the PWL sources and read checks of the macro bench and the wake bench."""
 
@@ -16,8 +16,6 @@ START = 20e-9           # first cycle, after the supply ramp
 OUTPUT_DELAY = 100e-12  # sequencer output after CLK fall, as in d_cosim
 SHORT_SLEEP = 2e-6
 LONG_SLEEP = 1e-3
-
-
 
 SEQUENCER_OUTPUTS = ["acc_en", "iso_n", "pre_en", "foot_on", "ready"]
 
@@ -53,7 +51,6 @@ class Stimulus:
         rise = start + PERIOD / 2
         self.clock += [(rise, 0.0), (rise + EDGE, 1.0), (start + PERIOD, 1.0), (start + PERIOD + EDGE, 0.0)]
         self.time = start + PERIOD
-        return rise
 
     def read_back(self, words, expected):
         """Each read is checked just before the next CLK rise, so Q is held across the precharge."""
@@ -114,6 +111,7 @@ def build_wake():
     the sequencer would enter WAKE and ACTIVE."""
     data = pattern()
     stimulus = Stimulus(outputs=SEQUENCER_OUTPUTS)
+    del stimulus.pins["rst_n"]
     stimulus.pins["sleep"] = [(0.0, 1.0)]
     stimulus.marks.append(("stop1", 0.0))
 
