@@ -99,7 +99,7 @@ Each failure met while the first cut was built is listed below with its cause an
 3. Bench run times
 ==================
 
-The time of one run of each bench is listed below, as measured on this machine with eight runs sharing its eight cores. The whole run of ``.ci/run`` on a clean clone took 23 minutes 53 seconds of wall time and 144 CPU-minutes, before the wake bench was added.
+The time of one run of each bench is listed below, as measured on this machine with eight runs sharing its eight cores. The whole run of ``.ci/run`` on a clean clone took 28 minutes 26 seconds of wall time and 185 CPU-minutes. The macro bench's five corners start about 7.5 minutes into the run and set its end.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ The time of one run of each bench is listed below, as measured on this machine w
      - 60 s
    * - ``wake``
      - 5
-     - 2.4 minutes at ss
+     - 146 to 172 s
      - 
    * - ``energy``
      - 1
@@ -134,7 +134,7 @@ The time of one run of each bench is listed below, as measured on this machine w
      - 60 s
    * - ``macro``
      - 5
-     - 16.5 to 17.5 minutes
+     - 19.7 to 20.9 minutes (16.5 to 17.5 with fewer runs beside it)
      - 10 minutes
    * - ``sequencer``
      - 1
@@ -153,7 +153,7 @@ The time of one run of each bench is listed below, as measured on this machine w
      - 1 s
      -
 
-The macro bench misses the plan's 10 minute budget by up to 75%, so its ``minutes`` key is 30 and not 10. It sets the wall time of the whole run, since its five corners start together.
+The macro bench misses the plan's 10 minute budget by up to a factor of 2.1, so its ``minutes`` key is 30 and not 10. On a machine of two cores the whole run would take over 90 minutes. It sets the wall time of the whole run, since its five corners start together.
 
 4. Open observations
 ====================

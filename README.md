@@ -45,7 +45,7 @@ The table below gives each row of the specification with its limit and the value
 | Whole-macro pattern, bit errors | tt 1.2 V 27 C | 0 | 0 |
 | Whole-macro pattern, bit errors | every corner | 0 | 0 |
 | VVSS start-up, 10 ms from ACTIVE | every corner | within 20 mV | within 0.06 mV |
-| Reads after a wake from the DC retention point (own row) | every corner | 0 | 0 at ss 1.08 V 0 C |
+| Reads after a wake from the DC retention point (own row) | every corner | 0 | 0 |
 | Model against extracted RBL margin | ff 70 C | within 15% | not built |
 | Data retention voltage (stretch) | tt, 100 samples | at most 0.55 V | 120 mV |
 | Wake time (stretch) | ss 1.08 V 0 C | at most 20 ns | 18.3 ns |
