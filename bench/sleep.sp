@@ -41,7 +41,8 @@ xbd7 d7 low vddb 0 sg13g2_buf_2
 
 * DC analyses take each source's DC value (RETAIN), and the transient starts
 * from ACTIVE and walks DRAIN, ISOLATE and GATE to RETAIN at 40 ns.
-* Pattern switches close for the first point of each analysis
+
+* pattern switches, closed for the first point of each analysis
 vpattern pattern_on 0 dc 1 pwl(0 1 1n 1 1.1n 0)
 
 vacc  acc_src  0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
@@ -101,7 +102,7 @@ end
 * and is in ACTIVE within a few ns. Its own operating point (gmin stepping)
 * left a node that stopped the run at 4.4 us at ff with "timestep too small".
 * The step is held to 3 us: at fs the phase logic's delay chain flips as
-* VDDP collapses, about 20 us in, and steps of 5 us or more stop the run there.
+* VDDP collapses, about 20 us in, and a 10 us step limit stopped the run there.
 save v(xdut.vvss) v(xdut.vddp) v(xdut.xarr.xr0c0.q)
 .include pattern_save.spice
 tran 1u 10m 0 3u uic
