@@ -17,15 +17,15 @@ OUTPUT_DELAY = 100e-12  # sequencer output after CLK fall, as in d_cosim
 SHORT_SLEEP = 2e-6
 LONG_SLEEP = 1e-3
 
+MACRO_PINS = ["rst_n", "sleep", "we", "re"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
 SEQUENCER_OUTPUTS = ["acc_en", "iso_n", "pre_en", "foot_on", "ready"]
 
 
 class Stimulus:
-    def __init__(self, outputs=()):
+    def __init__(self, pins=MACRO_PINS, high=()):
         self.time = START
         self.clock = [(0.0, 0.0)]
-        self.pins = {name: [(0.0, 0.0)] for name in
-                     ["rst_n", "sleep", "we", "re"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)] + list(outputs)}
+        self.pins = {name: [(0.0, float(name in high))] for name in pins}
         self.checks = []    # (time, word, expected value)
         self.marks = []     # (name, time)
 
@@ -110,9 +110,8 @@ def build_wake():
     The sequencer's outputs are sources here, stepped at the CLK falls at which
     the sequencer would enter WAKE and ACTIVE."""
     data = pattern()
-    stimulus = Stimulus(outputs=SEQUENCER_OUTPUTS)
-    del stimulus.pins["rst_n"]
-    stimulus.pins["sleep"] = [(0.0, 1.0)]
+    pins = [name for name in MACRO_PINS if name != "rst_n"] + SEQUENCER_OUTPUTS
+    stimulus = Stimulus(pins, high=["sleep"])
     stimulus.marks.append(("stop1", 0.0))
 
     stimulus.marks.append(("wake1", stimulus.time + SETUP))
