@@ -14,7 +14,7 @@ NETLISTS  = $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all cells stimulus rtl sequencer-tb sequencer-flow macro devices test signoff check clean
 
-all: cells spice/array16x8.spice stimulus rtl
+all: cells spice/array_core.spice stimulus rtl
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -33,7 +33,7 @@ build/cells/%.spice: cells/%.sch
 # Generated array
 # ------------------------------------------------------------------------------
 
-spice/array16x8.spice: scripts/gen_array.py
+spice/array_core.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py > $@
 
 # ------------------------------------------------------------------------------

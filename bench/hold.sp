@@ -2,7 +2,7 @@
 *==============================================================================
 
 .param vdd=1.2
-.include ../spice/array16x8.spice
+.include ../spice/array_core.spice
 
 * ------------------------------------------------------------------------------
 * Array in retention
@@ -29,7 +29,7 @@ xarr
 + bl bl bl bl bl bl bl bl
 + bl bl bl bl bl bl bl bl
 + bl bl bl bl bl bl bl bl
-+ vdd vvss vss array16x8
++ so0 so1 so2 so3 so4 so5 so6 so7 bl vdd bl vvss vss array_core
 .ends hold_array
 
 xdut wl_off bl_off vdd vvss 0 hold_array

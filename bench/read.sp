@@ -99,7 +99,8 @@ xn7 WWL RWL VDDP VDDP VDDP VDD VVSS 0 bitcell
 *==============================================================================
 
 xwcol D WCLK PRE_N WBL WBLB VDDP 0 wcol
-xrcol RBL PRE_N LAT ISO_N Q VDDP VDD 0 rcol
+xsense RBL PRE_N SO VDDP 0 rsense
+xrout  SO LAT ISO_N Q VDDP VDD 0 rout
 
 xqload qload Q VDD 0 sg13g2_buf_2
 cwq    Q     0 10f
@@ -133,7 +134,7 @@ rprobe probe RBL 1e15
 *==============================================================================
 
 .control
-save v(RWL) v(Q) v(LAT) v(RBL) v(xrcol.so) v(xsel.q) v(xu1.qb) v(xu15.qb) v(VDD)
+save v(RWL) v(Q) v(LAT) v(RBL) v(SO) v(xsel.q) v(xu1.qb) v(xu15.qb) v(VDD)
 tran 50p 28n
 
 let vsup = v(VDD)[0]
@@ -168,7 +169,7 @@ let sweep_hi = 0.9*vsup
 dc vprobe $&sweep_lo $&sweep_hi 2m
 let half = v(VDD)[0]/2
 let trip = -1
-meas dc trip find v(RBL) when v(xrcol.so)=$&half > /dev/null
+meas dc trip find v(RBL) when v(SO)=$&half > /dev/null
 setplot tran1
 let trip = dc1.trip
 

@@ -3,7 +3,7 @@
 
 .include decoder.spice
 .include periphery.spice
-.include array16x8.spice
+.include array_core.spice
 
 *==============================================================================
 * Transistor core: every block but the sequencer
@@ -23,18 +23,19 @@ xdec A0 A1 A2 A3 CLK WE RE ACC_EN PRE_EN WL_HOLD WWL0 WWL1 WWL2 WWL3 WWL4
 + RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14
 + RWL15 WCLK LAT PRE_N VDDP VSS decoder
 
-* array and sleep footer
+* drawn core (array and read sense) and sleep footer
 xarr WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12
 + WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10
 + RWL11 RWL12 RWL13 RWL14 RWL15 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7
 + WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 RBL0 RBL1 RBL2 RBL3 RBL4
-+ RBL5 RBL6 RBL7 VDD VVSS VSS array16x8
++ RBL5 RBL6 RBL7 SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7 PRE_N VDD VDDP VVSS VSS
++ array_core
 xfoot FOOT_ON VVSS VSS footer
 
-* write and read columns
+* write columns and output latches
 xper D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 WBL0 WBL1 WBL2 WBL3
-+ WBL4 WBL5 WBL6 WBL7 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 RBL0
-+ RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 WCLK PRE_N LAT ISO_N VDDP VDD VSS
++ WBL4 WBL5 WBL6 WBL7 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 SO0
++ SO1 SO2 SO3 SO4 SO5 SO6 SO7 WCLK PRE_N LAT ISO_N VDDP VDD VSS
 + periphery
 
 * VDDP rail along decoder and columns (estimated wire load)

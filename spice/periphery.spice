@@ -1,10 +1,9 @@
-* periphery.spice : write and read columns for eight bits
+* periphery.spice : write columns and output latches for eight bits
 *==============================================================================
 
 .subckt periphery D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 WBL0 WBL1
 + WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6
-+ WBLB7 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 WCLK PRE_N LAT ISO_N VDDP VDD
-+ VSS
++ WBLB7 SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7 WCLK PRE_N LAT ISO_N VDDP VDD VSS
 
 * write columns
 xw0 D0 WCLK PRE_N WBL0 WBLB0 VDDP VSS wcol
@@ -16,15 +15,15 @@ xw5 D5 WCLK PRE_N WBL5 WBLB5 VDDP VSS wcol
 xw6 D6 WCLK PRE_N WBL6 WBLB6 VDDP VSS wcol
 xw7 D7 WCLK PRE_N WBL7 WBLB7 VDDP VSS wcol
 
-* read columns
-xr0 RBL0 PRE_N LAT ISO_N Q0 VDDP VDD VSS rcol
-xr1 RBL1 PRE_N LAT ISO_N Q1 VDDP VDD VSS rcol
-xr2 RBL2 PRE_N LAT ISO_N Q2 VDDP VDD VSS rcol
-xr3 RBL3 PRE_N LAT ISO_N Q3 VDDP VDD VSS rcol
-xr4 RBL4 PRE_N LAT ISO_N Q4 VDDP VDD VSS rcol
-xr5 RBL5 PRE_N LAT ISO_N Q5 VDDP VDD VSS rcol
-xr6 RBL6 PRE_N LAT ISO_N Q6 VDDP VDD VSS rcol
-xr7 RBL7 PRE_N LAT ISO_N Q7 VDDP VDD VSS rcol
+* output latches and drivers
+xr0 SO0 LAT ISO_N Q0 VDDP VDD VSS rout
+xr1 SO1 LAT ISO_N Q1 VDDP VDD VSS rout
+xr2 SO2 LAT ISO_N Q2 VDDP VDD VSS rout
+xr3 SO3 LAT ISO_N Q3 VDDP VDD VSS rout
+xr4 SO4 LAT ISO_N Q4 VDDP VDD VSS rout
+xr5 SO5 LAT ISO_N Q5 VDDP VDD VSS rout
+xr6 SO6 LAT ISO_N Q6 VDDP VDD VSS rout
+xr7 SO7 LAT ISO_N Q7 VDDP VDD VSS rout
 
 * estimated wire load: control lines across eight column pitches, 0.6 fF each
 cwclk  WCLK   VSS 4.8f
