@@ -12,9 +12,9 @@ CONFIG    = signoff/davret.toml
 CELLS     = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  = $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells stimulus rtl sequencer-tb sequencer-flow macro devices test signoff check clean
+.PHONY: all cells layout stimulus rtl sequencer-tb sequencer-flow macro devices test signoff check clean
 
-all: cells spice/array_core.spice stimulus rtl
+all: cells spice/array_core.spice layout stimulus rtl
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -35,6 +35,20 @@ build/cells/%.spice: cells/%.sch
 
 spice/array_core.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py > $@
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/array_core.gds
+
+build/layout/array_core.gds: layout/array_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array_core.tcl > build/layout/magic.log 2>&1 </dev/null
+	@test -s $@ || (tail -20 build/layout/magic.log; exit 1)
 
 # ------------------------------------------------------------------------------
 # Bench stimulus
