@@ -37,70 +37,80 @@ xbpb     PB      hi_in  VDD 0 sg13g2_buf_2
 * Phase logic and the selected row
 *==============================================================================
 
+* The row drivers sit on the left-hand edge of the core, so column 7 is the
+* farthest from them and row 15 the farthest from the read sense.
 xphase CLK WE RE ACC_EN PRE_EN WCLK RCLK LAT PRE_N VDDP 0 phase
-xrow   PA PB WCLK RCLK WL_HOLD WWL RWL VDDP 0 rowdriver
+xrow   PA PB WCLK RCLK WL_HOLD WWL15 RWL15 VDDP 0 rowdriver
 
 * Gate load of the parts left out, about 1.7 fF per um of gate: seven more
-* columns on LAT, PRE_N and WCLK, fifteen more row drivers on WCLK and RCLK.
+* write columns on PRE_N and WCLK, seven more output latches on LAT, fifteen
+* more row drivers on WCLK and RCLK. The read sense of every column is in the
+* core.
 cglat  LAT   0 11f
-cgpre  PRE_N 0 26f
+cgpre  PRE_N 0 14f
 cgwclk WCLK  0 62f
 cgrclk RCLK  0 38f
 
-* estimated wire load: 0.6 fF a column pitch, 0.4 fF a row pitch
+* estimated wire load from the decoder to the columns: 0.6 fF a column pitch,
+* 0.4 fF a row pitch
 cwlat  LAT   0 4.8f
 cwpre  PRE_N 0 4.8f
 cwwclk WCLK  0 11.2f
 cwrclk RCLK  0 6.4f
-cwwwl  WWL   0 4.8f
-cwrwl  RWL   0 4.8f
+
+* the other fifteen rows held low by kit buffers
+xbw0  WWL0  lo_in VDD 0 sg13g2_buf_2
+xbw1  WWL1  lo_in VDD 0 sg13g2_buf_2
+xbw2  WWL2  lo_in VDD 0 sg13g2_buf_2
+xbw3  WWL3  lo_in VDD 0 sg13g2_buf_2
+xbw4  WWL4  lo_in VDD 0 sg13g2_buf_2
+xbw5  WWL5  lo_in VDD 0 sg13g2_buf_2
+xbw6  WWL6  lo_in VDD 0 sg13g2_buf_2
+xbw7  WWL7  lo_in VDD 0 sg13g2_buf_2
+xbw8  WWL8  lo_in VDD 0 sg13g2_buf_2
+xbw9  WWL9  lo_in VDD 0 sg13g2_buf_2
+xbw10 WWL10 lo_in VDD 0 sg13g2_buf_2
+xbw11 WWL11 lo_in VDD 0 sg13g2_buf_2
+xbw12 WWL12 lo_in VDD 0 sg13g2_buf_2
+xbw13 WWL13 lo_in VDD 0 sg13g2_buf_2
+xbw14 WWL14 lo_in VDD 0 sg13g2_buf_2
+xbr0  RWL0  lo_in VDD 0 sg13g2_buf_2
+xbr1  RWL1  lo_in VDD 0 sg13g2_buf_2
+xbr2  RWL2  lo_in VDD 0 sg13g2_buf_2
+xbr3  RWL3  lo_in VDD 0 sg13g2_buf_2
+xbr4  RWL4  lo_in VDD 0 sg13g2_buf_2
+xbr5  RWL5  lo_in VDD 0 sg13g2_buf_2
+xbr6  RWL6  lo_in VDD 0 sg13g2_buf_2
+xbr7  RWL7  lo_in VDD 0 sg13g2_buf_2
+xbr8  RWL8  lo_in VDD 0 sg13g2_buf_2
+xbr9  RWL9  lo_in VDD 0 sg13g2_buf_2
+xbr10 RWL10 lo_in VDD 0 sg13g2_buf_2
+xbr11 RWL11 lo_in VDD 0 sg13g2_buf_2
+xbr12 RWL12 lo_in VDD 0 sg13g2_buf_2
+xbr13 RWL13 lo_in VDD 0 sg13g2_buf_2
+xbr14 RWL14 lo_in VDD 0 sg13g2_buf_2
 
 *==============================================================================
-* Critical column and the rest of the selected row
+* Drawn core, extracted in sign-off
 *==============================================================================
 
-* selected cell, farthest row
-xsel WWL RWL WBL WBLB RBL VDD VVSS 0 bitcell
-
-* unselected cells, wordlines held low by their drivers
-xu1  0 0 WBL WBLB RBL VDD VVSS 0 bitcell
-xu2  0 0 WBL WBLB RBL VDD VVSS 0 bitcell
-xu3  0 0 WBL WBLB RBL VDD VVSS 0 bitcell
-xu4  0 0 WBL WBLB RBL VDD VVSS 0 bitcell
-xu5  0 0 WBL WBLB RBL VDD VVSS 0 bitcell
-xu6  0 0 WBL WBLB RBL VDD VVSS 0 bitcell
-xu7  0 0 WBL WBLB RBL VDD VVSS 0 bitcell
-xu8  0 0 WBL WBLB RBL VDD VVSS 0 bitcell
-xu9  0 0 WBL WBLB RBL VDD VVSS 0 bitcell
-xu10 0 0 WBL WBLB RBL VDD VVSS 0 bitcell
-xu11 0 0 WBL WBLB RBL VDD VVSS 0 bitcell
-xu12 0 0 WBL WBLB RBL VDD VVSS 0 bitcell
-xu13 0 0 WBL WBLB RBL VDD VVSS 0 bitcell
-xu14 0 0 WBL WBLB RBL VDD VVSS 0 bitcell
-xu15 0 0 WBL WBLB RBL VDD VVSS 0 bitcell
-
-* estimated wire load: bitlines over 16 row pitches
-cwrbl  RBL  0 6.4f
-cwwbl  WBL  0 6.4f
-cwwblb WBLB 0 6.4f
-
-* The other seven cells of the row load WWL and RWL. Their bitlines are held
-* at VDDP, which keeps them out of the column's current.
-xn1 WWL RWL VDDP VDDP VDDP VDD VVSS 0 bitcell
-xn2 WWL RWL VDDP VDDP VDDP VDD VVSS 0 bitcell
-xn3 WWL RWL VDDP VDDP VDDP VDD VVSS 0 bitcell
-xn4 WWL RWL VDDP VDDP VDDP VDD VVSS 0 bitcell
-xn5 WWL RWL VDDP VDDP VDDP VDD VVSS 0 bitcell
-xn6 WWL RWL VDDP VDDP VDDP VDD VVSS 0 bitcell
-xn7 WWL RWL VDDP VDDP VDDP VDD VVSS 0 bitcell
+* The other columns' write bitlines are held at VDDP, so their cells in the
+* selected row are read but never written.
+xarr
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ VDDP VDDP VDDP VDDP VDDP VDDP VDDP WBL
++ VDDP VDDP VDDP VDDP VDDP VDDP VDDP WBLB
++ RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL
++ SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO
++ PRE_N VDD VDDP VVSS 0 array_core
 
 *==============================================================================
-* Columns and output load
+* Critical column's write and output
 *==============================================================================
 
 xwcol D WCLK PRE_N WBL WBLB VDDP 0 wcol
-xsense RBL PRE_N SO VDDP 0 rsense
-xrout  SO LAT ISO_N Q VDDP VDD 0 rout
+xrout SO LAT ISO_N Q VDDP VDD 0 rout
 
 xqload qload Q VDD 0 sg13g2_buf_2
 cwq    Q     0 10f
@@ -118,24 +128,52 @@ rprobe probe RBL 1e15
 * Stored data
 *==============================================================================
 
-* selected cell holds 1 (RD off), every unselected cell holds 0 (RD on)
-.ic v(xsel.q)={vdd} v(xsel.qb)=0
-.ic v(xu1.q)=0  v(xu1.qb)={vdd}  v(xu2.q)=0  v(xu2.qb)={vdd}
-.ic v(xu3.q)=0  v(xu3.qb)={vdd}  v(xu4.q)=0  v(xu4.qb)={vdd}
-.ic v(xu5.q)=0  v(xu5.qb)={vdd}  v(xu6.q)=0  v(xu6.qb)={vdd}
-.ic v(xu7.q)=0  v(xu7.qb)={vdd}  v(xu8.q)=0  v(xu8.qb)={vdd}
-.ic v(xu9.q)=0  v(xu9.qb)={vdd}  v(xu10.q)=0 v(xu10.qb)={vdd}
-.ic v(xu11.q)=0 v(xu11.qb)={vdd} v(xu12.q)=0 v(xu12.qb)={vdd}
-.ic v(xu13.q)=0 v(xu13.qb)={vdd} v(xu14.q)=0 v(xu14.qb)={vdd}
-.ic v(xu15.q)=0 v(xu15.qb)={vdd}
+* The selected cell (row 15, column 7) holds 1 (RD off). Every other cell holds
+* 0, so the fifteen other stacks on RBL conduct as soon as RWL leaks.
+.ic v(xarr.xr0c0.q)=0 v(xarr.xr0c0.qb)={vdd} v(xarr.xr0c1.q)=0 v(xarr.xr0c1.qb)={vdd} v(xarr.xr0c2.q)=0 v(xarr.xr0c2.qb)={vdd} v(xarr.xr0c3.q)=0 v(xarr.xr0c3.qb)={vdd}
+.ic v(xarr.xr0c4.q)=0 v(xarr.xr0c4.qb)={vdd} v(xarr.xr0c5.q)=0 v(xarr.xr0c5.qb)={vdd} v(xarr.xr0c6.q)=0 v(xarr.xr0c6.qb)={vdd} v(xarr.xr0c7.q)=0 v(xarr.xr0c7.qb)={vdd}
+.ic v(xarr.xr1c0.q)=0 v(xarr.xr1c0.qb)={vdd} v(xarr.xr1c1.q)=0 v(xarr.xr1c1.qb)={vdd} v(xarr.xr1c2.q)=0 v(xarr.xr1c2.qb)={vdd} v(xarr.xr1c3.q)=0 v(xarr.xr1c3.qb)={vdd}
+.ic v(xarr.xr1c4.q)=0 v(xarr.xr1c4.qb)={vdd} v(xarr.xr1c5.q)=0 v(xarr.xr1c5.qb)={vdd} v(xarr.xr1c6.q)=0 v(xarr.xr1c6.qb)={vdd} v(xarr.xr1c7.q)=0 v(xarr.xr1c7.qb)={vdd}
+.ic v(xarr.xr2c0.q)=0 v(xarr.xr2c0.qb)={vdd} v(xarr.xr2c1.q)=0 v(xarr.xr2c1.qb)={vdd} v(xarr.xr2c2.q)=0 v(xarr.xr2c2.qb)={vdd} v(xarr.xr2c3.q)=0 v(xarr.xr2c3.qb)={vdd}
+.ic v(xarr.xr2c4.q)=0 v(xarr.xr2c4.qb)={vdd} v(xarr.xr2c5.q)=0 v(xarr.xr2c5.qb)={vdd} v(xarr.xr2c6.q)=0 v(xarr.xr2c6.qb)={vdd} v(xarr.xr2c7.q)=0 v(xarr.xr2c7.qb)={vdd}
+.ic v(xarr.xr3c0.q)=0 v(xarr.xr3c0.qb)={vdd} v(xarr.xr3c1.q)=0 v(xarr.xr3c1.qb)={vdd} v(xarr.xr3c2.q)=0 v(xarr.xr3c2.qb)={vdd} v(xarr.xr3c3.q)=0 v(xarr.xr3c3.qb)={vdd}
+.ic v(xarr.xr3c4.q)=0 v(xarr.xr3c4.qb)={vdd} v(xarr.xr3c5.q)=0 v(xarr.xr3c5.qb)={vdd} v(xarr.xr3c6.q)=0 v(xarr.xr3c6.qb)={vdd} v(xarr.xr3c7.q)=0 v(xarr.xr3c7.qb)={vdd}
+.ic v(xarr.xr4c0.q)=0 v(xarr.xr4c0.qb)={vdd} v(xarr.xr4c1.q)=0 v(xarr.xr4c1.qb)={vdd} v(xarr.xr4c2.q)=0 v(xarr.xr4c2.qb)={vdd} v(xarr.xr4c3.q)=0 v(xarr.xr4c3.qb)={vdd}
+.ic v(xarr.xr4c4.q)=0 v(xarr.xr4c4.qb)={vdd} v(xarr.xr4c5.q)=0 v(xarr.xr4c5.qb)={vdd} v(xarr.xr4c6.q)=0 v(xarr.xr4c6.qb)={vdd} v(xarr.xr4c7.q)=0 v(xarr.xr4c7.qb)={vdd}
+.ic v(xarr.xr5c0.q)=0 v(xarr.xr5c0.qb)={vdd} v(xarr.xr5c1.q)=0 v(xarr.xr5c1.qb)={vdd} v(xarr.xr5c2.q)=0 v(xarr.xr5c2.qb)={vdd} v(xarr.xr5c3.q)=0 v(xarr.xr5c3.qb)={vdd}
+.ic v(xarr.xr5c4.q)=0 v(xarr.xr5c4.qb)={vdd} v(xarr.xr5c5.q)=0 v(xarr.xr5c5.qb)={vdd} v(xarr.xr5c6.q)=0 v(xarr.xr5c6.qb)={vdd} v(xarr.xr5c7.q)=0 v(xarr.xr5c7.qb)={vdd}
+.ic v(xarr.xr6c0.q)=0 v(xarr.xr6c0.qb)={vdd} v(xarr.xr6c1.q)=0 v(xarr.xr6c1.qb)={vdd} v(xarr.xr6c2.q)=0 v(xarr.xr6c2.qb)={vdd} v(xarr.xr6c3.q)=0 v(xarr.xr6c3.qb)={vdd}
+.ic v(xarr.xr6c4.q)=0 v(xarr.xr6c4.qb)={vdd} v(xarr.xr6c5.q)=0 v(xarr.xr6c5.qb)={vdd} v(xarr.xr6c6.q)=0 v(xarr.xr6c6.qb)={vdd} v(xarr.xr6c7.q)=0 v(xarr.xr6c7.qb)={vdd}
+.ic v(xarr.xr7c0.q)=0 v(xarr.xr7c0.qb)={vdd} v(xarr.xr7c1.q)=0 v(xarr.xr7c1.qb)={vdd} v(xarr.xr7c2.q)=0 v(xarr.xr7c2.qb)={vdd} v(xarr.xr7c3.q)=0 v(xarr.xr7c3.qb)={vdd}
+.ic v(xarr.xr7c4.q)=0 v(xarr.xr7c4.qb)={vdd} v(xarr.xr7c5.q)=0 v(xarr.xr7c5.qb)={vdd} v(xarr.xr7c6.q)=0 v(xarr.xr7c6.qb)={vdd} v(xarr.xr7c7.q)=0 v(xarr.xr7c7.qb)={vdd}
+.ic v(xarr.xr8c0.q)=0 v(xarr.xr8c0.qb)={vdd} v(xarr.xr8c1.q)=0 v(xarr.xr8c1.qb)={vdd} v(xarr.xr8c2.q)=0 v(xarr.xr8c2.qb)={vdd} v(xarr.xr8c3.q)=0 v(xarr.xr8c3.qb)={vdd}
+.ic v(xarr.xr8c4.q)=0 v(xarr.xr8c4.qb)={vdd} v(xarr.xr8c5.q)=0 v(xarr.xr8c5.qb)={vdd} v(xarr.xr8c6.q)=0 v(xarr.xr8c6.qb)={vdd} v(xarr.xr8c7.q)=0 v(xarr.xr8c7.qb)={vdd}
+.ic v(xarr.xr9c0.q)=0 v(xarr.xr9c0.qb)={vdd} v(xarr.xr9c1.q)=0 v(xarr.xr9c1.qb)={vdd} v(xarr.xr9c2.q)=0 v(xarr.xr9c2.qb)={vdd} v(xarr.xr9c3.q)=0 v(xarr.xr9c3.qb)={vdd}
+.ic v(xarr.xr9c4.q)=0 v(xarr.xr9c4.qb)={vdd} v(xarr.xr9c5.q)=0 v(xarr.xr9c5.qb)={vdd} v(xarr.xr9c6.q)=0 v(xarr.xr9c6.qb)={vdd} v(xarr.xr9c7.q)=0 v(xarr.xr9c7.qb)={vdd}
+.ic v(xarr.xr10c0.q)=0 v(xarr.xr10c0.qb)={vdd} v(xarr.xr10c1.q)=0 v(xarr.xr10c1.qb)={vdd} v(xarr.xr10c2.q)=0 v(xarr.xr10c2.qb)={vdd} v(xarr.xr10c3.q)=0 v(xarr.xr10c3.qb)={vdd}
+.ic v(xarr.xr10c4.q)=0 v(xarr.xr10c4.qb)={vdd} v(xarr.xr10c5.q)=0 v(xarr.xr10c5.qb)={vdd} v(xarr.xr10c6.q)=0 v(xarr.xr10c6.qb)={vdd} v(xarr.xr10c7.q)=0 v(xarr.xr10c7.qb)={vdd}
+.ic v(xarr.xr11c0.q)=0 v(xarr.xr11c0.qb)={vdd} v(xarr.xr11c1.q)=0 v(xarr.xr11c1.qb)={vdd} v(xarr.xr11c2.q)=0 v(xarr.xr11c2.qb)={vdd} v(xarr.xr11c3.q)=0 v(xarr.xr11c3.qb)={vdd}
+.ic v(xarr.xr11c4.q)=0 v(xarr.xr11c4.qb)={vdd} v(xarr.xr11c5.q)=0 v(xarr.xr11c5.qb)={vdd} v(xarr.xr11c6.q)=0 v(xarr.xr11c6.qb)={vdd} v(xarr.xr11c7.q)=0 v(xarr.xr11c7.qb)={vdd}
+.ic v(xarr.xr12c0.q)=0 v(xarr.xr12c0.qb)={vdd} v(xarr.xr12c1.q)=0 v(xarr.xr12c1.qb)={vdd} v(xarr.xr12c2.q)=0 v(xarr.xr12c2.qb)={vdd} v(xarr.xr12c3.q)=0 v(xarr.xr12c3.qb)={vdd}
+.ic v(xarr.xr12c4.q)=0 v(xarr.xr12c4.qb)={vdd} v(xarr.xr12c5.q)=0 v(xarr.xr12c5.qb)={vdd} v(xarr.xr12c6.q)=0 v(xarr.xr12c6.qb)={vdd} v(xarr.xr12c7.q)=0 v(xarr.xr12c7.qb)={vdd}
+.ic v(xarr.xr13c0.q)=0 v(xarr.xr13c0.qb)={vdd} v(xarr.xr13c1.q)=0 v(xarr.xr13c1.qb)={vdd} v(xarr.xr13c2.q)=0 v(xarr.xr13c2.qb)={vdd} v(xarr.xr13c3.q)=0 v(xarr.xr13c3.qb)={vdd}
+.ic v(xarr.xr13c4.q)=0 v(xarr.xr13c4.qb)={vdd} v(xarr.xr13c5.q)=0 v(xarr.xr13c5.qb)={vdd} v(xarr.xr13c6.q)=0 v(xarr.xr13c6.qb)={vdd} v(xarr.xr13c7.q)=0 v(xarr.xr13c7.qb)={vdd}
+.ic v(xarr.xr14c0.q)=0 v(xarr.xr14c0.qb)={vdd} v(xarr.xr14c1.q)=0 v(xarr.xr14c1.qb)={vdd} v(xarr.xr14c2.q)=0 v(xarr.xr14c2.qb)={vdd} v(xarr.xr14c3.q)=0 v(xarr.xr14c3.qb)={vdd}
+.ic v(xarr.xr14c4.q)=0 v(xarr.xr14c4.qb)={vdd} v(xarr.xr14c5.q)=0 v(xarr.xr14c5.qb)={vdd} v(xarr.xr14c6.q)=0 v(xarr.xr14c6.qb)={vdd} v(xarr.xr14c7.q)=0 v(xarr.xr14c7.qb)={vdd}
+.ic v(xarr.xr15c0.q)=0 v(xarr.xr15c0.qb)={vdd} v(xarr.xr15c1.q)=0 v(xarr.xr15c1.qb)={vdd} v(xarr.xr15c2.q)=0 v(xarr.xr15c2.qb)={vdd} v(xarr.xr15c3.q)=0 v(xarr.xr15c3.qb)={vdd}
+.ic v(xarr.xr15c4.q)=0 v(xarr.xr15c4.qb)={vdd} v(xarr.xr15c5.q)=0 v(xarr.xr15c5.qb)={vdd} v(xarr.xr15c6.q)=0 v(xarr.xr15c6.qb)={vdd} v(xarr.xr15c7.q)={vdd} v(xarr.xr15c7.qb)=0
 
 *==============================================================================
 * Measures
 *==============================================================================
 
+* KLU solves the extracted core about five times faster than the default
+* solver; the sign-off's reltol of 1e-4 stays, since the margin is judged here.
+.option klu
+
 .control
-save v(RWL) v(Q) v(LAT) v(RBL) v(SO) v(xsel.q) v(xu1.qb) v(xu15.qb) v(VDD)
-tran 50p 28n
+save v(RWL15) v(Q) v(LAT) v(RBL) v(SO) v(xarr.xr15c7.q) v(xarr.xr0c7.qb) v(xarr.xr14c7.qb) v(VDD)
+tran 50p 28n uic
 
 let vsup = v(VDD)[0]
 let half = vsup/2
@@ -152,15 +190,15 @@ let qb_last = -1
 
 * read 1, write 0, read 0
 meas tran t_sense1 when v(LAT)=$&half fall=1 td=2n > /dev/null
-meas tran t_rwl when v(RWL)=$&half rise=1 td=21n > /dev/null
+meas tran t_rwl when v(RWL15)=$&half rise=1 td=21n > /dev/null
 meas tran t_qfall when v(Q)=$&half fall=1 td=21n > /dev/null
 meas tran t_sense0 when v(LAT)=$&half fall=1 td=22n > /dev/null
 meas tran v_rbl1 find v(RBL) at=$&t_sense1 > /dev/null
 meas tran v_rbl0 find v(RBL) at=$&t_sense0 > /dev/null
 meas tran q_read1 find v(Q) at=11n > /dev/null
-meas tran q_cell find v(xsel.q) at=20n > /dev/null
-meas tran qb_first find v(xu1.qb) at=27n > /dev/null
-meas tran qb_last find v(xu15.qb) at=27n > /dev/null
+meas tran q_cell find v(xarr.xr15c7.q) at=20n > /dev/null
+meas tran qb_first find v(xarr.xr0c7.qb) at=27n > /dev/null
+meas tran qb_last find v(xarr.xr14c7.qb) at=27n > /dev/null
 
 * trip of this very sense inverter, mismatch included
 alter rprobe resistance=0.01
