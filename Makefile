@@ -12,7 +12,7 @@ CONFIG    = signoff/davret.toml
 CELLS     = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  = $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells layout stimulus rtl sequencer-tb sequencer-flow macro devices test signoff check clean
+.PHONY: all cells layout png stimulus rtl sequencer-tb sequencer-flow macro devices test signoff check clean
 
 all: cells spice/array_core.spice layout stimulus rtl
 
@@ -49,6 +49,14 @@ build/layout/array_core.gds: layout/array_core.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array_core.tcl > build/layout/magic.log 2>&1 </dev/null
 	@test -s $@ || (tail -20 build/layout/magic.log; exit 1)
+
+# datasheet picture, committed; KLayout's Python module renders it
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+png: doc/array_core.png
+
+doc/array_core.png: build/layout/array_core.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@ --width 800
 
 # ------------------------------------------------------------------------------
 # Bench stimulus
