@@ -106,6 +106,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/array_core.toml
 	signoff run $(CONFIG)
 
 check: test signoff

@@ -96,6 +96,27 @@ Each failure met while the first cut was built is listed below with its cause an
 2.14 Macro transient stopped at fs
    The same collapse stopped the macro bench at fs, 23 us into its long sleep, with a 1 us step limit at reltol 1e-3. A 0.3 us limit runs to the end with no bit error (16.7 minutes of CPU at fs).
 
+2.15 Well ties drawn as tie devices
+   The first tie rows of the drawn core used Magic's ptap and ntap types, which this technology keeps for the ptap1 and ntap1 tie devices. Magic then wrote nBuLay over every NWell that held an ntap, so the extraction found a pnpMPA and none of the 256 bitcell PMOS. The ties are now drawn as substrate and well diffusion (psd and nsd with their contacts).
+
+2.16 Port labels moved off the metal
+   Magic moves a label to space when its metal lies only in a subcell, so the first extraction of the core found no label for the wordlines and supplies. Each label now sits on a short piece of its line drawn again in the top cell.
+
+2.17 First KLayout DRC of the core
+   The kit's deck found the rules below broken, and each was fixed in the layout script.
+
+   - pSD.k: a substrate tie of 0.30 by 0.45 um gives 0.18 um² of pSD. The tie is now 0.45 by 0.60 um.
+   - V1.c and V1.c1: a via sat on the 0.16 um VDDP rail of the read sense, which is now 0.26 um wide.
+   - Gat.a: the sense PMOS gate met its contact pad in a 0.04 um sliver of poly. Gate and pad now share their left-hand edge.
+   - M2.b: the metal pieces under the bitline labels were wider than their lines.
+   - M3.b: the VDD and VSS rails of the tie rows were 0.15 um apart, now 0.23 um.
+
+2.18 Pattern switches missed the extracted storage nodes
+   Signoff renames a probe xdut.x1.n to xdut.x1_n only where the drawn cell is instantiated in the deck itself. In every bench that stores a pattern the core sits one level down (xdut.xarr, inside ``davret_core`` or the hold bench's own subcircuit), and the pattern files are included, so the switches landed on new floating nodes and the checks read vectors that do not exist (126 cells "lost their state" in the hold bench at tt). The pattern generator now names the extracted node, xdut.xarr.xr0c0_q, and every check written by hand against the core must name it the same way. A schematic core (``--schematic``) is no longer reached by these files.
+
+2.19 Read bench on the extracted core too slow
+   With ngspice's default solver one run of the read bench took 10 to 11 minutes on the extracted core (1064 devices and 4474 capacitors). Under KLU its operating point failed with "timestep too small" at full supply. The bench now runs under KLU from the stored data (``uic``) and settles before the first CLK rise. At ss 1.08 V 0 C the two ways agree within 0.3 ps and 0.1 mV (1.0527 and 1.0524 ns, 473.68 and 473.58 mV, extracted), and a run takes about 1 minute.
+
 3. Bench run times
 ==================
 
@@ -118,8 +139,12 @@ The time of one run of each bench is listed below, as measured on this machine w
      - 3 s
    * - ``read``
      - 52 (50 samples at ff, ss at 0 and 70 C)
-     - 8 to 9 s
+     - 57 to 68 s on the extracted core, 8 to 9 s on the first cut's schematic
      - 20 s
+   * - ``core_rbl``
+     - 3 (own configuration of the core)
+     - 37 s
+     -
    * - ``sleep``
      - 5
      - 105 to 121 s
@@ -163,3 +188,80 @@ The points below were seen in scratch decks that are not part of the project, an
 - When the 16 write bitlines and 8 read bitlines precharge together, VDDP dips by about 220 mV at tt and 160 mV at ss for about 100 ps. The dip is charge sharing with the roughly 300 fF on VDDP, and a header of 80 um instead of 30 um still dipped by about 210 mV. A decoupling capacitor of about 1 pF on VDDP would hold it, and it would not leak in retention, where VDDP collapses.
 - The address is not latched, so it must stay stable until the wordlines fall, about 1 ns after CLK fall at ss 1.08 V 0 C. That is the whole hold time of the port table, with no margin. The benches change inputs 2 ns after CLK fall.
 - The header of 10 fingers of 3 um at L = 0.25 um brought VDDP above 0.95 VDD 1.32 ns after FOOT_ON rose at ss 1.08 V 0 C, against the plan's 4 ns, with 300 fF of VDDP and 24 bitlines of 30 fF as load.
+
+5. Drawn core
+=============
+
+The drawn core ``array_core`` holds the 128 bitcells, a tie row above and below the array and one read sense at the foot of each column. It is drawn by ``layout/array_core.tcl`` under the kit's ordinary logic rules and built into ``build/layout`` by ``make layout``. Its area is 1434.7 um² (figure ``array_core.area_um2`` of ``signoff run signoff/array_core.toml``), or 11.2 um² per bit. A picture of it is ``doc/array_core.png`` (``make png``).
+
+.. image:: array_core.png
+
+5.1 Bitcell
+-----------
+
+The bitcell is 4.92 um wide and 1.70 um tall (8.36 um²). Its diffusion runs in five vertical columns, which are the read stack, the left access and pull-down, the two pull-ups in the column's NWell and the right pull-down and access. The two halves of the latch are turned half a turn against each other, and the rows alternate in orientation, so every contact on a row edge (VSS, VVSS, VDD and the three bitlines) is shared by the rows on either side. The metal layers are used as given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Direction
+     - Nets
+   * - Metal1
+     - local
+     - Q, QB, contact pads
+   * - Metal2
+     - vertical
+     - RBL, VSS, WBL, VDD, WBLB, and short stubs up to Metal3
+   * - Metal3
+     - horizontal
+     - WWL, RWL, VVSS straps
+
+5.2 Straps and ties
+-------------------
+
+A VVSS strap on Metal3 runs along every row boundary and serves the pull-downs of the two rows beside it. The 17 straps are joined by a 0.4 um Metal2 strap along the right-hand edge, where the footer connects, and VVSS touches no substrate tie. The row drivers sit on the left-hand edge, where the wordlines are labelled, and the write columns above the top edge, where the bitlines end.
+
+The tie rows hold a substrate tie under each column's VSS line and a well tie in each column's NWell under its VDD line. No N+ area of the array therefore lies more than about 15 um from a substrate tie (LU.b), and no P+ area in an NWell more than about 15 um from a well tie (LU.a). The read sense has its own NWell on VDDP, 1.81 um from the array's NWell on VDD (NW.b1 asks for 1.80 um), with an N+ tie strip along its foot. Its NMOS stack lies 0.4 um from the lower tie row.
+
+5.3 Read sense
+--------------
+
+The read sense is drawn at the bitcell pitch in five bands. From the top they hold the NMOS stack of the sense inverter, its 1.5 um PMOS, the keeper (W 0.15 um, L 1 um), the 1 um precharge PMOS and the NWell tie strip. RBL takes every connection on the left-hand side of the band, SO and VDDP those on the right, and PRE_N runs on Metal3 across the eight columns.
+
+5.4 Checks and extracted figures
+--------------------------------
+
+``signoff run signoff/array_core.toml`` passed whole with the kit's KLayout DRC at zero violations, an LVS match, the extraction and the core's own row. That row, the RBL margin of the core alone 4.5 ns after RWL15 rises, was 474.95 mV at its worst corner (ss 1.08 V 0 C, extracted). The planted fault ``vvss_strap_gap`` cuts the lower VVSS strap of every bitcell at the column boundaries, and LVS catches it (112 pull-down sources lost from VVSS). The LU.a and LU.b distances above are taken from the drawing and are not yet measured by a script of the project's own.
+
+The read bench takes column 7 (farthest from the row drivers) and row 15 (farthest from the read sense) from the extracted core, with the rest of the array as load. Its figures are compared in the table below with those of the first cut's schematic, whose array carried estimated wire loads. The extracted figures come from ``signoff sim signoff/davret.toml read`` at ``--corner ss_1p08V_0C --samples 0`` and at ``--corner ff_1p32V_70C --samples 5``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic, estimated wire loads
+     - Extracted core
+   * - ``t_access_ns``
+     - ss 1.08 V 0 C
+     - 0.804
+     - 1.052
+   * - ``t_access_ns``
+     - ss 1.08 V 70 C
+     - 0.788
+     - 1.022
+   * - ``margin_mv``
+     - ss 1.08 V 0 C
+     - 471.6
+     - 473.6
+   * - ``margin_mv``, mismatch minimum
+     - ff 1.32 V 70 C
+     - 478 (50 samples)
+     - 489.9 (5 samples)
+   * - ``margin_mv``, no mismatch
+     - ff 1.32 V 70 C
+     -
+     - 495.0
+
+The access time rises by 0.25 ns, inside the 0.3 ns that the plan allowed for extraction. The extracted wiring is far heavier than the estimates, with 16.5 fF on RBL7 (6.4 fF estimated), 21.5 fF on WWL15 and 13.6 fF on RWL15 (4.8 fF each estimated), coupling included. The read-1 margin barely moves, since the keeper holds RBL7 at VDDP through the read phase.

@@ -9,7 +9,7 @@ davret plan review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation. A second review of the plan added the cases S1 to S3. S2 and S3 were run on the built design, and S1 waits for the drawn core. Each finding is listed below with its failing case, its severity, the fix taken and the test or run in this project that would fail if the fault came back.
+The plan was reviewed before design work by reading and hand calculation, with no simulation. A second review of the plan added the cases S1 to S3, which were run on the built design. Each finding is listed below with its failing case, its severity, the fix taken and the test or run in this project that would fail if the fault came back.
 
 .. list-table::
    :header-rows: 1
@@ -83,8 +83,8 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - S1
      - Only the leaf cells are drawn and checked, so a tiled array with a wrong mirror offset (a WWL touching the next RWL, a broken VVSS) passes every bench.
      - serious
-     - The whole drawn core (array, RBL precharge and keepers) is to be listed as a drawn block with its own DRC, LVS and extraction, and the read bench is to take its critical column and worst row from that extraction.
-     - Not built yet: no layout exists. Listed in ``signoff/pending``.
+     - The whole drawn core (array, RBL precharge and keepers) is listed as a drawn block with its own DRC, LVS and extraction, and the read bench takes its critical column and worst row from that extraction.
+     - ``signoff/array_core.toml`` (DRC, LVS, own row ``core_rbl_margin``); planted fault ``vvss_strap_gap``, caught by LVS; ``read`` bench on the extracted core.
    * - S2
      - No pin shows RETAIN. A host that stops CLK when READY falls leaves the sequencer in DRAIN, with footer and header on, and the sleep current far above its limit.
      - serious
