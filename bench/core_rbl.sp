@@ -99,29 +99,41 @@ rprobe probe RBL7 1e15
 * Stored data
 *==============================================================================
 
-* Column 7 reads 1: its row-15 cell holds 1 (RD off) and the fifteen others
-* hold 0, so their stacks leak into RBL7. Column 6 reads 0: its row-15 cell
-* holds 0 and the others hold 1. The remaining columns hold 0.
-.ic v(xarr.xr15c7.q)={vdd} v(xarr.xr15c7.qb)=0 v(xarr.xr15c6.q)=0 v(xarr.xr15c6.qb)={vdd}
-.ic v(xarr.xr15c0.q)=0 v(xarr.xr15c0.qb)={vdd} v(xarr.xr15c1.q)=0 v(xarr.xr15c1.qb)={vdd}
-.ic v(xarr.xr15c2.q)=0 v(xarr.xr15c2.qb)={vdd} v(xarr.xr15c3.q)=0 v(xarr.xr15c3.qb)={vdd}
-.ic v(xarr.xr15c4.q)=0 v(xarr.xr15c4.qb)={vdd} v(xarr.xr15c5.q)=0 v(xarr.xr15c5.qb)={vdd}
-.ic v(xarr.xr0c7.q)=0  v(xarr.xr0c7.qb)={vdd}  v(xarr.xr1c7.q)=0  v(xarr.xr1c7.qb)={vdd}
-.ic v(xarr.xr2c7.q)=0  v(xarr.xr2c7.qb)={vdd}  v(xarr.xr3c7.q)=0  v(xarr.xr3c7.qb)={vdd}
-.ic v(xarr.xr4c7.q)=0  v(xarr.xr4c7.qb)={vdd}  v(xarr.xr5c7.q)=0  v(xarr.xr5c7.qb)={vdd}
-.ic v(xarr.xr6c7.q)=0  v(xarr.xr6c7.qb)={vdd}  v(xarr.xr7c7.q)=0  v(xarr.xr7c7.qb)={vdd}
-.ic v(xarr.xr8c7.q)=0  v(xarr.xr8c7.qb)={vdd}  v(xarr.xr9c7.q)=0  v(xarr.xr9c7.qb)={vdd}
-.ic v(xarr.xr10c7.q)=0 v(xarr.xr10c7.qb)={vdd} v(xarr.xr11c7.q)=0 v(xarr.xr11c7.qb)={vdd}
-.ic v(xarr.xr12c7.q)=0 v(xarr.xr12c7.qb)={vdd} v(xarr.xr13c7.q)=0 v(xarr.xr13c7.qb)={vdd}
-.ic v(xarr.xr14c7.q)=0 v(xarr.xr14c7.qb)={vdd}
-.ic v(xarr.xr0c6.q)={vdd}  v(xarr.xr0c6.qb)=0  v(xarr.xr1c6.q)={vdd}  v(xarr.xr1c6.qb)=0
-.ic v(xarr.xr2c6.q)={vdd}  v(xarr.xr2c6.qb)=0  v(xarr.xr3c6.q)={vdd}  v(xarr.xr3c6.qb)=0
-.ic v(xarr.xr4c6.q)={vdd}  v(xarr.xr4c6.qb)=0  v(xarr.xr5c6.q)={vdd}  v(xarr.xr5c6.qb)=0
-.ic v(xarr.xr6c6.q)={vdd}  v(xarr.xr6c6.qb)=0  v(xarr.xr7c6.q)={vdd}  v(xarr.xr7c6.qb)=0
-.ic v(xarr.xr8c6.q)={vdd}  v(xarr.xr8c6.qb)=0  v(xarr.xr9c6.q)={vdd}  v(xarr.xr9c6.qb)=0
-.ic v(xarr.xr10c6.q)={vdd} v(xarr.xr10c6.qb)=0 v(xarr.xr11c6.q)={vdd} v(xarr.xr11c6.qb)=0
-.ic v(xarr.xr12c6.q)={vdd} v(xarr.xr12c6.qb)=0 v(xarr.xr13c6.q)={vdd} v(xarr.xr13c6.qb)=0
-.ic v(xarr.xr14c6.q)={vdd} v(xarr.xr14c6.qb)=0
+* Column 7 reads 1. Its row-15 cell holds 1 (RD off) and the fifteen others
+* hold 0, so their stacks leak into RBL7. Column 6 reads 0, as its row-15 cell
+* holds 0 and the others hold 1. Every cell of the other columns holds 0.
+.ic v(xarr.xr0c0.q)=0 v(xarr.xr0c0.qb)={vdd} v(xarr.xr0c1.q)=0 v(xarr.xr0c1.qb)={vdd} v(xarr.xr0c2.q)=0 v(xarr.xr0c2.qb)={vdd} v(xarr.xr0c3.q)=0 v(xarr.xr0c3.qb)={vdd}
+.ic v(xarr.xr0c4.q)=0 v(xarr.xr0c4.qb)={vdd} v(xarr.xr0c5.q)=0 v(xarr.xr0c5.qb)={vdd} v(xarr.xr0c6.q)={vdd} v(xarr.xr0c6.qb)=0 v(xarr.xr0c7.q)=0 v(xarr.xr0c7.qb)={vdd}
+.ic v(xarr.xr1c0.q)=0 v(xarr.xr1c0.qb)={vdd} v(xarr.xr1c1.q)=0 v(xarr.xr1c1.qb)={vdd} v(xarr.xr1c2.q)=0 v(xarr.xr1c2.qb)={vdd} v(xarr.xr1c3.q)=0 v(xarr.xr1c3.qb)={vdd}
+.ic v(xarr.xr1c4.q)=0 v(xarr.xr1c4.qb)={vdd} v(xarr.xr1c5.q)=0 v(xarr.xr1c5.qb)={vdd} v(xarr.xr1c6.q)={vdd} v(xarr.xr1c6.qb)=0 v(xarr.xr1c7.q)=0 v(xarr.xr1c7.qb)={vdd}
+.ic v(xarr.xr2c0.q)=0 v(xarr.xr2c0.qb)={vdd} v(xarr.xr2c1.q)=0 v(xarr.xr2c1.qb)={vdd} v(xarr.xr2c2.q)=0 v(xarr.xr2c2.qb)={vdd} v(xarr.xr2c3.q)=0 v(xarr.xr2c3.qb)={vdd}
+.ic v(xarr.xr2c4.q)=0 v(xarr.xr2c4.qb)={vdd} v(xarr.xr2c5.q)=0 v(xarr.xr2c5.qb)={vdd} v(xarr.xr2c6.q)={vdd} v(xarr.xr2c6.qb)=0 v(xarr.xr2c7.q)=0 v(xarr.xr2c7.qb)={vdd}
+.ic v(xarr.xr3c0.q)=0 v(xarr.xr3c0.qb)={vdd} v(xarr.xr3c1.q)=0 v(xarr.xr3c1.qb)={vdd} v(xarr.xr3c2.q)=0 v(xarr.xr3c2.qb)={vdd} v(xarr.xr3c3.q)=0 v(xarr.xr3c3.qb)={vdd}
+.ic v(xarr.xr3c4.q)=0 v(xarr.xr3c4.qb)={vdd} v(xarr.xr3c5.q)=0 v(xarr.xr3c5.qb)={vdd} v(xarr.xr3c6.q)={vdd} v(xarr.xr3c6.qb)=0 v(xarr.xr3c7.q)=0 v(xarr.xr3c7.qb)={vdd}
+.ic v(xarr.xr4c0.q)=0 v(xarr.xr4c0.qb)={vdd} v(xarr.xr4c1.q)=0 v(xarr.xr4c1.qb)={vdd} v(xarr.xr4c2.q)=0 v(xarr.xr4c2.qb)={vdd} v(xarr.xr4c3.q)=0 v(xarr.xr4c3.qb)={vdd}
+.ic v(xarr.xr4c4.q)=0 v(xarr.xr4c4.qb)={vdd} v(xarr.xr4c5.q)=0 v(xarr.xr4c5.qb)={vdd} v(xarr.xr4c6.q)={vdd} v(xarr.xr4c6.qb)=0 v(xarr.xr4c7.q)=0 v(xarr.xr4c7.qb)={vdd}
+.ic v(xarr.xr5c0.q)=0 v(xarr.xr5c0.qb)={vdd} v(xarr.xr5c1.q)=0 v(xarr.xr5c1.qb)={vdd} v(xarr.xr5c2.q)=0 v(xarr.xr5c2.qb)={vdd} v(xarr.xr5c3.q)=0 v(xarr.xr5c3.qb)={vdd}
+.ic v(xarr.xr5c4.q)=0 v(xarr.xr5c4.qb)={vdd} v(xarr.xr5c5.q)=0 v(xarr.xr5c5.qb)={vdd} v(xarr.xr5c6.q)={vdd} v(xarr.xr5c6.qb)=0 v(xarr.xr5c7.q)=0 v(xarr.xr5c7.qb)={vdd}
+.ic v(xarr.xr6c0.q)=0 v(xarr.xr6c0.qb)={vdd} v(xarr.xr6c1.q)=0 v(xarr.xr6c1.qb)={vdd} v(xarr.xr6c2.q)=0 v(xarr.xr6c2.qb)={vdd} v(xarr.xr6c3.q)=0 v(xarr.xr6c3.qb)={vdd}
+.ic v(xarr.xr6c4.q)=0 v(xarr.xr6c4.qb)={vdd} v(xarr.xr6c5.q)=0 v(xarr.xr6c5.qb)={vdd} v(xarr.xr6c6.q)={vdd} v(xarr.xr6c6.qb)=0 v(xarr.xr6c7.q)=0 v(xarr.xr6c7.qb)={vdd}
+.ic v(xarr.xr7c0.q)=0 v(xarr.xr7c0.qb)={vdd} v(xarr.xr7c1.q)=0 v(xarr.xr7c1.qb)={vdd} v(xarr.xr7c2.q)=0 v(xarr.xr7c2.qb)={vdd} v(xarr.xr7c3.q)=0 v(xarr.xr7c3.qb)={vdd}
+.ic v(xarr.xr7c4.q)=0 v(xarr.xr7c4.qb)={vdd} v(xarr.xr7c5.q)=0 v(xarr.xr7c5.qb)={vdd} v(xarr.xr7c6.q)={vdd} v(xarr.xr7c6.qb)=0 v(xarr.xr7c7.q)=0 v(xarr.xr7c7.qb)={vdd}
+.ic v(xarr.xr8c0.q)=0 v(xarr.xr8c0.qb)={vdd} v(xarr.xr8c1.q)=0 v(xarr.xr8c1.qb)={vdd} v(xarr.xr8c2.q)=0 v(xarr.xr8c2.qb)={vdd} v(xarr.xr8c3.q)=0 v(xarr.xr8c3.qb)={vdd}
+.ic v(xarr.xr8c4.q)=0 v(xarr.xr8c4.qb)={vdd} v(xarr.xr8c5.q)=0 v(xarr.xr8c5.qb)={vdd} v(xarr.xr8c6.q)={vdd} v(xarr.xr8c6.qb)=0 v(xarr.xr8c7.q)=0 v(xarr.xr8c7.qb)={vdd}
+.ic v(xarr.xr9c0.q)=0 v(xarr.xr9c0.qb)={vdd} v(xarr.xr9c1.q)=0 v(xarr.xr9c1.qb)={vdd} v(xarr.xr9c2.q)=0 v(xarr.xr9c2.qb)={vdd} v(xarr.xr9c3.q)=0 v(xarr.xr9c3.qb)={vdd}
+.ic v(xarr.xr9c4.q)=0 v(xarr.xr9c4.qb)={vdd} v(xarr.xr9c5.q)=0 v(xarr.xr9c5.qb)={vdd} v(xarr.xr9c6.q)={vdd} v(xarr.xr9c6.qb)=0 v(xarr.xr9c7.q)=0 v(xarr.xr9c7.qb)={vdd}
+.ic v(xarr.xr10c0.q)=0 v(xarr.xr10c0.qb)={vdd} v(xarr.xr10c1.q)=0 v(xarr.xr10c1.qb)={vdd} v(xarr.xr10c2.q)=0 v(xarr.xr10c2.qb)={vdd} v(xarr.xr10c3.q)=0 v(xarr.xr10c3.qb)={vdd}
+.ic v(xarr.xr10c4.q)=0 v(xarr.xr10c4.qb)={vdd} v(xarr.xr10c5.q)=0 v(xarr.xr10c5.qb)={vdd} v(xarr.xr10c6.q)={vdd} v(xarr.xr10c6.qb)=0 v(xarr.xr10c7.q)=0 v(xarr.xr10c7.qb)={vdd}
+.ic v(xarr.xr11c0.q)=0 v(xarr.xr11c0.qb)={vdd} v(xarr.xr11c1.q)=0 v(xarr.xr11c1.qb)={vdd} v(xarr.xr11c2.q)=0 v(xarr.xr11c2.qb)={vdd} v(xarr.xr11c3.q)=0 v(xarr.xr11c3.qb)={vdd}
+.ic v(xarr.xr11c4.q)=0 v(xarr.xr11c4.qb)={vdd} v(xarr.xr11c5.q)=0 v(xarr.xr11c5.qb)={vdd} v(xarr.xr11c6.q)={vdd} v(xarr.xr11c6.qb)=0 v(xarr.xr11c7.q)=0 v(xarr.xr11c7.qb)={vdd}
+.ic v(xarr.xr12c0.q)=0 v(xarr.xr12c0.qb)={vdd} v(xarr.xr12c1.q)=0 v(xarr.xr12c1.qb)={vdd} v(xarr.xr12c2.q)=0 v(xarr.xr12c2.qb)={vdd} v(xarr.xr12c3.q)=0 v(xarr.xr12c3.qb)={vdd}
+.ic v(xarr.xr12c4.q)=0 v(xarr.xr12c4.qb)={vdd} v(xarr.xr12c5.q)=0 v(xarr.xr12c5.qb)={vdd} v(xarr.xr12c6.q)={vdd} v(xarr.xr12c6.qb)=0 v(xarr.xr12c7.q)=0 v(xarr.xr12c7.qb)={vdd}
+.ic v(xarr.xr13c0.q)=0 v(xarr.xr13c0.qb)={vdd} v(xarr.xr13c1.q)=0 v(xarr.xr13c1.qb)={vdd} v(xarr.xr13c2.q)=0 v(xarr.xr13c2.qb)={vdd} v(xarr.xr13c3.q)=0 v(xarr.xr13c3.qb)={vdd}
+.ic v(xarr.xr13c4.q)=0 v(xarr.xr13c4.qb)={vdd} v(xarr.xr13c5.q)=0 v(xarr.xr13c5.qb)={vdd} v(xarr.xr13c6.q)={vdd} v(xarr.xr13c6.qb)=0 v(xarr.xr13c7.q)=0 v(xarr.xr13c7.qb)={vdd}
+.ic v(xarr.xr14c0.q)=0 v(xarr.xr14c0.qb)={vdd} v(xarr.xr14c1.q)=0 v(xarr.xr14c1.qb)={vdd} v(xarr.xr14c2.q)=0 v(xarr.xr14c2.qb)={vdd} v(xarr.xr14c3.q)=0 v(xarr.xr14c3.qb)={vdd}
+.ic v(xarr.xr14c4.q)=0 v(xarr.xr14c4.qb)={vdd} v(xarr.xr14c5.q)=0 v(xarr.xr14c5.qb)={vdd} v(xarr.xr14c6.q)={vdd} v(xarr.xr14c6.qb)=0 v(xarr.xr14c7.q)=0 v(xarr.xr14c7.qb)={vdd}
+.ic v(xarr.xr15c0.q)=0 v(xarr.xr15c0.qb)={vdd} v(xarr.xr15c1.q)=0 v(xarr.xr15c1.qb)={vdd} v(xarr.xr15c2.q)=0 v(xarr.xr15c2.qb)={vdd} v(xarr.xr15c3.q)=0 v(xarr.xr15c3.qb)={vdd}
+.ic v(xarr.xr15c4.q)=0 v(xarr.xr15c4.qb)={vdd} v(xarr.xr15c5.q)=0 v(xarr.xr15c5.qb)={vdd} v(xarr.xr15c6.q)=0 v(xarr.xr15c6.qb)={vdd} v(xarr.xr15c7.q)={vdd} v(xarr.xr15c7.qb)=0
 
 *==============================================================================
 * Measures

@@ -129,7 +129,7 @@ rprobe probe RBL 1e15
 *==============================================================================
 
 * The selected cell (row 15, column 7) holds 1 (RD off). Every other cell holds
-* 0, so the fifteen other stacks on RBL conduct as soon as RWL leaks.
+* 0, so the fifteen other stacks on RBL have RD on and leak through RA.
 .ic v(xarr.xr0c0.q)=0 v(xarr.xr0c0.qb)={vdd} v(xarr.xr0c1.q)=0 v(xarr.xr0c1.qb)={vdd} v(xarr.xr0c2.q)=0 v(xarr.xr0c2.qb)={vdd} v(xarr.xr0c3.q)=0 v(xarr.xr0c3.qb)={vdd}
 .ic v(xarr.xr0c4.q)=0 v(xarr.xr0c4.qb)={vdd} v(xarr.xr0c5.q)=0 v(xarr.xr0c5.qb)={vdd} v(xarr.xr0c6.q)=0 v(xarr.xr0c6.qb)={vdd} v(xarr.xr0c7.q)=0 v(xarr.xr0c7.qb)={vdd}
 .ic v(xarr.xr1c0.q)=0 v(xarr.xr1c0.qb)={vdd} v(xarr.xr1c1.q)=0 v(xarr.xr1c1.qb)={vdd} v(xarr.xr1c2.q)=0 v(xarr.xr1c2.qb)={vdd} v(xarr.xr1c3.q)=0 v(xarr.xr1c3.qb)={vdd}
@@ -167,8 +167,10 @@ rprobe probe RBL 1e15
 * Measures
 *==============================================================================
 
-* KLU solves the extracted core about five times faster than the default
-* solver; the sign-off's reltol of 1e-4 stays, since the margin is judged here.
+* KLU runs the extracted core about ten times faster than the default solver,
+* but its operating point fails with the whole core at full supply. The run
+* starts from the stored data (uic) and settles before CLK rises at 2 ns. The
+* sign-off's reltol of 1e-4 stays, since the margin is judged here.
 .option klu
 
 .control
