@@ -301,7 +301,8 @@ for {set col 0} {$col < $COLS} {incr col} {
     getcell ac_rsense child 0 0 parent $x 0
 }
 
-# bitlines to the top edge, where the write columns and the row ports are
+# Bitlines run up to the top edge, where the write columns connect, and the
+# VSS and VDD lines into the upper tie row.
 set top [expr {$height + 1.4}]
 for {set col 0} {$col < $COLS} {incr col} {
     set x [expr {$col * $W}]
