@@ -12,9 +12,9 @@ CONFIG    = signoff/davret.toml
 CELLS     = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  = $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells stimulus rtl sequencer-tb sequencer-flow macro devices test signoff check clean
+.PHONY: all cells layout png stimulus rtl sequencer-tb sequencer-flow macro devices test signoff check clean
 
-all: cells spice/array16x8.spice stimulus rtl
+all: cells spice/array_core.spice layout stimulus rtl
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -33,8 +33,30 @@ build/cells/%.spice: cells/%.sch
 # Generated array
 # ------------------------------------------------------------------------------
 
-spice/array16x8.spice: scripts/gen_array.py
+spice/array_core.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py > $@
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/array_core.gds
+
+build/layout/array_core.gds: layout/array_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array_core.tcl > build/layout/magic.log 2>&1 </dev/null
+	@test -s $@ || (tail -20 build/layout/magic.log; exit 1)
+
+# datasheet picture, committed; KLayout's Python module renders it
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+png: doc/array_core.png
+
+doc/array_core.png: build/layout/array_core.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@ --width 800
 
 # ------------------------------------------------------------------------------
 # Bench stimulus
@@ -84,6 +106,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/array_core.toml
 	signoff run $(CONFIG)
 
 check: test signoff
