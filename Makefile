@@ -12,7 +12,7 @@ CONFIG    = signoff/davret.toml
 CELLS     = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  = $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells layout png stimulus rtl sequencer-tb sequencer-flow macro devices test signoff check clean
+.PHONY: all cells layout layout-rules png stimulus rtl sequencer-tb sequencer-flow macro devices test signoff check clean
 
 all: cells spice/array_core.spice layout stimulus rtl
 
@@ -57,6 +57,10 @@ png: doc/array_core.png
 
 doc/array_core.png: build/layout/array_core.gds scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@ --width 800
+
+# own check of LU.b and the wide-line spacing rules
+layout-rules:
+	$(PYTHON_EXE) scripts/layout_rules.py build/layout/array_core.gds array_core
 
 # ------------------------------------------------------------------------------
 # Bench stimulus
@@ -105,9 +109,12 @@ test: all
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run whole, even when the first one fails.
 signoff: all
-	signoff run signoff/array_core.toml
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run signoff/array_core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 check: test signoff
 
