@@ -48,7 +48,7 @@ xdec a0 a1 a2 a3 clk we re acc_en pre_en hold
 + wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
 + rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wclk lat pre_n vddp 0 decoder
++ wclk lat pre_n inlat inlat_n vddp 0 decoder
 
 *------------------------------------------------------------------------------
 * Array and column loads
@@ -92,6 +92,9 @@ crwl15 rwl15 0 9f
 cwclk  wclk  0 12f
 clat   lat   0 10f
 cpre   pre_n 0 36f
+* 8 data latches on INLAT and INLAT_N, with their column wire
+cinl   inlat   0 10f
+cinln  inlat_n 0 13f
 
 .control
 save v(vdd) v(clk) v(lat) v(pre_n)

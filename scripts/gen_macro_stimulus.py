@@ -2,7 +2,7 @@
 # =============================================================================
 # gen_macro_stimulus.py : pin waveforms and read checks, macro and wake
 # =============================================================================
-"""Types out the PWL sources and read checks of the macro bench and the wake bench."""
+"""Types out the PWL sources and read checks of the macro, wake and inputs benches."""
 
 import sys
 from pathlib import Path
@@ -16,6 +16,8 @@ START = 20e-9           # first cycle, after the supply ramp
 OUTPUT_DELAY = 100e-12  # sequencer output after CLK fall, as in d_cosim
 SHORT_SLEEP = 2e-6
 LONG_SLEEP = 1e-3
+CAPTURE_SETUP = 1.0e-9  # inputs bench: valid from this long before CLK rise
+CAPTURE_HOLD = 0.3e-9   # until this long after it
 
 MACRO_PINS = ["rst_n", "sleep", "we", "re"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
 SEQUENCER_OUTPUTS = ["acc_en", "iso_n", "pre_en", "foot_on", "ready"]
@@ -28,6 +30,7 @@ class Stimulus:
         self.pins = {name: [(0.0, float(name in high))] for name in pins}
         self.checks = []    # (time, word, expected value)
         self.marks = []     # (name, time)
+        self.words = {}     # contents written by captured accesses
 
     def set(self, name, value, at):
         points = self.pins[name]
@@ -51,6 +54,35 @@ class Stimulus:
         rise = start + PERIOD / 2
         self.clock += [(rise, 0.0), (rise + EDGE, 1.0), (start + PERIOD, 1.0), (start + PERIOD + EDGE, 0.0)]
         self.time = start + PERIOD
+
+    def tick(self):
+        """One clock cycle with every pin left as it is."""
+        rise = self.time + PERIOD / 2
+        self.clock += [(rise, 0.0), (rise + EDGE, 1.0), (self.time + PERIOD, 1.0), (self.time + PERIOD + EDGE, 0.0)]
+        self.time += PERIOD
+
+    def captured(self, address, write=None, read=False, setup=CAPTURE_SETUP, hold=CAPTURE_HOLD):
+        """One access whose inputs are valid only from the setup edge to the hold edge.
+
+        Outside that window every input carries its complement, so a capture
+        a little early or late takes the wrong row, data and command. An input
+        whose value changes from the last access moves to the new complement
+        halfway between the hold edge and the setup edge, so every input moves
+        at both edges."""
+        start = self.time
+        rise = start + PERIOD / 2
+        values = {"we": float(write is not None), "re": float(read)}
+        values.update({f"a{bit}": float(address >> bit & 1) for bit in range(4)})
+        values.update({f"d{bit}": float((write or 0) >> bit & 1) for bit in range(BITS)})
+        for name, value in values.items():
+            self.set(name, 1.0 - value, rise - setup - (PERIOD - setup - hold) / 2)
+            self.set(name, value, rise - setup)
+            self.set(name, 1.0 - value, rise + hold)
+        self.tick()
+        if read:
+            self.checks.append((self.time + PERIOD / 2 - 200e-12, address, self.words[address]))
+        if write is not None:
+            self.words[address] = write
 
     def read_back(self, words, expected):
         """Each read is checked just before the next CLK rise, so Q is held across the precharge."""
@@ -126,6 +158,38 @@ def build_wake():
     return stimulus
 
 
+# Rows in complementary pairs (0 and 15, 1 and 14, 3 and 12, 7 and 8), one
+# address bit changing from each write to the next. No word is 00 or FF, and
+# no word is its partner's complement, so a capture of the complement address
+# or of the complement data reads back wrong.
+INPUT_WRITES = [(0, 0xA3), (1, 0x35), (3, 0x96), (7, 0x4E), (15, 0x6C), (14, 0xD1), (12, 0x2B), (8, 0xE8)]
+INPUT_READS = [15, 0, 14, 1, 12, 3, 8, 7]
+
+
+def build_inputs(setup=CAPTURE_SETUP, hold=CAPTURE_HOLD):
+    """Every input valid only between the setup and hold edges of each access.
+
+    The sequencer's outputs are held in ACTIVE by the deck."""
+    first_address, first_word = INPUT_WRITES[0]
+    pins = ["we", "re"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
+    high = ["re"] + [f"a{bit}" for bit in range(4) if not first_address >> bit & 1]
+    high += [f"d{bit}" for bit in range(BITS) if not first_word >> bit & 1]
+    stimulus = Stimulus(pins, high=high)
+    stimulus.tick()
+
+    for address, word in INPUT_WRITES:
+        stimulus.captured(address, write=word, setup=setup, hold=hold)
+    for address in INPUT_READS:
+        stimulus.captured(address, read=True, setup=setup, hold=hold)
+
+    # a write straight after a read, then reads of that row and of its partner
+    stimulus.captured(0, write=0x69, setup=setup, hold=hold)
+    stimulus.captured(0, read=True, setup=setup, hold=hold)
+    stimulus.captured(15, read=True, setup=setup, hold=hold)
+    stimulus.tick()
+    return stimulus
+
+
 def pwl(name, points, node):
     body = " ".join(f"{time * 1e9:.4f}n " + ("{vdd}" if value else "0") for time, value in points)
     lines, line = [], f"v{name} {node} 0 pwl("
@@ -159,6 +223,7 @@ def write(stimulus, folder, bench):
 def main(folder):
     write(build(), Path(folder), "macro")
     write(build_wake(), Path(folder), "wake")
+    write(build_inputs(), Path(folder), "inputs")
 
 
 if __name__ == "__main__":

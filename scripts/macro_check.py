@@ -11,9 +11,9 @@ COLUMNS = ["clk", "sleep", "ready"] + [f"q{bit}" for bit in range(8)] + ["foot_o
 
 
 class Trace:
-    """One wrdata file: a time and a value column for each vector, in COLUMNS order."""
+    """One wrdata file: a time and a value column for each vector, in the order of columns."""
 
-    def __init__(self, path):
+    def __init__(self, path, columns=COLUMNS):
         rows = []
         for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
             words = line.split()
@@ -23,13 +23,13 @@ class Trace:
                 values = [float(word) for word in words]
             except ValueError:
                 raise ValueError(f"{path}:{number}: not a row of numbers") from None
-            if len(values) != 2 * len(COLUMNS):
-                raise ValueError(f"{path}:{number}: {len(values)} columns, expected {2 * len(COLUMNS)}")
+            if len(values) != 2 * len(columns):
+                raise ValueError(f"{path}:{number}: {len(values)} columns, expected {2 * len(columns)}")
             rows.append(values)
         if len(rows) < 2:
             raise ValueError(f"{path}: no waveform")
         self.time = [row[0] for row in rows]
-        self.signals = {name: [row[2 * index + 1] for row in rows] for index, name in enumerate(COLUMNS)}
+        self.signals = {name: [row[2 * index + 1] for row in rows] for index, name in enumerate(columns)}
 
     def at(self, name, when):
         """Linear interpolation of a signal at a time inside the run."""

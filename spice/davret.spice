@@ -21,7 +21,7 @@ xhdr HDR_N VDDP VDD header
 xdec A0 A1 A2 A3 CLK WE RE ACC_EN PRE_EN WL_HOLD WWL0 WWL1 WWL2 WWL3 WWL4
 + WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1
 + RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14
-+ RWL15 WCLK LAT PRE_N VDDP VSS decoder
++ RWL15 WCLK LAT PRE_N INLAT INLAT_N VDDP VSS decoder
 
 * array and sleep footer
 xarr WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12
@@ -34,8 +34,8 @@ xfoot FOOT_ON VVSS VSS footer
 * write and read columns
 xper D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 WBL0 WBL1 WBL2 WBL3
 + WBL4 WBL5 WBL6 WBL7 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 RBL0
-+ RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 WCLK PRE_N LAT ISO_N VDDP VDD VSS
-+ periphery
++ RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 WCLK PRE_N LAT ISO_N VDDP VDD VSS INLAT
++ INLAT_N periphery
 
 * VDDP rail along decoder and columns (estimated wire load)
 cvddp VDDP VSS 60f

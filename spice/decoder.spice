@@ -6,14 +6,26 @@
 + WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7
 + RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WCLK LAT PRE_N VDDP VSS
++ WCLK LAT PRE_N INLAT INLAT_N VDDP VSS
+
+*------------------------------------------------------------------------------
+* Input latches, open while CLK, WCLK and RCLK are all low
+*------------------------------------------------------------------------------
+* INLAT also runs to the eight data latches in the periphery.
+xinclk CLK WCLK RCLK INLAT INLAT_N VDDP VSS inclock
+xla0   A0 INLAT INLAT_N a0_q VDDP VSS inlatch
+xla1   A1 INLAT INLAT_N a1_q VDDP VSS inlatch
+xla2   A2 INLAT INLAT_N a2_q VDDP VSS inlatch
+xla3   A3 INLAT INLAT_N a3_q VDDP VSS inlatch
+xlwe   WE INLAT INLAT_N we_q VDDP VSS inlatch
+xlre   RE INLAT INLAT_N re_q VDDP VSS inlatch
 
 *------------------------------------------------------------------------------
 * Predecoders and phase logic
 *------------------------------------------------------------------------------
-xlow   A0 A1 pa0 pa1 pa2 pa3 VDDP VSS predecoder
-xhigh  A2 A3 pb0 pb1 pb2 pb3 VDDP VSS predecoder
-xphase CLK WE RE ACC_EN PRE_EN WCLK RCLK LAT PRE_N VDDP VSS phase
+xlow   a0_q a1_q pa0 pa1 pa2 pa3 VDDP VSS predecoder
+xhigh  a2_q a3_q pb0 pb1 pb2 pb3 VDDP VSS predecoder
+xphase CLK we_q re_q ACC_EN PRE_EN WCLK RCLK LAT PRE_N VDDP VSS phase
 
 *------------------------------------------------------------------------------
 * Row drivers (PA from A1 A0, PB from A3 A2)
@@ -40,6 +52,7 @@ xrow15 pa3 pb3 WCLK RCLK WL_HOLD WWL15 RWL15 VDDP VSS rowdriver
 *------------------------------------------------------------------------------
 * Lines along 16 rows at 2.5 um pitch are 40 um at 0.2 fF/um (8 fF). LAT and
 * PRE_N run along 8 columns at 3 um pitch (5 fF), and WCLK runs both ways.
+* INLAT and INLAT_N run past the six latches here (3 fF) before the columns.
 cwpa0   pa0   VSS 8f
 cwpa1   pa1   VSS 8f
 cwpa2   pa2   VSS 8f
@@ -52,5 +65,7 @@ cwwclk  WCLK  VSS 13f
 cwrclk  RCLK  VSS 8f
 cwlat   LAT   VSS 5f
 cwpre   PRE_N VSS 5f
+cwinl   INLAT   VSS 3f
+cwinln  INLAT_N VSS 3f
 
 .ends decoder

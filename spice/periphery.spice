@@ -4,17 +4,27 @@
 .subckt periphery D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 WBL0 WBL1
 + WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6
 + WBLB7 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 WCLK PRE_N LAT ISO_N VDDP VDD
-+ VSS
++ VSS INLAT INLAT_N
+
+* data latches, open while CLK, WCLK and RCLK are all low
+xld0 D0 INLAT INLAT_N d0_q VDDP VSS inlatch
+xld1 D1 INLAT INLAT_N d1_q VDDP VSS inlatch
+xld2 D2 INLAT INLAT_N d2_q VDDP VSS inlatch
+xld3 D3 INLAT INLAT_N d3_q VDDP VSS inlatch
+xld4 D4 INLAT INLAT_N d4_q VDDP VSS inlatch
+xld5 D5 INLAT INLAT_N d5_q VDDP VSS inlatch
+xld6 D6 INLAT INLAT_N d6_q VDDP VSS inlatch
+xld7 D7 INLAT INLAT_N d7_q VDDP VSS inlatch
 
 * write columns
-xw0 D0 WCLK PRE_N WBL0 WBLB0 VDDP VSS wcol
-xw1 D1 WCLK PRE_N WBL1 WBLB1 VDDP VSS wcol
-xw2 D2 WCLK PRE_N WBL2 WBLB2 VDDP VSS wcol
-xw3 D3 WCLK PRE_N WBL3 WBLB3 VDDP VSS wcol
-xw4 D4 WCLK PRE_N WBL4 WBLB4 VDDP VSS wcol
-xw5 D5 WCLK PRE_N WBL5 WBLB5 VDDP VSS wcol
-xw6 D6 WCLK PRE_N WBL6 WBLB6 VDDP VSS wcol
-xw7 D7 WCLK PRE_N WBL7 WBLB7 VDDP VSS wcol
+xw0 d0_q WCLK PRE_N WBL0 WBLB0 VDDP VSS wcol
+xw1 d1_q WCLK PRE_N WBL1 WBLB1 VDDP VSS wcol
+xw2 d2_q WCLK PRE_N WBL2 WBLB2 VDDP VSS wcol
+xw3 d3_q WCLK PRE_N WBL3 WBLB3 VDDP VSS wcol
+xw4 d4_q WCLK PRE_N WBL4 WBLB4 VDDP VSS wcol
+xw5 d5_q WCLK PRE_N WBL5 WBLB5 VDDP VSS wcol
+xw6 d6_q WCLK PRE_N WBL6 WBLB6 VDDP VSS wcol
+xw7 d7_q WCLK PRE_N WBL7 WBLB7 VDDP VSS wcol
 
 * read columns
 xr0 RBL0 PRE_N LAT ISO_N Q0 VDDP VDD VSS rcol
@@ -31,5 +41,7 @@ cwclk  WCLK   VSS 4.8f
 cpren  PRE_N  VSS 4.8f
 clat   LAT    VSS 4.8f
 cison  ISO_N  VSS 4.8f
+cinl   INLAT   VSS 4.8f
+cinln  INLAT_N VSS 4.8f
 
 .ends periphery

@@ -1,0 +1,130 @@
+# =============================================================================
+# test_inputs_check.py : tests of the inputs bench's judge and stimulus
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import gen_macro_stimulus  # noqa: E402
+import inputs_check  # noqa: E402
+
+VDD = 1.2
+NS = 1e-9
+
+
+def level(time, changes):
+    """A logic level from (time, high) changes, each a 100 ps ramp."""
+    value = 0.0
+    for start, high in changes:
+        target = VDD if high else 0.0
+        if time >= start + 0.1 * NS:
+            value = target
+        elif time >= start:
+            value = value + (target - value) * (time - start) / (0.1 * NS)
+    return value
+
+
+def write_trace(path, words, stop=40.0):
+    """CLK rises at 10, 20 and 30 ns; Q takes each word at its time in ns."""
+    clock = []
+    for rise in (10, 20, 30):
+        clock += [(rise * NS, True), ((rise + 5) * NS, False)]
+    lines = []
+    for step in range(0, int(stop * 10) + 1):
+        time = step * 0.1 * NS
+        values = [level(time, clock)]
+        for bit in range(8):
+            values.append(level(time, [(when * NS, word >> bit & 1) for when, word in words]))
+        lines.append(" ".join(f"{time:.6e} {value:.6e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+    return inputs_check.Trace(path, inputs_check.COLUMNS)
+
+
+def test_known_reads_and_settle(tmp_path):
+    # Q moves 0.8 ns after the rise at 10 ns and 1.3 ns after the one at 20 ns.
+    trace = write_trace(tmp_path / "inputs.dat", [(10.8, 0xA3), (21.3, 0x5C)])
+    figures = inputs_check.judge(trace, [(19.8 * NS, 0, 0xA3), (29.8 * NS, 15, 0x5C)], VDD)
+    assert figures["input_errors"] == 0
+    # the 50% point of the second ramp lies 1.35 ns after CLK's 50% point at 20.05 ns
+    assert figures["q_settle_ns"] == pytest.approx(1.3, abs=0.01)
+
+
+def test_later_settle_wins_in_either_order(tmp_path):
+    early_then_late = write_trace(tmp_path / "a.dat", [(10.8, 0xA3), (21.3, 0x5C)])
+    late_then_early = write_trace(tmp_path / "b.dat", [(11.3, 0xA3), (20.8, 0x5C)])
+    checks = [(19.8 * NS, 0, 0xA3), (29.8 * NS, 15, 0x5C)]
+    assert inputs_check.judge(early_then_late, checks, VDD)["q_settle_ns"] == pytest.approx(1.3, abs=0.01)
+    assert inputs_check.judge(late_then_early, checks, VDD)["q_settle_ns"] == pytest.approx(1.3, abs=0.01)
+
+
+def test_every_wrong_bit_counts_both_ways(tmp_path):
+    trace = write_trace(tmp_path / "inputs.dat", [(10.8, 0xA3), (21.3, 0x5C)])
+    assert inputs_check.judge(trace, [(19.8 * NS, 0, 0xA2)], VDD)["input_errors"] == 1
+    assert inputs_check.judge(trace, [(29.8 * NS, 0, 0x5D)], VDD)["input_errors"] == 1
+    figures = inputs_check.judge(trace, [(19.8 * NS, 0, 0x5C), (29.8 * NS, 15, 0xA3)], VDD)
+    assert figures["input_errors"] == 16
+    assert "q_settle_ns" not in figures
+
+
+def test_read_past_the_end_counts_as_errors(tmp_path):
+    trace = write_trace(tmp_path / "inputs.dat", [(10.8, 0xA3)], stop=25.0)
+    figures = inputs_check.judge(trace, [(19.8 * NS, 0, 0xA3), (29.8 * NS, 15, 0x5C)], VDD)
+    assert figures["input_errors"] == 8
+
+
+def test_read_before_any_clock_fails(tmp_path):
+    trace = write_trace(tmp_path / "inputs.dat", [(10.8, 0xA3)])
+    with pytest.raises(ValueError):
+        inputs_check.judge(trace, [(5 * NS, 0, 0x00)], VDD)
+
+
+def test_garbled_or_missing_trace_fails(tmp_path):
+    path = tmp_path / "inputs.dat"
+    path.write_text("0 0 1 1\n1 1 2 2\n")
+    with pytest.raises(ValueError):
+        inputs_check.Trace(path, inputs_check.COLUMNS)
+    path.write_text("")
+    with pytest.raises(ValueError):
+        inputs_check.Trace(path, inputs_check.COLUMNS)
+    with pytest.raises(FileNotFoundError):
+        inputs_check.Trace(tmp_path / "absent.dat", inputs_check.COLUMNS)
+
+
+def test_committed_expectations_match_the_writes():
+    checks, _marks = inputs_check.read_expect(Path(__file__).resolve().parent.parent / "bench" / "inputs_expect.txt")
+    written = dict(gen_macro_stimulus.INPUT_WRITES)
+    assert [word for _, word, _ in checks] == gen_macro_stimulus.INPUT_READS + [0, 15]
+    assert [value for _, _, value in checks] == [written[word] for word in gen_macro_stimulus.INPUT_READS] + [0x69, 0x6C]
+
+
+def test_every_input_moves_at_both_edges():
+    stimulus = gen_macro_stimulus.build_inputs()
+    rises = [time for time, value in stimulus.clock[1::2] if value == 0.0][1:-1]
+    assert len(rises) == 19
+    for name, points in stimulus.pins.items():
+        starts = {round(time / NS, 4) for time, _ in points[1::2]}
+        for rise in rises:
+            assert round((rise - 1.0 * NS) / NS, 4) in starts, (name, rise)
+            assert round((rise + 0.3 * NS) / NS, 4) in starts, (name, rise)
+
+
+def test_inputs_hold_valid_values_only_inside_the_window():
+    stimulus = gen_macro_stimulus.build_inputs()
+    points = stimulus.pins["a0"]
+
+    def value(time):
+        last = points[0][1]
+        for when, level_value in points:
+            if when <= time:
+                last = level_value
+        return last
+
+    # first access writes row 0, so A0 is 0 inside its window and 1 outside it
+    rise = 35 * NS
+    assert value(rise - 1.05 * NS) == 1.0
+    assert value(rise - 0.85 * NS) == 0.0
+    assert value(rise + 0.25 * NS) == 0.0
+    assert value(rise + 0.45 * NS) == 1.0
