@@ -40,9 +40,10 @@ spice/array16x8.spice: scripts/gen_array.py
 # Bench stimulus
 # ------------------------------------------------------------------------------
 
-stimulus: bench/macro_stimulus.spice bench/wake_stimulus.spice bench/pattern_force.spice
+stimulus: bench/macro_stimulus.spice bench/wake_stimulus.spice bench/inputs_stimulus.spice bench/pattern_force.spice
 
-bench/macro_stimulus.spice bench/macro_expect.txt bench/wake_stimulus.spice bench/wake_expect.txt: scripts/gen_macro_stimulus.py scripts/gen_pattern.py
+bench/macro_stimulus.spice bench/macro_expect.txt bench/wake_stimulus.spice bench/wake_expect.txt \
+bench/inputs_stimulus.spice bench/inputs_expect.txt: scripts/gen_macro_stimulus.py scripts/gen_pattern.py
 	$(PYTHON) scripts/gen_macro_stimulus.py bench
 
 bench/pattern_force.spice bench/pattern_check.spice bench/pattern_save.spice: scripts/gen_pattern.py

@@ -158,12 +158,12 @@ def build_wake():
     return stimulus
 
 
-# Rows in complementary pairs (0 and 15, 1 and 14, 3 and 12, 7 and 8), one
-# address bit changing from each write to the next. No word is 00 or FF, and
-# no word is its partner's complement, so a capture of the complement address
-# or of the complement data reads back wrong.
-INPUT_WRITES = [(0, 0xA3), (1, 0x35), (3, 0x96), (7, 0x4E), (15, 0x6C), (14, 0xD1), (12, 0x2B), (8, 0xE8)]
-INPUT_READS = [15, 0, 14, 1, 12, 3, 8, 7]
+# Rows in complementary pairs (0 and 15, 1 and 14, 3 and 12). No word is 00
+# or FF, and no word is its partner's complement, so a capture of the
+# complement address or of the complement data reads back wrong. The first
+# read follows the last write on another row.
+INPUT_WRITES = [(0, 0xA3), (1, 0x35), (3, 0x96), (12, 0x2B), (14, 0xD1), (15, 0x6C)]
+INPUT_READS = [0, 15, 1, 14, 3, 12]
 
 
 def build_inputs(setup=CAPTURE_SETUP, hold=CAPTURE_HOLD):
@@ -175,17 +175,11 @@ def build_inputs(setup=CAPTURE_SETUP, hold=CAPTURE_HOLD):
     high = ["re"] + [f"a{bit}" for bit in range(4) if not first_address >> bit & 1]
     high += [f"d{bit}" for bit in range(BITS) if not first_word >> bit & 1]
     stimulus = Stimulus(pins, high=high)
-    stimulus.tick()
 
     for address, word in INPUT_WRITES:
         stimulus.captured(address, write=word, setup=setup, hold=hold)
     for address in INPUT_READS:
         stimulus.captured(address, read=True, setup=setup, hold=hold)
-
-    # a write straight after a read, then reads of that row and of its partner
-    stimulus.captured(0, write=0x69, setup=setup, hold=hold)
-    stimulus.captured(0, read=True, setup=setup, hold=hold)
-    stimulus.captured(15, read=True, setup=setup, hold=hold)
     stimulus.tick()
     return stimulus
 

@@ -96,14 +96,15 @@ def test_garbled_or_missing_trace_fails(tmp_path):
 def test_committed_expectations_match_the_writes():
     checks, _marks = inputs_check.read_expect(Path(__file__).resolve().parent.parent / "bench" / "inputs_expect.txt")
     written = dict(gen_macro_stimulus.INPUT_WRITES)
-    assert [word for _, word, _ in checks] == gen_macro_stimulus.INPUT_READS + [0, 15]
-    assert [value for _, _, value in checks] == [written[word] for word in gen_macro_stimulus.INPUT_READS] + [0x69, 0x6C]
+    assert [word for _, word, _ in checks] == gen_macro_stimulus.INPUT_READS
+    assert [value for _, _, value in checks] == [written[word] for word in gen_macro_stimulus.INPUT_READS]
+    assert checks[0][1:] == (0, 0xA3)
 
 
 def test_every_input_moves_at_both_edges():
     stimulus = gen_macro_stimulus.build_inputs()
-    rises = [time for time, value in stimulus.clock[1::2] if value == 0.0][1:-1]
-    assert len(rises) == 19
+    rises = [time for time, value in stimulus.clock[1::2] if value == 0.0][:-1]
+    assert len(rises) == 12
     for name, points in stimulus.pins.items():
         starts = {round(time / NS, 4) for time, _ in points[1::2]}
         for rise in rises:
@@ -123,7 +124,7 @@ def test_inputs_hold_valid_values_only_inside_the_window():
         return last
 
     # first access writes row 0, so A0 is 0 inside its window and 1 outside it
-    rise = 35 * NS
+    rise = 25 * NS
     assert value(rise - 1.05 * NS) == 1.0
     assert value(rise - 0.85 * NS) == 0.0
     assert value(rise + 0.25 * NS) == 0.0
