@@ -70,9 +70,10 @@ cready  ready  0 10f
 * Run
 *==============================================================================
 
-* logic levels only, as in the macro bench
+* Logic levels only, as in the macro bench. The step is held to 50 ps: with
+* 100 ps steps the ff corner stops with "timestep too small" in a precharge.
 .option reltol=1e-3 klu
-.tran 0.1n {t_stop}
+.tran 0.1n {t_stop} 0 0.05n
 
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)

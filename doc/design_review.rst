@@ -9,7 +9,7 @@ davret plan review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation. A second review of the plan added the cases S1 to S3. S2 and S3 were run on the built design, and S1 waits for the drawn core. Each finding is listed below with its failing case, its severity, the fix taken and the test or run in this project that would fail if the fault came back.
+The plan was reviewed before design work by reading and hand calculation, with no simulation. A second review of the plan added the cases S1 to S3. S2 and S3 were run on the built design, and S1 waits for the drawn core. A review of the first cut added D1. Each finding is listed below with its failing case, its severity, the fix taken and the test or run in this project that would fail if the fault came back.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +95,8 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - moderate
      - The case holds: at ss 1.08 V 0 C the macro bench ends its 1 ms sleep with VDDP at 749 mV, against 91 mV at the DC retention point. A wake bench now starts from that DC point (VDDP, VVSS and the bitlines where their leakages settle, the pattern held by bench switches that open at 1 ns), steps the sequencer's outputs at the CLK falls of WAKE and ACTIVE, and reads every word. At ss 0 C it wakes from VDDP at 91 mV with no bit error, in 18.4 ns.
      - ``wake`` bench, own row ``settled_wake`` at every corner.
+   * - D1
+     - A, D, WE and RE feed the row gates and write drivers directly, so they must hold until the wordlines fall, about 1 ns after CLK fall at ss 1.08 V 0 C. A host that launches them from flip-flops on the same CLK rise changes the address during the access.
+     - serious
+     - Fourteen input latches on VDDP capture A, D, WE and RE at CLK rise. One enable, the NOR of CLK, WCLK and RCLK, keeps them shut from CLK rise until both wordline clocks are low, so a new address never reaches a row gate while a wordline is still falling. The port table asks for 1.0 ns of setup and 0.3 ns of hold.
+     - ``inputs`` bench at every corner, own row ``input_capture``: every input is valid only from 1.0 ns before to 0.3 ns after CLK rise and carries its complement outside that window.

@@ -8,7 +8,7 @@ The whole macro runs at transistor level in ngspice. The leaf cells are xschem s
 
 ```
           A[3:0] WE RE CLK                         SLEEP RST_N
-               |                                      |
+               | input latches                        |
    +-----------v-----------+  ACC_EN PRE_EN   +-------v---------+
    | decoder + phase       |<-----------------| sequencer (SV,  |
    | WWL[15:0] RWL[15:0]   |  WL_HOLD         | d_cosim)        |--> READY
@@ -23,7 +23,7 @@ The whole macro runs at transistor level in ngspice. The leaf cells are xschem s
    | wcol x 8     |  | rcol x 8 (VDDP): precharge, keeper,     |
    | (VDDP)       |  | skewed inverter, latch; isolation (VDD) |--> Q[7:0]
    +--^-----------+  +-----------------------------------------+
-      D[7:0]
+      D[7:0], input latches
 ```
 
 ## 2. Retention technique
@@ -69,10 +69,10 @@ The macro's pins are listed in the table below. Inputs are stable from 1 ns befo
 | Pin | Direction | Description |
 |---|---|---|
 | CLK | input | 100 MHz clock, 50% duty; access while high, precharge while low |
-| A[3:0] | input | word address |
-| D[7:0] | input | write data |
-| WE | input | write enable; a write takes priority over a read |
-| RE | input | read enable |
+| A[3:0] | input | word address, captured at CLK rise |
+| D[7:0] | input | write data, captured at CLK rise |
+| WE | input | write enable, captured at CLK rise; a write takes priority over a read |
+| RE | input | read enable, captured at CLK rise |
 | Q[7:0] | output | read data, valid from the access time after CLK rise until the next read; may show 1 before the access time; 0 while isolated |
 | SLEEP | input | retention request, sampled at CLK fall |
 | RST_N | input | sequencer reset, active low, asynchronous assert |
