@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CLK}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=nlp_s0}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDP}
-T {NOR3 pull-up: opens the latches, not timed, so three in series at 2 um; CLK falls first and sits at the rail} 40 -70 0 0 0.2 0.2 {}
+T {NOR3 pull-up: opening is not timed, so three in series at 2 um, CLK (first to fall) at the rail} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=NLP1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=nlp_s0}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=RCLK}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=INLAT}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=WCLK}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=VSS}
-T {WCLK and RCLK only hold the latches shut once CLK is high, half width} 1240 -70 0 0 0.2 0.2 {}
+T {WCLK and RCLK only keep the latches shut after CLK falls, half width} 1240 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=NLN2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=INLAT}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=RCLK}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l25 lab=VDDP}
 C {lab_pin.sym} -20 300 0 0 {name=l26 lab=INLAT}
 C {lab_pin.sym} 20 330 0 1 {name=l27 lab=INLAT_N}
 C {lab_pin.sym} 20 300 0 1 {name=l28 lab=VDDP}
-T {complement: 14 clocked PMOS of 0.6 um and wire, about 25 fF; its rise ends the hold window} 40 230 0 0 0.2 0.2 {}
+T {complement: 14 clocked PMOS of 0.6 um and wire, about 25 fF, whose rise ends the hold window} 40 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=ILN w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l29 lab=INLAT_N}
 C {lab_pin.sym} 280 300 0 0 {name=l30 lab=INLAT}

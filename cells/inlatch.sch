@@ -15,7 +15,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=D}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=dp_s}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDP}
-T {input stage: clocked inverter, twice minimum, so D reaches x in well under the 0.3 ns hold at ss} 40 -70 0 0 0.2 0.2 {}
+T {input stage: two in series at twice minimum, as strong as a minimum inverter into the small node x} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MCP w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=dp_s}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=INLAT_N}

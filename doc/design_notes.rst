@@ -96,6 +96,12 @@ Each failure met while the first cut was built is listed below with its cause an
 2.14 Macro transient stopped at fs
    The same collapse stopped the macro bench at fs, 23 us into its long sleep, with a 1 us step limit at reltol 1e-3. A 0.3 us limit runs to the end with no bit error (16.7 minutes of CPU at fs).
 
+2.15 Inputs bench stopped at ff
+   At ff 1.32 V 70 C the inputs bench stopped with "timestep too small" on a node of the control buffers, 1.7 ns after a CLK fall, in the precharge that follows the fifth read. Without KLU it stopped at the same instant. reltol 1e-4 ran to the end in 352 s of CPU, and a 50 ps step limit at reltol 1e-3 ran to the end in 197 s, so the bench holds its step to 50 ps.
+
+2.16 Scratch deck at the wrong supply
+   A copy of a sign-off run deck that was cut short after its ``.tran`` line lost the supply parameter that the run appends at its end, so it ran at the deck's own 1.2 V. At ss it passed a setup that failed at 1.08 V. Scratch decks are now written from the bench and run through ``signoff sim`` with a scratch configuration.
+
 3. Bench run times
 ==================
 
@@ -144,6 +150,10 @@ The time of one run of each bench is listed below, as measured on this machine w
      - 1
      - 45 to 50 s (two cores)
      -
+   * - ``inputs``
+     - 5
+     - INPUTS_CPU
+     -
    * - ``decoder``
      - none (block bench)
      - about 100 s
@@ -161,5 +171,53 @@ The macro bench misses the plan's 10 minute budget by up to a factor of 2.1, so 
 The points below were seen in scratch decks that are not part of the project, and no row judges them yet.
 
 - When the 16 write bitlines and 8 read bitlines precharge together, VDDP dips by about 220 mV at tt and 160 mV at ss for about 100 ps. The dip is charge sharing with the roughly 300 fF on VDDP, and a header of 80 um instead of 30 um still dipped by about 210 mV. A decoupling capacitor of about 1 pF on VDDP would hold it, and it would not leak in retention, where VDDP collapses.
-- The address is not latched, so it must stay stable until the wordlines fall, about 1 ns after CLK fall at ss 1.08 V 0 C. That is the whole hold time of the port table, with no margin. The benches change inputs 2 ns after CLK fall.
 - The header of 10 fingers of 3 um at L = 0.25 um brought VDDP above 0.95 VDD 1.32 ns after FOOT_ON rose at ss 1.08 V 0 C, against the plan's 4 ns, with 300 fF of VDDP and 24 bitlines of 30 fF as load.
+
+5. Input capture
+================
+
+A, D, WE and RE pass through fourteen latches (``inlatch``) on VDDP. Each latch is a clocked inverter into an inverter, with a minimum clocked inverter as keeper. One enable pair, INLAT and INLAT_N from ``inclock``, drives all fourteen. INLAT is the NOR of CLK, WCLK and RCLK, so the latches close at CLK rise and open only once both wordline clocks are low again. A new address therefore reaches the row gates only after WCLK and RCLK have shut them, and new data reaches the write drivers only after WCLK has turned off their stacks. No latch device sits on VDD, so in retention the latches collapse with VDDP and add nothing to the sleep current. They lose their contents there, which is harmless because the wordline clamps hold every wordline low until ACTIVE.
+
+The setup is set by the enable latches in ``phase``, which close at CLK rise like the input latches and must see the new WE and RE through the input latch, the write-enable inverter and the enable NAND before they do. The hold is the delay from CLK to INLAT_N rising, less the latch's own input delay. Both were found by scratch runs of the inputs bench with four writes and four reads, in which the valid window of every input was narrowed from one side and the other edge kept at its port-table value. The figures below are schematic, from ``signoff sim`` with a scratch configuration that includes the project's, and each is bracketed by the last passing and the first failing run.
+
+.. list-table:: Setup and hold of A, D, WE and RE, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Setup before CLK rise
+     - Hold after CLK rise
+     - Target
+   * - ss 1.08 V 0 C
+     - 0.62 to 0.68 ns
+     - 0.04 to 0.08 ns
+     - 1.0 ns and 0.3 ns
+   * - ff 1.32 V 70 C
+     - 0.22 to 0.30 ns
+     - 0.04 to 0.08 ns
+     - 1.0 ns and 0.3 ns
+
+Edges are measured at the start of each source ramp, before the bench's input and clock buffers, which are alike. In a run with 0.5 ns of setup at ss and 1.2 V, the read enable reached the enable latch in ``phase`` only 0.07 ns before that latch closed, and at 1.08 V every read of that run came back wrong. The setup therefore has about 0.3 ns of margin at ss 1.08 V 0 C, and the hold about 0.2 ns at both corners.
+
+The inputs bench itself holds every input at its valid value only from 1.0 ns before to 0.3 ns after CLK rise, and drives the complement outside that window, so every input moves at both edges. It writes three pairs of complementary rows with words that are neither complements nor copies of their partners, then reads them back across rows, with Q checked 0.2 ns before the next CLK rise. The results of its runs are given below (``signoff sim signoff/davret.toml inputs --corner C``, schematic).
+
+.. list-table:: Inputs bench, schematic
+   :header-rows: 1
+
+   * - Corner
+     - ``input_errors``
+     - Latest Q settling after CLK rise (``q_settle_ns``)
+   * - tt 1.2 V 27 C
+     - TT_E
+     - TT_Q
+   * - ss 1.08 V 0 C
+     - SS_E
+     - SS_Q
+   * - ff 1.32 V 70 C
+     - FF_E
+     - FF_Q
+   * - sf 1.08 V 70 C
+     - SF_E
+     - SF_Q
+   * - fs 1.08 V 70 C
+     - FS_E
+     - FS_Q

@@ -46,9 +46,12 @@ The table below gives each row of the specification with its limit and the value
 | Whole-macro pattern, bit errors | every corner | 0 | 0 |
 | VVSS start-up, 10 ms from ACTIVE | every corner | within 20 mV | within 0.06 mV |
 | Reads after a wake from the DC retention point (own row) | every corner | 0 | 0 |
+| Reads with inputs valid only from 1.0 ns before to 0.3 ns after CLK rise (own row) | every corner | 0 | 0, see below |
 | Model against extracted RBL margin | ff 70 C | within 15% | not built |
 | Data retention voltage (stretch) | tt, 100 samples | at most 0.55 V | 120 mV |
 | Wake time (stretch) | ss 1.08 V 0 C | at most 20 ns | 18.3 ns |
+
+The input capture row was added after that run. Its value comes from `signoff sim signoff/davret.toml inputs --corner C` at each of the five corners, on the schematic.
 
 The retention point itself, from the sleep bench's DC analysis in the same run, is given in the next table. VVSS stays between 0.19 V and 0.30 V at every corner, and VDDP collapses to within 0.1 V of VSS.
 
@@ -64,7 +67,7 @@ The sequencer's self-checking bench and reset test in Icarus report no failure a
 
 ## 4. Ports
 
-The macro's pins are listed in the table below. Inputs are stable from 1 ns before CLK rises until 1 ns after CLK falls.
+The macro's pins are listed in the table below. A, D, WE and RE are captured at CLK rise by input latches on VDDP, so a host may launch them from flip-flops on the same rising edge. They must be valid from 1.0 ns before CLK rise (setup) until 0.3 ns after it (hold), the edges at which the inputs bench moves them at every corner. Scratch runs of that bench measured a setup of SETUP_FIGS and a hold of HOLD_FIGS (schematic, design notes section 5).
 
 | Pin | Direction | Description |
 |---|---|---|
