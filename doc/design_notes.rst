@@ -152,7 +152,7 @@ The time of one run of each bench is listed below, as measured on this machine w
      -
    * - ``inputs``
      - 5
-     - INPUTS_CPU
+     - 190 to 205 s (242 s at ff with more runs beside it)
      -
    * - ``decoder``
      - none (block bench)
@@ -178,7 +178,7 @@ The points below were seen in scratch decks that are not part of the project, an
 
 A, D, WE and RE pass through fourteen latches (``inlatch``) on VDDP. Each latch is a clocked inverter into an inverter, with a minimum clocked inverter as keeper. One enable pair, INLAT and INLAT_N from ``inclock``, drives all fourteen. INLAT is the NOR of CLK, WCLK and RCLK, so the latches close at CLK rise and open only once both wordline clocks are low again. A new address therefore reaches the row gates only after WCLK and RCLK have shut them, and new data reaches the write drivers only after WCLK has turned off their stacks. No latch device sits on VDD, so in retention the latches collapse with VDDP and add nothing to the sleep current. They lose their contents there, which is harmless because the wordline clamps hold every wordline low until ACTIVE.
 
-The setup is set by the enable latches in ``phase``, which close at CLK rise like the input latches and must see the new WE and RE through the input latch, the write-enable inverter and the enable NAND before they do. The hold is the delay from CLK to INLAT_N rising, less the latch's own input delay. Both were found by scratch runs of the inputs bench with four writes and four reads, in which the valid window of every input was narrowed from one side and the other edge kept at its port-table value. The figures below are schematic, from ``signoff sim`` with a scratch configuration that includes the project's, and each is bracketed by the last passing and the first failing run.
+The setup is set by the enable latches in ``phase``, which close at CLK rise like the input latches and must see the new WE and RE through the input latch, the write-enable inverter and the enable NAND before they do. The hold is the delay from CLK to INLAT_N rising, less the latch's own input delay. Both were found by scratch runs of the inputs bench with four writes and four reads, in which the valid window of every input was narrowed from one side and the other edge kept at its port-table value. The figures below are schematic, from ``signoff sim`` with a scratch configuration that includes the project's, and each is bracketed by the last passing and the first failing run. The ss runs used the bench's first step limit of 100 ps and the ff runs its present 50 ps (item 2.15).
 
 .. list-table:: Setup and hold of A, D, WE and RE, schematic
    :header-rows: 1
@@ -207,17 +207,17 @@ The inputs bench itself holds every input at its valid value only from 1.0 ns be
      - ``input_errors``
      - Latest Q settling after CLK rise (``q_settle_ns``)
    * - tt 1.2 V 27 C
-     - TT_E
-     - TT_Q
+     - 0
+     - 1.23 ns
    * - ss 1.08 V 0 C
-     - SS_E
-     - SS_Q
+     - 0
+     - 1.91 ns
    * - ff 1.32 V 70 C
-     - FF_E
-     - FF_Q
+     - 0
+     - 0.92 ns
    * - sf 1.08 V 70 C
-     - SF_E
-     - SF_Q
+     - 0
+     - 1.58 ns
    * - fs 1.08 V 70 C
-     - FS_E
-     - FS_Q
+     - 0
+     - 1.55 ns

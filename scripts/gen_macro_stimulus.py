@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# gen_macro_stimulus.py : pin waveforms and read checks, macro and wake
+# gen_macro_stimulus.py : pin waveforms and read checks of the core benches
 # =============================================================================
 """Types out the PWL sources and read checks of the macro, wake and inputs benches."""
 

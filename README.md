@@ -67,7 +67,7 @@ The sequencer's self-checking bench and reset test in Icarus report no failure a
 
 ## 4. Ports
 
-The macro's pins are listed in the table below. A, D, WE and RE are captured at CLK rise by input latches on VDDP, so a host may launch them from flip-flops on the same rising edge. They must be valid from 1.0 ns before CLK rise (setup) until 0.3 ns after it (hold), the edges at which the inputs bench moves them at every corner. Scratch runs of that bench measured a setup of SETUP_FIGS and a hold of HOLD_FIGS (schematic, design notes section 5).
+The macro's pins are listed in the table below. A, D, WE and RE are captured at CLK rise by input latches on VDDP, so a host may launch them from flip-flops on the same rising edge. They must be valid from 1.0 ns before CLK rise until 0.3 ns after it, the edges at which the inputs bench moves them at every corner.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -81,6 +81,13 @@ The macro's pins are listed in the table below. A, D, WE and RE are captured at 
 | RST_N | input | sequencer reset, active low, asynchronous assert |
 | READY | output | high while the macro accepts accesses |
 | VDD, VSS | supply | 1.08 V to 1.32 V; VSS is the substrate |
+
+The input timing is given in the table below. The measured figures come from scratch runs of the inputs bench in which the valid window was narrowed from one side at a time, and each lies between a passing and a failing run (schematic, design notes section 5).
+
+| Parameter | Required | Measured, ss 1.08 V 0 C | Measured, ff 1.32 V 70 C |
+|---|---|---|---|
+| Setup of A, D, WE, RE before CLK rise | 1.0 ns | 0.62 to 0.68 ns | 0.22 to 0.30 ns |
+| Hold of A, D, WE, RE after CLK rise | 0.3 ns | 0.04 to 0.08 ns | 0.04 to 0.08 ns |
 
 CLK must keep running through the fourth falling edge that samples SLEEP high, which is the edge that enters RETAIN. READY falls at the first of those edges, so a host must not take READY low as the signal to stop CLK. CLK may then stop low, and restarts with the wake request. READY rises at the second falling edge after SLEEP is sampled low.
 
