@@ -117,6 +117,12 @@ Each failure met while the first cut was built is listed below with its cause an
 2.19 Read bench on the extracted core too slow
    With ngspice's default solver one run of the read bench took 10 to 11 minutes on the extracted core (1064 devices and 4474 capacitors). Under KLU its operating point failed with "timestep too small" at full supply. The bench now runs under KLU from the stored data (``uic``) and settles before the first CLK rise. At ss 1.08 V 0 C the two ways agree within 0.3 ps and 0.1 mV (1.0527 and 1.0524 ns, 473.68 and 473.58 mV, extracted), and a run takes about 1 minute.
 
+2.20 Inputs bench stopped at ff
+   At ff 1.32 V 70 C the inputs bench stopped with "timestep too small" on a node of the control buffers, 1.7 ns after a CLK fall, in the precharge that follows the fifth read. Without KLU it stopped at the same instant. reltol 1e-4 ran to the end in 352 s of CPU, and a 50 ps step limit at reltol 1e-3 ran to the end in 197 s, so the bench holds its step to 50 ps.
+
+2.21 Scratch deck at the wrong supply
+   A copy of a sign-off run deck that was cut short after its ``.tran`` line lost the supply parameter that the run appends at its end, so it ran at the deck's own 1.2 V. At ss it passed a setup that failed at 1.08 V. Scratch decks are now written from the bench and run through ``signoff sim`` with a scratch configuration.
+
 3. Bench run times
 ==================
 
@@ -169,6 +175,10 @@ The time of one run of each bench is listed below, as measured on this machine w
      - 1
      - 45 to 50 s (two cores)
      -
+   * - ``inputs``
+     - 5
+     - 190 to 205 s (242 s at ff with more runs beside it)
+     -
    * - ``decoder``
      - none (block bench)
      - about 100 s
@@ -186,11 +196,11 @@ The macro bench misses the plan's 10 minute budget by up to a factor of 2.1, so 
 The points below were seen in scratch decks that are not part of the project, and no row judges them yet.
 
 - When the 16 write bitlines and 8 read bitlines precharge together, VDDP dips by about 220 mV at tt and 160 mV at ss for about 100 ps. The dip is charge sharing with the roughly 300 fF on VDDP, and a header of 80 um instead of 30 um still dipped by about 210 mV. A decoupling capacitor of about 1 pF on VDDP would hold it, and it would not leak in retention, where VDDP collapses.
-- The address is not latched, so it must stay stable until the wordlines fall, about 1 ns after CLK fall at ss 1.08 V 0 C. That is the whole hold time of the port table, with no margin. The benches change inputs 2 ns after CLK fall.
 - The header of 10 fingers of 3 um at L = 0.25 um brought VDDP above 0.95 VDD 1.32 ns after FOOT_ON rose at ss 1.08 V 0 C, against the plan's 4 ns, with 300 fF of VDDP and 24 bitlines of 30 fF as load.
 
 5. Drawn core
-=============
+======
+
 
 The drawn core ``array_core`` holds the 128 bitcells, a tie row above and below the array and one read sense at the foot of each column. It is drawn by ``layout/array_core.tcl`` under the kit's ordinary logic rules and built into ``build/layout`` by ``make layout``. Its area is 1434.7 um² (figure ``array_core.area_um2`` of ``signoff run signoff/array_core.toml``), or 11.2 um² per bit. A picture of it is ``doc/array_core.png`` (``make png``).
 
@@ -265,3 +275,52 @@ The read bench takes column 7 (farthest from the row drivers) and row 15 (farthe
      - 495.0
 
 The access time rises by 0.25 ns, inside the 0.3 ns that the plan allowed for extraction. The extracted wiring is far heavier than the estimates, with 16.5 fF on RBL7 (6.4 fF estimated), 21.5 fF on WWL15 and 13.6 fF on RWL15 (4.8 fF each estimated), coupling included. The read-1 margin barely moves, since the keeper holds RBL7 at VDDP through the read phase.
+=======
+6. Input capture
+================
+
+A, D, WE and RE pass through fourteen latches (``inlatch``) on VDDP. Each latch is a clocked inverter into an inverter, with a minimum clocked inverter as keeper. One enable pair, INLAT and INLAT_N from ``inclock``, drives all fourteen. INLAT is the NOR of CLK, WCLK and RCLK, so the latches close at CLK rise and open only once both wordline clocks are low again. A new address therefore reaches the row gates only after WCLK and RCLK have shut them, and new data reaches the write drivers only after WCLK has turned off their stacks. No latch device sits on VDD, so in retention the latches collapse with VDDP and add nothing to the sleep current. They lose their contents there, which is harmless because the wordline clamps hold every wordline low until ACTIVE.
+
+The setup is set by the enable latches in ``phase``, which close at CLK rise like the input latches and must see the new WE and RE through the input latch, the write-enable inverter and the enable NAND before they do. The hold is the delay from CLK to INLAT_N rising, less the latch's own input delay. Both were found by scratch runs of the inputs bench with four writes and four reads, in which the valid window of every input was narrowed from one side and the other edge kept at its port-table value. The figures below are schematic, from ``signoff sim`` with a scratch configuration that includes the project's, and each is bracketed by the last passing and the first failing run. The ss runs used the bench's first step limit of 100 ps and the ff runs its present 50 ps (item 2.15).
+
+.. list-table:: Setup and hold of A, D, WE and RE, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Setup before CLK rise
+     - Hold after CLK rise
+     - Target
+   * - ss 1.08 V 0 C
+     - 0.62 to 0.68 ns
+     - 0.04 to 0.08 ns
+     - 1.0 ns and 0.3 ns
+   * - ff 1.32 V 70 C
+     - 0.22 to 0.30 ns
+     - 0.04 to 0.08 ns
+     - 1.0 ns and 0.3 ns
+
+Edges are measured at the start of each source ramp, before the bench's input and clock buffers, which are alike. In a run with 0.5 ns of setup at ss and 1.2 V, the read enable reached the enable latch in ``phase`` only 0.07 ns before that latch closed, and at 1.08 V every read of that run came back wrong. The setup therefore has about 0.3 ns of margin at ss 1.08 V 0 C, and the hold about 0.2 ns at both corners.
+
+The inputs bench itself holds every input at its valid value only from 1.0 ns before to 0.3 ns after CLK rise, and drives the complement outside that window, so every input moves at both edges. It writes three pairs of complementary rows with words that are neither complements nor copies of their partners, then reads them back across rows, with Q checked 0.2 ns before the next CLK rise. The results of its runs are given below (``signoff sim signoff/davret.toml inputs --corner C``, schematic).
+
+.. list-table:: Inputs bench, schematic
+   :header-rows: 1
+
+   * - Corner
+     - ``input_errors``
+     - Latest Q settling after CLK rise (``q_settle_ns``)
+   * - tt 1.2 V 27 C
+     - 0
+     - 1.23 ns
+   * - ss 1.08 V 0 C
+     - 0
+     - 1.91 ns
+   * - ff 1.32 V 70 C
+     - 0
+     - 0.92 ns
+   * - sf 1.08 V 70 C
+     - 0
+     - 1.58 ns
+   * - fs 1.08 V 70 C
+     - 0
+     - 1.55 ns

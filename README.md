@@ -8,7 +8,7 @@ The whole macro runs at transistor level in ngspice. The leaf cells are xschem s
 
 ```
           A[3:0] WE RE CLK                         SLEEP RST_N
-               |                                      |
+               | input latches                        |
    +-----------v-----------+  ACC_EN PRE_EN   +-------v---------+
    | decoder + phase       |<-----------------| sequencer (SV,  |
    | WWL[15:0] RWL[15:0]   |  WL_HOLD         | d_cosim)        |--> READY
@@ -23,7 +23,7 @@ The whole macro runs at transistor level in ngspice. The leaf cells are xschem s
    | wcol x 8     |  | rcol x 8 (VDDP): precharge, keeper,     |
    | (VDDP)       |  | skewed inverter, latch; isolation (VDD) |--> Q[7:0]
    +--^-----------+  +-----------------------------------------+
-      D[7:0]
+      D[7:0], input latches
 ```
 
 ## 2. Retention technique
@@ -46,9 +46,12 @@ The table below gives each row of the specification with its limit and the value
 | Whole-macro pattern, bit errors | every corner | 0 | 0 |
 | VVSS start-up, 10 ms from ACTIVE | every corner | within 20 mV | within 0.06 mV |
 | Reads after a wake from the DC retention point (own row) | every corner | 0 | 0 |
+| Reads with inputs valid only from 1.0 ns before to 0.3 ns after CLK rise (own row) | every corner | 0 | 0, see below |
 | Model against extracted RBL margin | ff 70 C | within 15% | not built |
 | Data retention voltage (stretch) | tt, 100 samples | at most 0.55 V | 120 mV |
 | Wake time (stretch) | ss 1.08 V 0 C | at most 20 ns | 18.3 ns |
+
+The input capture row was added after that run. Its value comes from `signoff sim signoff/davret.toml inputs --corner C` at each of the five corners, on the schematic.
 
 The retention point itself, from the sleep bench's DC analysis in the same run, is given in the next table. VVSS stays between 0.19 V and 0.30 V at every corner, and VDDP collapses to within 0.1 V of VSS.
 
@@ -64,20 +67,27 @@ The sequencer's self-checking bench and reset test in Icarus report no failure a
 
 ## 4. Ports
 
-The macro's pins are listed in the table below. Inputs are stable from 1 ns before CLK rises until 1 ns after CLK falls.
+The macro's pins are listed in the table below. A, D, WE and RE are captured at CLK rise by input latches on VDDP, so a host may launch them from flip-flops on the same rising edge. They must be valid from 1.0 ns before CLK rise until 0.3 ns after it, the edges at which the inputs bench moves them at every corner.
 
 | Pin | Direction | Description |
 |---|---|---|
 | CLK | input | 100 MHz clock, 50% duty; access while high, precharge while low |
-| A[3:0] | input | word address |
-| D[7:0] | input | write data |
-| WE | input | write enable; a write takes priority over a read |
-| RE | input | read enable |
+| A[3:0] | input | word address, captured at CLK rise |
+| D[7:0] | input | write data, captured at CLK rise |
+| WE | input | write enable, captured at CLK rise; a write takes priority over a read |
+| RE | input | read enable, captured at CLK rise |
 | Q[7:0] | output | read data, valid from the access time after CLK rise until the next read; may show 1 before the access time; 0 while isolated |
 | SLEEP | input | retention request, sampled at CLK fall |
 | RST_N | input | sequencer reset, active low, asynchronous assert |
 | READY | output | high while the macro accepts accesses |
 | VDD, VSS | supply | 1.08 V to 1.32 V; VSS is the substrate |
+
+The input timing is given in the table below. The measured figures come from scratch runs of the inputs bench in which the valid window was narrowed from one side at a time, and each lies between a passing and a failing run (schematic, design notes section 5).
+
+| Parameter | Required | Measured, ss 1.08 V 0 C | Measured, ff 1.32 V 70 C |
+|---|---|---|---|
+| Setup of A, D, WE, RE before CLK rise | 1.0 ns | 0.62 to 0.68 ns | 0.22 to 0.30 ns |
+| Hold of A, D, WE, RE after CLK rise | 0.3 ns | 0.04 to 0.08 ns | 0.04 to 0.08 ns |
 
 CLK must keep running through the fourth falling edge that samples SLEEP high, which is the edge that enters RETAIN. READY falls at the first of those edges, so a host must not take READY low as the signal to stop CLK. CLK may then stop low, and restarts with the wake request. READY rises at the second falling edge after SLEEP is sampled low.
 
