@@ -10,15 +10,12 @@
 vcell  vcell 0 {vdd}
 vsweep bin   0 0
 
-* half of the bitcell's storage loop with its write access device
-.subckt halfcell in out vdd vvss vss
-xpu out in  vdd  vdd sg13_lv_pmos w=0.15u l=0.25u ng=1 m=1
-xpd out in  vvss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
-xax vss vss out  vss sg13_lv_nmos w=0.2u  l=0.13u ng=1 m=1
-.ends halfcell
-
-xleft  bin bq  vcell 0 0 halfcell
-xright bin bqb vcell 0 0 halfcell
+* Two bitcells: one has Q forced by the sweep and gives its right inverter,
+* the other has QB forced and gives its left inverter.
+xforceq  0 0 0 0 0 vcell 0 0 bitcell
+xforceqb 0 0 0 0 0 vcell 0 0 bitcell
+vq       xforceq.q   bin 0
+vqb      xforceqb.qb bin 0
 
 .control
 setplot const
@@ -31,9 +28,9 @@ while supply_mv > 5
   let sweep_start = -0.1
   let sweep_end = supply_v + 0.1
   let sweep_step = (sweep_end - sweep_start) / 200
-  save bq bqb
+  save xforceqb.q xforceq.qb
   dc vsweep $&sweep_start $&sweep_end $&sweep_step
-  wrdata drv_{$&supply_mv}.txt v(bq) v(bqb)
+  wrdata drv_{$&supply_mv}.txt v(xforceqb.q) v(xforceq.qb)
   destroy all
   let supply_mv = supply_mv - 10
 end

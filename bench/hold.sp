@@ -40,35 +40,27 @@ xdut wl_off bl_off vdd vvss 0 hold_array
 vpattern pattern_on 0 1
 
 * ------------------------------------------------------------------------------
-* Butterfly cell
+* Butterfly cells
 * ------------------------------------------------------------------------------
 
-* half of the bitcell's storage loop with its write access device, the
-* wordline and bitline at 0 V as in the array
-.subckt halfcell in out vdd vvss vss
-xpu out in  vdd  vdd sg13_lv_pmos w=0.15u l=0.25u ng=1 m=1
-xpd out in  vvss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
-xax vss vss out  vss sg13_lv_nmos w=0.2u  l=0.13u ng=1 m=1
-.ends halfcell
-
+* Two more bitcells, wordlines and bitlines at 0 V as in the array. One has Q
+* forced by the sweep and gives its right inverter (QB against Q); the other
+* has QB forced and gives its left inverter. The source overrides the
+* inverter that drives the forced node.
 * The sweep runs 50 mV past both rails of the cell, so the curves cross at
 * both stable points. Its 25 mV step keeps a sample near 3 s, and the linear
 * interpolation between points reads the SNM up to about 8 mV low.
-vbias  bvvss 0 0.2
-vsweep bin   0 0
-xleft  bin bq  vdd bvvss 0 halfcell
-xright bin bqb vdd bvvss 0 halfcell
+vbias   bvvss 0 0.2
+vsweep  bin   0 0
+xforceq  0 0 0 0 0 vdd bvvss 0 bitcell
+xforceqb 0 0 0 0 0 vdd bvvss 0 bitcell
+vq      xforceq.q   bin 0
+vqb     xforceqb.qb bin 0
 
 .control
-compose word0 values 1 1 0 0 0 1 0 1
-
 * retention point
 save vdd vvss
-foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach col 0 1 2 3 4 5 6 7
-    save xdut.xarr.xr{$row}c{$col}.q xdut.xarr.xr{$row}c{$col}.qb
-  end
-end
+.include pattern_save.spice
 
 * Nodesets alone lost every cell in some samples, when the operating point
 * fell back to gmin stepping. The pattern switches are opened over a DC
@@ -79,28 +71,11 @@ let vvss_v = v(vvss)[last]
 let vdd_v = v(vdd)[last]
 
 * check every storage node
-let wrong = 0
-foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach col 0 1 2 3 4 5 6 7
-    let bit = word0[$col]
-    if $row = 15
-      let bit = 1 - bit
-    end
-    if $row > 0 & $row < 15
-      let bit = 1 - (($row + $col) % 2)
-    end
-    let high = v(xdut.xarr.xr{$row}c{$col}.q)[last]
-    let low = v(xdut.xarr.xr{$row}c{$col}.qb)[last]
-    if bit = 0
-      let high = v(xdut.xarr.xr{$row}c{$col}.qb)[last]
-      let low = v(xdut.xarr.xr{$row}c{$col}.q)[last]
-    end
-    if high < vdd_v - 0.1 | low > vvss_v + 0.1
-      echo "error: cell r{$row}c{$col} lost its state"
-      let wrong = wrong + 1
-    end
-  end
-end
+let vdd_rail = v(vdd)
+let vvss_rail = v(vvss)
+.include pattern_check.spice
+let wrong = pattern_errors
+echo "retention_errors = $&wrong"
 
 * butterfly at the retention point
 if wrong = 0
@@ -109,9 +84,9 @@ if wrong = 0
   alter vbias dc = $&vvss_v
   let sweep_start = vvss_v - 0.05
   let sweep_end = vdd_v + 0.05
-  save bq bqb
+  save xforceqb.q xforceq.qb
   dc vsweep $&sweep_start $&sweep_end 0.025
-  wrdata butterfly.txt v(bq) v(bqb)
+  wrdata butterfly.txt v(xforceqb.q) v(xforceq.qb)
 end
 .endc
 .end

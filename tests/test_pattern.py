@@ -1,0 +1,116 @@
+# =============================================================================
+# test_pattern.py : the generated pattern check, run in ngspice
+# =============================================================================
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import gen_pattern  # noqa: E402
+
+VDD = 1.2
+VVSS = 0.25
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def levels(changes=None):
+    """Storage node voltages of the stored pattern, with some nodes moved."""
+    nodes = {}
+    for cell, value in gen_pattern.cells():
+        nodes[f"{cell}.q"] = VDD if value else VVSS
+        nodes[f"{cell}.qb"] = VVSS if value else VDD
+    nodes.update(changes or {})
+    return nodes
+
+
+def count_errors(tmp_path, nodes, vdd=VDD, vvss=VVSS):
+    """Runs the generated check on fixed node voltages and returns pattern_errors.
+
+    A two-point DC sweep stands in for the benches' analyses, since ngspice
+    cannot index the scalars of an operating point."""
+    (tmp_path / "pattern_check.spice").write_text("\n".join(gen_pattern.check_lines()) + "\n")
+    deck = ["pattern check test", f"vvdd vdd 0 {vdd}", f"vvvss vvss 0 {vvss}", "vstep step 0 0"]
+    deck += [f"v{index} {node} 0 {value}" for index, (node, value) in enumerate(nodes.items())]
+    deck += [".control", "dc vstep 0 1 1", "let vdd_rail = v(vdd)", "let vvss_rail = v(vvss)",
+             ".include pattern_check.spice", 'echo "pattern_errors = $&pattern_errors"', ".endc", ".end"]
+    (tmp_path / "check.sp").write_text("\n".join(deck) + "\n")
+    run = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    found = re.findall(r"pattern_errors = (\S+)", run.stdout)
+    assert found, run.stdout + run.stderr
+    return float(found[-1])
+
+
+def test_pattern_is_the_documented_one():
+    words = gen_pattern.pattern()
+    assert words[0] == 0b10100011 and words[15] == 0b01011100
+    assert words[1] == 0xAA and words[2] == 0x55
+
+
+def test_every_cell_is_checked_on_both_nodes():
+    text = "\n".join(gen_pattern.check_lines())
+    assert text.count("high_floor\n") == gen_pattern.WORDS * gen_pattern.BITS
+    assert text.count("low_ceiling\n") == gen_pattern.WORDS * gen_pattern.BITS
+
+
+@needs_ngspice
+def test_held_pattern_passes(tmp_path):
+    assert count_errors(tmp_path, levels()) == 0
+
+
+@needs_ngspice
+def test_high_node_below_its_rail_is_caught(tmp_path):
+    # word 0 bit 0 stores 1: its Q is the high node
+    assert count_errors(tmp_path, levels({"xdut.xarr.xr0c0.q": VDD - 0.15})) == 1
+    assert count_errors(tmp_path, levels({"xdut.xarr.xr0c0.q": VDD - 0.05})) == 0
+
+
+@needs_ngspice
+def test_low_node_above_virtual_ground_is_caught(tmp_path):
+    # word 0 bit 2 stores 0: its Q is the low node, judged against VVSS and not VSS
+    assert count_errors(tmp_path, levels({"xdut.xarr.xr0c2.q": VVSS + 0.15})) == 1
+    assert count_errors(tmp_path, levels({"xdut.xarr.xr0c2.q": VVSS + 0.05})) == 0
+
+
+@needs_ngspice
+def test_flipped_cell_counts_both_nodes(tmp_path):
+    flipped = {"xdut.xarr.xr15c7.q": VDD, "xdut.xarr.xr15c7.qb": VVSS}
+    assert gen_pattern.pattern()[15] >> 7 & 1 == 0
+    assert count_errors(tmp_path, levels(flipped)) == 2
+
+
+@needs_ngspice
+def test_metastable_cell_is_caught(tmp_path):
+    # nodes 0.2 V apart in the right direction, as a loose check would pass
+    middle = {"xdut.xarr.xr7c3.q": 0.8, "xdut.xarr.xr7c3.qb": 0.6}
+    assert count_errors(tmp_path, levels(middle)) == 2
+
+
+@needs_ngspice
+def test_rails_come_from_the_bench(tmp_path):
+    # the same nodes against a supply 0.2 V higher fail on every high node
+    assert count_errors(tmp_path, levels(), vdd=VDD + 0.2) == gen_pattern.WORDS * gen_pattern.BITS
+
+
+@needs_ngspice
+def test_missing_rail_vector_fails(tmp_path):
+    (tmp_path / "pattern_check.spice").write_text("\n".join(gen_pattern.check_lines()) + "\n")
+    deck = ["missing rails", "vstep step 0 0"]
+    deck += [f"v{index} {node} 0 {value}" for index, (node, value) in enumerate(levels().items())]
+    deck += [".control", "dc vstep 0 1 1", ".include pattern_check.spice", 'echo "pattern_errors = $&pattern_errors"', ".endc", ".end"]
+    (tmp_path / "check.sp").write_text("\n".join(deck) + "\n")
+    run = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    found = re.findall(r"pattern_errors = (\S+)", run.stdout)
+    assert found and float(found[-1]) == 2 * gen_pattern.WORDS * gen_pattern.BITS
+
+
+@needs_ngspice
+def test_missing_node_fails(tmp_path):
+    nodes = levels()
+    del nodes["xdut.xarr.xr9c4.qb"]
+    assert count_errors(tmp_path, nodes) == 1
