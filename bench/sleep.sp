@@ -21,23 +21,24 @@ vvddb vddb 0 {vdd}
 xdut clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 we re q0 q1 q2 q3 q4 q5 q6 q7
 + acc_en_i pre_en_i iso_n_i foot_on_i ready_i ready vdd 0 davret_core
 
-* Inputs idle, CLK stopped low
-vlow low 0 0
-xbclk clk low vddb 0 sg13g2_buf_2
-xbwe we low vddb 0 sg13g2_buf_2
-xbre re low vddb 0 sg13g2_buf_2
-xba0 a0 low vddb 0 sg13g2_buf_2
-xba1 a1 low vddb 0 sg13g2_buf_2
-xba2 a2 low vddb 0 sg13g2_buf_2
-xba3 a3 low vddb 0 sg13g2_buf_2
-xbd0 d0 low vddb 0 sg13g2_buf_2
-xbd1 d1 low vddb 0 sg13g2_buf_2
-xbd2 d2 low vddb 0 sg13g2_buf_2
-xbd3 d3 low vddb 0 sg13g2_buf_2
-xbd4 d4 low vddb 0 sg13g2_buf_2
-xbd5 d5 low vddb 0 sg13g2_buf_2
-xbd6 d6 low vddb 0 sg13g2_buf_2
-xbd7 d7 low vddb 0 sg13g2_buf_2
+.include pins.spice
+
+* inputs idle, CLK stopped low
+vclk_src clk_src 0 0
+vwe_src  we_src  0 0
+vre_src  re_src  0 0
+va0_src  a0_src  0 0
+va1_src  a1_src  0 0
+va2_src  a2_src  0 0
+va3_src  a3_src  0 0
+vd0_src  d0_src  0 0
+vd1_src  d1_src  0 0
+vd2_src  d2_src  0 0
+vd3_src  d3_src  0 0
+vd4_src  d4_src  0 0
+vd5_src  d5_src  0 0
+vd6_src  d6_src  0 0
+vd7_src  d7_src  0 0
 
 * DC analyses take each source's DC value (RETAIN), and the transient starts
 * from ACTIVE and walks DRAIN, ISOLATE and GATE to RETAIN at 40 ns.
@@ -45,36 +46,13 @@ xbd7 d7 low vddb 0 sg13g2_buf_2
 * pattern switches, closed for the first point of each analysis
 vpattern pattern_on 0 dc 1 pwl(0 1 1n 1 1.1n 0)
 
-vacc  acc_src  0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
-viso  iso_src  0 dc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
-vpre  pre_src  0 dc 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
-vfoot foot_src 0 dc 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
-vrdy  rdy_src  0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
-xbacc  acc_en_i  acc_src  vddb 0 sg13g2_buf_2
-xbiso  iso_n_i   iso_src  vddb 0 sg13g2_buf_2
-xbpre  pre_en_i  pre_src  vddb 0 sg13g2_buf_2
-xbfoot foot_on_i foot_src vddb 0 sg13g2_buf_2
-xbrdy  ready_i   rdy_src  vddb 0 sg13g2_buf_2
-
-* output loads
-xlq0 ql0 q0 vddb 0 sg13g2_buf_2
-cq0 q0 0 10f
-xlq1 ql1 q1 vddb 0 sg13g2_buf_2
-cq1 q1 0 10f
-xlq2 ql2 q2 vddb 0 sg13g2_buf_2
-cq2 q2 0 10f
-xlq3 ql3 q3 vddb 0 sg13g2_buf_2
-cq3 q3 0 10f
-xlq4 ql4 q4 vddb 0 sg13g2_buf_2
-cq4 q4 0 10f
-xlq5 ql5 q5 vddb 0 sg13g2_buf_2
-cq5 q5 0 10f
-xlq6 ql6 q6 vddb 0 sg13g2_buf_2
-cq6 q6 0 10f
-xlq7 ql7 q7 vddb 0 sg13g2_buf_2
-cq7 q7 0 10f
-xlready lready ready vddb 0 sg13g2_buf_2
-cready ready 0 10f
+vacc_en_src  acc_en_src  0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+viso_n_src   iso_n_src   0 dc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+vpre_en_src  pre_en_src  0 dc 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
+vfoot_on_src foot_on_src 0 dc 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
+vready_src   ready_src   0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+xseq acc_en_src pre_en_src iso_n_src foot_on_src ready_src
++ acc_en_i pre_en_i iso_n_i foot_on_i ready_i vddb 0 sequencer_drivers
 
 *==============================================================================
 * Run
@@ -84,6 +62,8 @@ cready ready 0 10f
 * DC retention point: the sweep opens the pattern switches, and each point
 * starts from the last, so the final point holds the pattern unforced.
 dc vpattern 1 0 -0.5
+let vdd_rail = v(vdd)
+let vvss_rail = v(xdut.vvss)
 .include pattern_check.spice
 let retention_errors = pattern_errors
 let i_sleep = -i(vvdd)[last]*1e9
@@ -103,9 +83,11 @@ end
 * left a node that stopped the run at 4.4 us at ff with "timestep too small".
 * The step is held to 3 us: at fs the phase logic's delay chain flips as
 * VDDP collapses, about 20 us in, and a 10 us step limit stopped the run there.
-save v(xdut.vvss) v(xdut.vddp) v(xdut.xarr.xr0c0.q)
+save v(vdd) v(xdut.vvss) v(xdut.vddp)
 .include pattern_save.spice
 tran 1u 10m 0 3u uic
+let vdd_rail = v(vdd)
+let vvss_rail = v(xdut.vvss)
 .include pattern_check.spice
 let settle_errors = pattern_errors
 meas tran vvss_end find v(xdut.vvss) at=10m
