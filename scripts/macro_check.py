@@ -58,33 +58,51 @@ class Trace:
 
 
 def read_expect(path):
-    checks, marks = [], {}
+    """Read checks (time, word, value, group), marks by name, and READY edges (name, time, falls)."""
+    checks, marks, edges = [], {}, []
     for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
         words = line.split()
         if not words or words[0].startswith("#"):
             continue
-        if words[0] == "check" and len(words) == 4:
-            checks.append((float(words[1]) * 1e-9, int(words[2]), int(words[3])))
-        elif words[0] == "mark" and len(words) == 3:
-            marks[words[1]] = float(words[2]) * 1e-9
-        else:
-            raise ValueError(f"{path}:{number}: unreadable line")
+        try:
+            if words[0] == "check" and len(words) == 5:
+                checks.append((float(words[1]) * 1e-9, int(words[2]), int(words[3]), words[4]))
+            elif words[0] == "mark" and len(words) == 3:
+                marks[words[1]] = float(words[2]) * 1e-9
+            elif words[0] == "edges" and len(words) == 4 and int(words[3]) > 0:
+                edges.append((words[1], float(words[2]) * 1e-9, int(words[3])))
+            else:
+                raise ValueError
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unreadable line") from None
     if not checks:
         raise ValueError(f"{path}: no read checks")
-    return checks, marks
+    if not edges:
+        raise ValueError(f"{path}: no READY edges to check")
+    return checks, marks, edges
 
 
-def judge(trace, checks, marks, vdd):
+def ready_rise(trace, request, half):
+    """SLEEP's fall after a request, and READY's first rise after it (None if READY never rises)."""
+    falls = trace.crossings("sleep", half, rising=False, start=request - 1e-9)
+    if not falls:
+        raise ValueError(f"SLEEP never falls after {request * 1e9:g} ns")
+    rises = trace.crossings("ready", half, rising=True, start=falls[0])
+    return falls[0], rises[0] if rises else None
+
+
+def judge(trace, checks, marks, edges, vdd):
     half = vdd / 2
     figures = {}
 
     # reads
-    errors = 0
-    for when, _word, value in checks:
-        for bit in range(8):
-            if (trace.at(f"q{bit}", when) > half) != bool(value >> bit & 1):
-                errors += 1
-    figures["bit_errors"] = errors
+    errors = {}
+    for when, _word, value, group in checks:
+        wrong = sum((trace.at(f"q{bit}", when) > half) != bool(value >> bit & 1) for bit in range(8))
+        errors[group] = errors.get(group, 0) + wrong
+    figures["bit_errors"] = sum(errors.values())
+    if "ignored" in errors:
+        figures["ignored_write_errors"] = errors["ignored"]
 
     # Retention is entered at the fourth CLK fall, after which CLK stays low.
     stops = sorted(name for name in marks if name.startswith("stop"))
@@ -92,29 +110,30 @@ def judge(trace, checks, marks, vdd):
         raise ValueError("no sleep entry in the expectations")
     figures["retain_entry_errors"] = sum(trace.at("foot_on", marks[name] + 5e-9) > 0.1 * vdd for name in stops)
 
+    # READY returns after the number of CLK falls that the state left sets
+    edge_errors = 0
+    for _name, request, falls in edges:
+        sleep_fall, rise = ready_rise(trace, request, half)
+        if rise is None:
+            edge_errors += 1
+            continue
+        edge_errors += len(trace.crossings("clk", half, rising=False, start=sleep_fall, stop=rise)) != falls
+    figures["ready_edge_errors"] = edge_errors
+
     # wakes
-    wakes, edge_errors = [], 0
+    wakes = []
     requests = sorted(name for name in marks if name.startswith("wake"))
     if not requests:
         raise ValueError("no wake in the expectations")
     for name in requests:
-        falls = trace.crossings("sleep", half, rising=False, start=marks[name] - 1e-9)
-        if not falls:
-            raise ValueError(f"SLEEP never falls at {name}")
-        rises = trace.crossings("ready", half, rising=True, start=falls[0])
-        if not rises:
-            edge_errors += 1
-            continue
-        clock_falls = trace.crossings("clk", half, rising=False, start=falls[0], stop=rises[0])
-        edge_errors += len(clock_falls) != 2
-        wakes.append(rises[0] - falls[0])
+        sleep_fall, rise = ready_rise(trace, marks[name], half)
+        if rise is not None:
+            wakes.append(rise - sleep_fall)
         figures[f"vvss_{name}_mv"] = trace.at("vvss", marks[name]) * 1e3
         figures[f"vddp_{name}_mv"] = trace.at("vddp", marks[name]) * 1e3
-    figures["ready_edge_errors"] = edge_errors
 
-    # Every wake that found no READY counted as an edge error, so a clean
-    # count means every wake was timed.
-    if errors == 0 and edge_errors == 0:
+    # A wake whose READY never rose leaves wakes short of requests.
+    if figures["bit_errors"] == 0 and edge_errors == 0 and len(wakes) == len(requests):
         figures["t_wake_ns"] = max(wakes) * 1e9
     return figures
 
@@ -123,8 +142,8 @@ def main():
     bench = sys.argv[1] if len(sys.argv) > 1 else "macro"
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    checks, marks = read_expect(Path(__file__).resolve().parent.parent / "bench" / f"{bench}_expect.txt")
-    figures = judge(Trace(folder / f"{bench}.dat"), checks, marks, vdd)
+    checks, marks, edges = read_expect(Path(__file__).resolve().parent.parent / "bench" / f"{bench}_expect.txt")
+    figures = judge(Trace(folder / f"{bench}.dat"), checks, marks, edges, vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if "t_wake_ns" not in figures:

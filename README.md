@@ -79,7 +79,15 @@ The macro's pins are listed in the table below. Inputs are stable from 1 ns befo
 | READY | output | high while the macro accepts accesses |
 | VDD, VSS | supply | 1.08 V to 1.32 V; VSS is the substrate |
 
-CLK must keep running through the fourth falling edge that samples SLEEP high, which is the edge that enters RETAIN. READY falls at the first of those edges, so a host must not take READY low as the signal to stop CLK. CLK may then stop low, and restarts with the wake request. READY rises at the second falling edge after SLEEP is sampled low.
+CLK must keep running through the fourth falling edge that samples SLEEP high, which is the edge that enters RETAIN. READY falls at the first of those edges, so a host must not take READY low as the signal to stop CLK. CLK may then stop low, and restarts with the wake request.
+
+An access is performed only in ACTIVE. The access captured at the first CLK rise after SLEEP is sampled high is ignored and changes no word, so a host must present no access for that rise. When SLEEP is sampled low again, the edge at which READY rises depends on the state that the request leaves, as given in the table below. The sampling edge counts as the first falling edge.
+
+| State when SLEEP is sampled low | READY rises at |
+|---|---|
+| DRAIN or ISOLATE | the first falling edge |
+| GATE | the second falling edge, through WAKE |
+| RETAIN | the second falling edge, through WAKE |
 
 ## 5. Power modes
 
