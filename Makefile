@@ -12,7 +12,7 @@ CONFIG    = signoff/davret.toml
 CELLS     = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  = $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells stimulus rtl sequencer-tb sequencer-flow macro devices test signoff check clean
+.PHONY: all cells stimulus rtl sequencer-tb sequencer-flow macro long-sleep crossings devices test signoff check clean
 
 all: cells spice/array16x8.spice stimulus rtl
 
@@ -40,9 +40,10 @@ spice/array16x8.spice: scripts/gen_array.py
 # Bench stimulus
 # ------------------------------------------------------------------------------
 
-stimulus: bench/macro_stimulus.spice bench/wake_stimulus.spice bench/pattern_force.spice
+stimulus: bench/macro_stimulus.spice bench/macro_long_stimulus.spice bench/wake_stimulus.spice bench/pattern_force.spice
 
-bench/macro_stimulus.spice bench/macro_expect.txt bench/wake_stimulus.spice bench/wake_expect.txt: scripts/gen_macro_stimulus.py scripts/gen_pattern.py
+bench/macro_stimulus.spice bench/macro_expect.txt bench/macro_long_stimulus.spice bench/macro_long_expect.txt \
+bench/wake_stimulus.spice bench/wake_expect.txt: scripts/gen_macro_stimulus.py scripts/gen_pattern.py
 	$(PYTHON) scripts/gen_macro_stimulus.py bench
 
 bench/pattern_force.spice bench/pattern_check.spice bench/pattern_save.spice: scripts/gen_pattern.py
@@ -78,6 +79,34 @@ devices: cells
 
 macro: all
 	signoff sim $(CONFIG) macro --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Runs outside CI, recorded in the design notes
+# ------------------------------------------------------------------------------
+
+LONG_CORNER ?= ss_1p08V_0C
+
+long-sleep: all
+	signoff sim runs/long_sleep.toml macro_long --corner $(LONG_CORNER) --out build/long_sleep
+
+# Each short bench once at every crossing, two runs at a time. A run that
+# fails still leaves its log, so every result can be read afterwards.
+CROSS_JOBS    ?= 2
+CROSS_CORNERS  = ff_1p08V_70C ss_1p32V_0C ff_1p32V_70C_wcs ss_1p08V_0C_bcs
+CROSS_BENCHES  = read hold sleep wake
+CROSS_LOGS     = $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),build/crossings/$(bench)-$(corner).log))
+
+crossings: all
+	rm -rf build/crossings
+	@mkdir -p build/crossings
+	$(MAKE) -j$(CROSS_JOBS) --no-print-directory $(CROSS_LOGS)
+	@grep -h -E '^($(subst $() ,|,$(CROSS_BENCHES))) |^row ' $(CROSS_LOGS)
+
+build/crossings/%.log: runs/crossings.toml
+	@stem=$*; bench=$${stem%%-*}; corner=$${stem#*-}; \
+	samples=$$( [ $$bench = hold ] && echo 20 || echo 0 ); \
+	signoff sim runs/crossings.toml $$bench --corner $$corner --samples $$samples \
+	  --out build/crossings/$* > $@.part 2>&1; mv $@.part $@
 
 test: all
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -1,0 +1,15 @@
+* macro_long.sp : the macro bench with a second sleep of 1 ms
+*==============================================================================
+
+.param vdd=1.2
+
+.include macro_long_stimulus.spice
+.include macro_body.spice
+
+.control
+save v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xcore.foot_on) v(xdut.xcore.vvss) v(xdut.xcore.vddp)
+run
+wrdata macro_long.dat v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xcore.foot_on) v(xdut.xcore.vvss) v(xdut.xcore.vddp)
+.endc
+
+.end
