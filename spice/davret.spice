@@ -40,6 +40,9 @@ xper D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 WBL0 WBL1 WBL2 WBL3
 * VDDP rail along decoder and columns (estimated wire load)
 cvddp VDDP VSS 60f
 
+* VDDP decoupling, against the dip when every bitline precharges at once
+xdecap VDDP VSS decap
+
 .ends davret_core
 
 *==============================================================================
