@@ -43,7 +43,9 @@ def judge(trace, checks, vdd):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    checks, _marks = read_expect(Path(__file__).resolve().parent.parent / "bench" / "inputs_expect.txt")
+    checks, _marks, _edges = read_expect(Path(__file__).resolve().parent.parent / "bench" / "inputs_expect.txt",
+                                         need_edges=False)
+    checks = [(when, word, value) for when, word, value, _group in checks]
     figures = judge(Trace(folder / "inputs.dat", COLUMNS), checks, vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -94,11 +94,12 @@ def test_garbled_or_missing_trace_fails(tmp_path):
 
 
 def test_committed_expectations_match_the_writes():
-    checks, _marks = inputs_check.read_expect(Path(__file__).resolve().parent.parent / "bench" / "inputs_expect.txt")
+    checks, _marks, _edges = inputs_check.read_expect(
+        Path(__file__).resolve().parent.parent / "bench" / "inputs_expect.txt", need_edges=False)
     written = dict(gen_macro_stimulus.INPUT_WRITES)
-    assert [word for _, word, _ in checks] == gen_macro_stimulus.INPUT_READS
-    assert [value for _, _, value in checks] == [written[word] for word in gen_macro_stimulus.INPUT_READS]
-    assert checks[0][1:] == (0, 0xA3)
+    assert [word for _, word, _, _ in checks] == gen_macro_stimulus.INPUT_READS
+    assert [value for _, _, value, _ in checks] == [written[word] for word in gen_macro_stimulus.INPUT_READS]
+    assert checks[0][1:] == (0, 0xA3, "read")
 
 
 def test_every_input_moves_at_both_edges():

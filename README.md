@@ -82,14 +82,22 @@ The macro's pins are listed in the table below. A, D, WE and RE are captured at 
 | READY | output | high while the macro accepts accesses |
 | VDD, VSS | supply | 1.08 V to 1.32 V; VSS is the substrate |
 
-The input timing is given in the table below. The measured figures come from scratch runs of the inputs bench in which the valid window was narrowed from one side at a time, and each lies between a passing and a failing run (schematic, design notes section 5).
+The input timing is given in the table below. The measured figures come from scratch runs of the inputs bench in which the valid window was narrowed from one side at a time, and each lies between a passing and a failing run (schematic, design notes section 6).
 
 | Parameter | Required | Measured, ss 1.08 V 0 C | Measured, ff 1.32 V 70 C |
 |---|---|---|---|
 | Setup of A, D, WE, RE before CLK rise | 1.0 ns | 0.62 to 0.68 ns | 0.22 to 0.30 ns |
 | Hold of A, D, WE, RE after CLK rise | 0.3 ns | 0.04 to 0.08 ns | 0.04 to 0.08 ns |
 
-CLK must keep running through the fourth falling edge that samples SLEEP high, which is the edge that enters RETAIN. READY falls at the first of those edges, so a host must not take READY low as the signal to stop CLK. CLK may then stop low, and restarts with the wake request. READY rises at the second falling edge after SLEEP is sampled low.
+CLK must keep running through the fourth falling edge that samples SLEEP high, which is the edge that enters RETAIN. READY falls at the first of those edges, so a host must not take READY low as the signal to stop CLK. CLK may then stop low, and restarts with the wake request.
+
+An access is performed only in ACTIVE. The access captured at the first CLK rise after SLEEP is sampled high is ignored and changes no word, so a host must present no access for that rise. When SLEEP is sampled low again, the edge at which READY rises depends on the state that the request leaves, as given in the table below. The sampling edge counts as the first falling edge.
+
+| State when SLEEP is sampled low | READY rises at |
+|---|---|
+| DRAIN or ISOLATE | the first falling edge |
+| GATE | the second falling edge, through WAKE |
+| RETAIN | the second falling edge, through WAKE |
 
 ## 5. Power modes
 
