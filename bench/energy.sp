@@ -10,8 +10,11 @@
 * Supplies
 *==============================================================================
 
-vvdd  vdd  0 {vdd}
-vvddb vddb 0 {vdd}
+* A 1 ns ramp from 0 V sets every cell before the first edge. From full
+* supply the operating point leaves the cells near 0.57 V, and with the input
+* latches in place the transient then stops with "timestep too small".
+vvdd  vdd  0 pwl(0 0 1n {vdd})
+vvddb vddb 0 pwl(0 0 1n {vdd})
 
 *==============================================================================
 * Macro core with the sequencer's outputs held in ACTIVE
@@ -21,7 +24,7 @@ xdut clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 we re q0 q1 q2 q3 q4 q5 q6 q7
 + acc_en_i pre_en_i iso_n_i foot_on_i ready_i ready vdd 0 davret_core
 
 vlow  low  0 0
-vhigh high 0 {vdd}
+vhigh high 0 pwl(0 0 1n {vdd})
 xbacc  acc_en_i  high vddb 0 sg13g2_buf_2
 xbiso  iso_n_i   high vddb 0 sg13g2_buf_2
 xbpre  pre_en_i  high vddb 0 sg13g2_buf_2

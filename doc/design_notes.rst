@@ -102,6 +102,9 @@ Each failure met while the first cut was built is listed below with its cause an
 2.16 Scratch deck at the wrong supply
    A copy of a sign-off run deck that was cut short after its ``.tran`` line lost the supply parameter that the run appends at its end, so it ran at the deck's own 1.2 V. At ss it passed a setup that failed at 1.08 V. Scratch decks are now written from the bench and run through ``signoff sim`` with a scratch configuration.
 
+2.17 Energy bench stopped once the latches were in
+   The energy bench starts from full supply, and its operating point leaves every cell near 0.57 V. With the input latches in place its transient stopped with "timestep too small" at tt, at 2.7 ns with its 1 ns step limit and at 1.3 ns with a 0.1 ns limit, before any input had moved. The same bench ran on the first cut (0.94 pJ) and on a scratch copy with the latches replaced by plain links (0.99 pJ), so the latches only changed the solver's path through the resolving cells. The supplies now ramp from 0 V in 1 ns, which sets every cell before the first edge, and the bench runs to the end.
+
 3. Bench run times
 ==================
 
@@ -221,3 +224,23 @@ The inputs bench itself holds every input at its valid value only from 1.0 ns be
    * - fs 1.08 V 70 C
      - 0
      - 1.55 ns
+
+The runs below, all on the schematic with the latches in place, show that the other benches still hold.
+
+.. list-table:: Other benches with the input latches
+   :header-rows: 1
+
+   * - Bench and corner
+     - Result
+   * - ``wake``, ss 1.08 V 0 C
+     - no bit error, ``t_wake_ns`` 18.38
+   * - ``wake``, tt 1.2 V 27 C
+     - no bit error, ``t_wake_ns`` 18.29
+   * - ``decoder``, ff 1.32 V 70 C
+     - ``wrong_wordlines`` 0, ``t_nonoverlap_fall_ns`` 1.03
+   * - ``sleep``, ff 1.32 V 70 C
+     - ``i_sleep_na`` 79.4, as before the latches
+   * - ``energy``, tt 1.2 V 27 C
+     - ``e_read_pj`` 1.02, against 0.94 on the first cut
+
+A scratch copy of the inputs bench on a netlist with every input latch replaced by a plain link, the first cut's behaviour, gave 39 input errors at tt, so the bench catches the fault it was written for.

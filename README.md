@@ -51,7 +51,7 @@ The table below gives each row of the specification with its limit and the value
 | Data retention voltage (stretch) | tt, 100 samples | at most 0.55 V | 120 mV |
 | Wake time (stretch) | ss 1.08 V 0 C | at most 20 ns | 18.3 ns |
 
-The input capture row was added after that run. Its value comes from `signoff sim signoff/davret.toml inputs --corner C` at each of the five corners, on the schematic.
+The input capture row was added after that run. Its value comes from `signoff sim signoff/davret.toml inputs --corner C` at each of the five corners, on the schematic. The input latches raise the read energy at tt to 1.02 pJ (`signoff sim signoff/davret.toml energy --corner tt_1p20V_27C`, schematic), and leave the sleep current at ff 1.32 V 70 C at 79.4 nA.
 
 The retention point itself, from the sleep bench's DC analysis in the same run, is given in the next table. VVSS stays between 0.19 V and 0.30 V at every corner, and VDDP collapses to within 0.1 V of VSS.
 
