@@ -100,7 +100,7 @@ Each failure met while the first cut was built is listed below with its cause an
    At ff 1.32 V 70 C the inputs bench stopped with "timestep too small" on a node of the control buffers, 1.7 ns after a CLK fall, in the precharge that follows the fifth read. Without KLU it stopped at the same instant. reltol 1e-4 ran to the end in 352 s of CPU, and a 50 ps step limit at reltol 1e-3 ran to the end in 197 s, so the bench holds its step to 50 ps.
 
 2.16 Scratch deck at the wrong supply
-   A copy of a sign-off run deck that was cut short after its ``.tran`` line lost the supply parameter that the run appends at its end, so it ran at the deck's own 1.2 V. At ss it passed a setup that failed at 1.08 V. Scratch decks are now written from the bench and run through ``signoff sim`` with a scratch configuration.
+   A copy of a sign-off run deck that was cut short after its ``.tran`` line lost the supply parameter that the run appends at its end, so it ran at the deck's own 1.2 V. At ss it read correctly with a setup that failed at 1.08 V. Scratch decks are now written from the bench and run through ``signoff sim`` with a scratch configuration.
 
 2.17 Energy bench stopped once the latches were in
    The energy bench starts from full supply, and its operating point leaves every cell near 0.57 V. With the input latches in place its transient stopped with "timestep too small" at tt, at 2.7 ns with its 1 ns step limit and at 1.3 ns with a 0.1 ns limit, before any input had moved. The same bench ran on the first cut (0.94 pJ) and on a scratch copy with the latches replaced by plain links (0.99 pJ), so the latches only changed the solver's path through the resolving cells. The supplies now ramp from 0 V in 1 ns, which sets every cell before the first edge, and the bench runs to the end.
@@ -199,7 +199,7 @@ The setup is set by the enable latches in ``phase``, which close at CLK rise lik
      - 0.04 to 0.08 ns
      - 1.0 ns and 0.3 ns
 
-Edges are measured at the start of each source ramp, before the bench's input and clock buffers, which are alike. In a run with 0.5 ns of setup at ss and 1.2 V, the read enable reached the enable latch in ``phase`` only 0.07 ns before that latch closed, and at 1.08 V every read of that run came back wrong. The setup therefore has about 0.3 ns of margin at ss 1.08 V 0 C, and the hold about 0.2 ns at both corners.
+Edges are measured at the start of each source ramp, before the bench's input and clock buffers, which are alike. In a run with 0.5 ns of setup at ss and 1.2 V, the read enable came through the enable latch in ``phase`` only 0.07 ns before that latch closed, and at 1.08 V every read of that run came back wrong. The setup therefore has about 0.3 ns of margin at ss 1.08 V 0 C, and the hold about 0.2 ns at both corners.
 
 The inputs bench itself holds every input at its valid value only from 1.0 ns before to 0.3 ns after CLK rise, and drives the complement outside that window, so every input moves at both edges. It writes three pairs of complementary rows with words that are neither complements nor copies of their partners, then reads them back across rows, with Q checked 0.2 ns before the next CLK rise. The results of its runs are given below (``signoff sim signoff/davret.toml inputs --corner C``, schematic).
 
