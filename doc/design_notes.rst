@@ -242,5 +242,7 @@ The runs below, all on the schematic with the latches in place, show that the ot
      - ``i_sleep_na`` 79.4, as before the latches
    * - ``energy``, tt 1.2 V 27 C
      - ``e_read_pj`` 1.02, against 0.94 on the first cut
+   * - ``macro``, tt 1.2 V 27 C
+     - no bit error, READY edges and retention entry correct, ``t_wake_ns`` 18.27 (25 minutes of CPU beside other runs)
 
 A scratch copy of the inputs bench on a netlist with every input latch replaced by a plain link, the first cut's behaviour, gave 39 input errors at tt, so the bench catches the fault it was written for.
