@@ -124,7 +124,7 @@ Each failure met while the first cut was built is listed below with its cause an
    A copy of a sign-off run deck that was cut short after its ``.tran`` line lost the supply parameter that the run appends at its end, so it ran at the deck's own 1.2 V. At ss it read correctly with a setup that failed at 1.08 V. Scratch decks are now written from the bench and run through ``signoff sim`` with a scratch configuration.
 
 2.22 Energy bench stopped once the latches were in
-   The energy bench starts from full supply, and its operating point leaves every cell near 0.57 V. With the input latches in place its transient stopped with "timestep too small" at tt, at 2.7 ns with its 1 ns step limit and at 1.3 ns with a 0.1 ns limit, before any input had moved. The same bench ran on the first cut (0.94 pJ) and on a scratch copy with the latches replaced by plain links (0.99 pJ), so the latches only changed the solver's path through the resolving cells. A 1 ns supply ramp from 0 V ran it to the end (1.02 pJ). The bench in the project ramps its supplies over 10 ns, for the same cause and for the source stepping met at ff and fs, and runs at every corner tried.
+   The energy bench starts from full supply, and its operating point leaves every cell near 0.57 V. With the input latches in place its transient stopped with "timestep too small" at tt, at 2.7 ns with its 1 ns step limit and at 1.3 ns with a 0.1 ns limit, before any input had moved. The same bench ran on the first cut (0.94 pJ) and on a scratch copy with the latches replaced by plain links (0.99 pJ), so the latches only changed the solver's path through the resolving cells. A 1 ns supply ramp from 0 V ran it to the end (1.02 pJ). The bench in the project ramps its supplies over 10 ns, for the same cause and for the source stepping met at ff and fs. With the input latches, the decoupling and the extracted core in place it ran to the end at tt (1.11 pJ, ``signoff sim signoff/davret.toml energy --corner tt_1p20V_27C``).
 
 3. Bench run times
 ==================
