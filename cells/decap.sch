@@ -13,6 +13,6 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {NMOS in inversion, 128 um2 at about 12.5 fF/um2: about 1.6 pF on VDDP,
 which holds the dip of 24 bitlines precharging together under 10% of VDD.
-Gate on VDDP, so it holds no charge and leaks nothing once the header
-opens in retention. Fingers of 4 um at L 2 um keep the channel's own
+Gate on VDDP, which collapses in retention, so it adds nothing to the
+sleep current. Fingers of 4 um at L 2 um keep the channel's own
 resistance near 10 ohm, far under the header's.} 40 -90 0 0 0.2 0.2 {}
