@@ -105,7 +105,7 @@ crossings: all
 build/crossings/%.log: runs/crossings.toml
 	@stem=$*; bench=$${stem%%-*}; corner=$${stem#*-}; \
 	samples=$$( [ $$bench = hold ] && echo 20 || echo 0 ); \
-	signoff sim runs/crossings.toml $$bench --corner $$corner --samples $$samples \
+	signoff sim runs/crossings.toml $$bench --corner $$corner --samples $$samples -j 1 \
 	  --out build/crossings/$* > $@.part 2>&1; mv $@.part $@
 
 test: all

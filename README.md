@@ -115,6 +115,8 @@ make check     # installs the Python test packages, runs the tests, then signoff
 
 `make macro` prints `bit_errors` and `t_wake_ns` among the macro bench's figures. `make check` is the test command that CI runs.
 
+Two longer runs stay outside CI, and their results are recorded in the design notes. `make long-sleep` runs the macro bench's sequence with a second sleep of 1 ms, at ss 1.08 V 0 C unless `LONG_CORNER` names another corner. `make crossings` runs the read, hold (20 samples), sleep and wake benches once at each crossing of the ranges, two runs at a time, and prints every figure.
+
 ## 7. Contents
 
 | Folder | Contents |
@@ -125,5 +127,6 @@ make check     # installs the Python test packages, runs the tests, then signoff
 | `bench/` | ngspice benches; the macro stimulus and the pattern files are typed out by scripts in `scripts/` |
 | `flow/` | the sequencer's OpenROAD flow |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `runs/` | configurations of the runs outside CI: the long sleep and the crossings |
 | `doc/` | design review and design notes |
 | `tests/` | tests of the project's own measurement scripts |
