@@ -83,13 +83,13 @@ end
 * left a node that stopped the run at 4.4 us at ff with "timestep too small".
 * The step is held to 3 us: at fs the phase logic's delay chain flips as
 * VDDP collapses, about 20 us in, and a 10 us step limit stopped the run there.
-* With the decap on VDDP the collapse is slower, and at ff and fs the run
-* stopped with "timestep too small" as VDDP passed VVSS, at any step limit
-* from 1 to 3 us. The transient runs at reltol 1e-3, which passes there; it
-* judges VVSS to 20 mV, and the DC point above keeps 1e-4.
+* With the decap on VDDP the collapse is slower, and with gear integration
+* the run stopped with "timestep too small" as VDDP passed about VVSS, at
+* every step limit, tolerance and shunt tried. The transient integrates with
+* the trapezoidal rule, which runs through at the sign-off's reltol.
 save v(vdd) v(xdut.vvss) v(xdut.vddp)
 .include pattern_save.spice
-option reltol=1e-3
+option method=trap
 tran 1u 10m 0 3u uic
 let vdd_rail = v(vdd)
 let vvss_rail = v(xdut.vvss)

@@ -126,6 +126,9 @@ Each failure met while the first cut was built is listed below with its cause an
 2.22 Energy bench stopped once the latches were in
    The energy bench starts from full supply, and its operating point leaves every cell near 0.57 V. With the input latches in place its transient stopped with "timestep too small" at tt, at 2.7 ns with its 1 ns step limit and at 1.3 ns with a 0.1 ns limit, before any input had moved. The same bench ran on the first cut (0.94 pJ) and on a scratch copy with the latches replaced by plain links (0.99 pJ), so the latches only changed the solver's path through the resolving cells. A 1 ns supply ramp from 0 V ran it to the end (1.02 pJ). The bench in the project ramps its supplies over 10 ns, for the same cause and for the source stepping met at ff and fs. With the input latches, the decoupling and the extracted core in place it ran to the end at tt (1.11 pJ, ``signoff sim signoff/davret.toml energy --corner tt_1p20V_27C``).
 
+2.23 Sleep transient stopped as VDDP passed VVSS
+   With the decap and the extracted core in place, the 10 ms transient of the sleep bench stopped with "timestep too small" at ff between 7.5 and 11 us, where the slowed collapse takes VDDP past VVSS. Scratch copies of the ff run deck failed there with step limits of 1 and 3 us, at reltol 1e-3, with rshunt or a larger gmin, and with the decap replaced by a linear 1.6 pF capacitor, so the MOS capacitance was not the cause. The trapezoidal rule, and also backward Euler, ran through. The transient now integrates with the trapezoidal rule at the sign-off's reltol, and ``signoff sim signoff/davret.toml sleep`` met both rows at all five corners (VVSS within 0.5 mV of its DC point at ss 1.08 V 0 C and within 0.001 mV elsewhere, extracted core).
+
 3. Bench run times
 ==================
 
