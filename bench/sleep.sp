@@ -83,9 +83,8 @@ end
 * left a node that stopped the run at 4.4 us at ff with "timestep too small".
 * The step is held to 3 us: at fs the phase logic's delay chain flips as
 * VDDP collapses, about 20 us in, and a 10 us step limit stopped the run there.
-* With the decap on VDDP the collapse is slower, and at ff and fs the run
-* stopped with "timestep too small" as VDDP passed VVSS, at any step limit
-* from 1 to 3 us. The transient runs at reltol 1e-3, which passes there; it
+* With the decap on VDDP, the run stopped at ff and fs with "timestep too
+* small" as VDDP passed VVSS, at step limits of 1 and 3 us. The transient runs at reltol 1e-3, which passes there; it
 * judges VVSS to 20 mV, and the DC point above keeps 1e-4.
 save v(vdd) v(xdut.vvss) v(xdut.vddp)
 .include pattern_save.spice

@@ -96,6 +96,15 @@ Each failure met while the first cut was built is listed below with its cause an
 2.14 Macro transient stopped at fs
    The same collapse stopped the macro bench at fs, 23 us into its long sleep, with a 1 us step limit at reltol 1e-3. A 0.3 us limit runs to the end with no bit error (16.7 minutes of CPU at fs).
 
+2.15 Energy bench stopped at fs
+   Started at full supply, the operating point of the energy bench fell back to source stepping at ff and fs. At ff it settled with 1.2 mA flowing from VDD and the run took 15 minutes, and at fs the transient stopped at 2.9 ns with "timestep too small" on an inner node of the CLK buffer. The supplies now ramp from 0 V over 10 ns and the first cycle starts at 20 ns, as in the macro bench, and every corner runs in about 3 minutes.
+
+2.16 Sleep transient stopped with the decap
+   With the decap on VDDP, the 10 ms transient of the sleep bench stopped with "timestep too small" on a storage node at ff (9.9 us) and fs (51 us), as the collapsing VDDP and the floating bitlines passed VVSS. A 1 us step limit stopped at 10.8 us at ff, and a 0.1 us limit passed that point, at a cost far beyond the bench's budget over 10 ms. The transient now runs at reltol 1e-3 with the 3 us limit, which passes at ff and fs in about 2 minutes. The DC retention point keeps reltol 1e-4 and gave the same figures as before to five digits at ff (79.352 nA, 227.1 mV).
+
+2.17 No operating point at ss 1.32 V 0 C
+   At the crossing of the slow corner with the highest supply, the sleep and wake benches find no operating point with the pattern switches closed. Dynamic and true gmin stepping and source stepping all fail, with KLU and with Sparse, and ngspice falls back to a transient operating point, which stopped with "timestep too small" in the wake bench and ran for over 10 minutes in the sleep bench. The cause is not found yet, and the case stands in ``signoff/pending``.
+
 3. Bench run times
 ==================
 
@@ -155,11 +164,182 @@ The time of one run of each bench is listed below, as measured on this machine w
 
 The macro bench misses the plan's 10 minute budget by up to a factor of 2.1, so its ``minutes`` key is 30 and not 10. On a machine of two cores the whole run would take over 90 minutes. It sets the wall time of the whole run, since its five corners start together.
 
+The table above is from the clean-clone run of the first cut. After the repairs of section 5, single runs on this machine, shared with about ten other simulations, took the times below. The hold bench still takes 1.3 s a sample on an idle core, as the typed half-cell did. The energy bench took 170 to 200 s at each corner, since its run is now 115 ns long. The sleep bench took 130 to 175 s and the wake bench about 180 s. The macro bench, with the 2 us sleep only, took 20.3 CPU-minutes at ss 1.08 V 0 C, and its version with the 1 ms sleep (``make long-sleep``) 25.6 CPU-minutes at the same corner. Moving the 1 ms sleep out of CI therefore saves about 5 minutes a corner, and the active cycles set most of the macro bench's time.
+
 4. Open observations
 ====================
 
 The points below were seen in scratch decks that are not part of the project, and no row judges them yet.
 
-- When the 16 write bitlines and 8 read bitlines precharge together, VDDP dips by about 220 mV at tt and 160 mV at ss for about 100 ps. The dip is charge sharing with the roughly 300 fF on VDDP, and a header of 80 um instead of 30 um still dipped by about 210 mV. A decoupling capacitor of about 1 pF on VDDP would hold it, and it would not leak in retention, where VDDP collapses.
+- With the decap, the sleep bench's DC retention point at ss 1.08 V 0 C lies at VVSS 137 mV and VDDP 31 mV (0.80 nA), and its 10 ms transient from ACTIVE ends within 0.13 mV of it. Without the decap the same bench gives 261 mV and 91 mV (0.19 nA), and so does the wake bench's operating point with the decap. The decap draws only 25 fA at 90 mV there (scratch DC sweep of its gate at ss 0 C), which suggests that the retention point at ss 0 C is not unique, for example with latches on VDDP that settle in states of different leakage. The cause was not traced further. 137 mV lies below the 0.15 V floor of the plan's VVSS window. The hold SNM rises as VVSS falls, and the ff sleep current does not change, so no row fails.
 - The address is not latched, so it must stay stable until the wordlines fall, about 1 ns after CLK fall at ss 1.08 V 0 C. That is the whole hold time of the port table, with no margin. The benches change inputs 2 ns after CLK fall.
 - The header of 10 fingers of 3 um at L = 0.25 um brought VDDP above 0.95 VDD 1.32 ns after FOOT_ON rose at ss 1.08 V 0 C, against the plan's 4 ns, with 300 fF of VDDP and 24 bitlines of 30 fF as load.
+
+5. Repairs after the review of the first cut
+============================================
+
+The figures in this section are schematic figures with estimated wire loads, each from a single ``signoff sim`` run of the bench named, with the corner given.
+
+5.1 Cell butterflies
+--------------------
+
+The hold and drv benches now sweep two ``bitcell`` instances. Q is forced in one of them and QB in the other, so each curve comes from the cell's own devices and follows any change in ``cells/bitcell.sch``. With the cell unchanged, the new hold bench gives the same SNM as the typed half-cell it replaced, and one sample still takes about 1.3 s on an idle core. A scratch run (not committed) halved both pull-downs to 0.15 um. The results are given in the table below (``signoff sim signoff/davret.toml hold --samples 0``, no mismatch).
+
+.. list-table:: Hold SNM with the pull-downs halved, in mV
+   :header-rows: 1
+
+   * - Corner
+     - Cell as drawn, either bench
+     - Pull-downs halved, bitcell instances
+     - Pull-downs halved, typed half-cell
+   * - tt 1.2 V 27 C
+     - 420.33
+     - 431.60
+     - 426.05
+   * - sf 1.08 V 70 C
+     - 312.02
+     - 310.82
+     - 312.28
+
+In hold both wordlines are off, so the SNM depends on the inverters' own ratio and moves only a few mV with the pull-down width. The typed half-cell moved only through VVSS, which the array sets (211.6 mV falling to 193.2 mV at tt), while the new bench also follows the cell's inverters. The retention voltage stayed at 60 mV in both benches with the pull-downs halved, at its 10 mV step. With the cell as drawn, 20 hold samples at sf 1.08 V 70 C gave a minimum of 281 mV with every storage node within 0.1 V of its rail, and 100 drv samples at tt gave 60 to 120 mV.
+
+5.2 VDDP decoupling
+-------------------
+
+The ``decap`` cell is one NMOS of 64 um by 2 um in 16 fingers, with its gate on VDDP and its source, drain and body on VSS. A scratch bench that ramped the gate of a 10 um by 1 um device measured about 12.5 fF/um2 at 1.08 to 1.32 V (tt), so the cell gives about 1.6 pF. The dip is the energy bench's ``vddp_dip_mv``, VDD minus the lowest VDDP from the first write to the end of the run. It is listed below at each corner (``signoff sim signoff/davret.toml energy --corner NAME``). The figures without decap at tt, ss and ff come from the same bench before its supplies ramped from 0 V (item 2.15), and those at sf and fs from a copy of the netlists without the decap.
+
+.. list-table:: VDDP dip at a precharge, in mV and in percent of VDD
+   :header-rows: 1
+
+   * - Corner
+     - Without decap
+     - With decap
+   * - tt 1.2 V 27 C
+     - 135.1 (11.3%)
+     - 85.7 (7.1%)
+   * - ss 1.08 V 0 C
+     - 68.3 (6.3%)
+     - 46.3 (4.3%)
+   * - ff 1.32 V 70 C
+     - 117.2 (8.9%)
+     - 70.7 (5.4%)
+   * - sf 1.08 V 70 C
+     - 83.3 (7.7%)
+     - 52.9 (4.9%)
+   * - fs 1.08 V 70 C
+     - 78.7 (7.3%)
+     - 51.4 (4.8%)
+
+The decap's gate current, from a scratch DC sweep of its gate with source, drain and body at 0 V, is 6.7 nA at ss 1.08 V 0 C, 31 to 102 nA at tt 27 C from 1.08 to 1.32 V, and 494 nA at ff 1.32 V 70 C. It flows only while VDDP is up, so it adds to the active current and not to the sleep current, and below 0.3 V it falls under 0.5 nA at every corner swept. It also drains VDDP faster at the start of a sleep. The whole macro dips less than the 220 mV that a scratch run of the decoder block showed in the first cut. Without decap only the tt corner missed the 10% target. With the decap, the wake bench gives ``t_wake_ns`` of 18.38 ns at ss 1.08 V 0 C (18.4 ns before), and 18.29, 18.25, 18.34 and 18.34 ns at tt, ff, sf and fs, every read correct. The sleep bench's DC retention point is unchanged at four corners: 79.35 nA at ff 1.32 V 70 C, 2.72 nA at tt, 15.7 nA at sf and 12.4 nA at fs. At ss 1.08 V 0 C it moved, as described in section 4.
+
+5.3 Read energy
+---------------
+
+The energy bench now reads word 5 (00000000) four times, then words 10 (11111111) and 5 in turn. ``e_read_zero_pj`` is the mean of the last three repeated reads, and ``e_read_toggle_pj`` the mean of two toggling reads, each read and its precharge counted once. ``e_read_pj`` is the worse of the two. The figures with the decap are given in the table below.
+
+.. list-table:: Read energy per access, in pJ
+   :header-rows: 1
+
+   * - Corner
+     - ``e_read_zero_pj``
+     - ``e_read_toggle_pj``
+     - ``e_read_pj``
+   * - tt 1.2 V 27 C
+     - 0.935
+     - 0.759
+     - 0.935
+   * - ss 1.08 V 0 C
+     - 0.744
+     - 0.602
+     - 0.744
+   * - ff 1.32 V 70 C
+     - 1.193
+     - 0.977
+     - 1.193
+   * - sf 1.08 V 70 C
+     - 0.765
+     - 0.621
+     - 0.765
+   * - fs 1.08 V 70 C
+     - 0.756
+     - 0.617
+     - 0.756
+
+The repeated all-zero read stays the worse case. A toggling read discharges four RBLs on average, and the output stage costs less than the four RBLs and their sense nodes that it saves.
+
+5.4 Long sleep
+--------------
+
+The macro bench in CI keeps the 2 us sleep, the SLEEP pulse with the write that DRAIN ignores, and the withdrawals of SLEEP in ISOLATE and GATE. At ss 1.08 V 0 C (``signoff sim signoff/davret.toml macro --corner ss_1p08V_0C``) it gave ``bit_errors`` 0, ``ignored_write_errors`` 0, ``retain_entry_errors`` 0, ``ready_edge_errors`` 0 and ``t_wake_ns`` 18.335 ns.
+
+``make long-sleep`` runs the same sequence with a second sleep of 1 ms (``bench/macro_long.sp`` through ``runs/long_sleep.toml``), at ss 1.08 V 0 C unless ``LONG_CORNER`` names another corner. Its one run so far, at ss 1.08 V 0 C, is summarised in the table below.
+
+.. list-table:: Long-sleep run at ss 1.08 V 0 C
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``bit_errors``
+     - 0
+   * - ``ignored_write_errors``
+     - 0
+   * - ``retain_entry_errors``
+     - 0
+   * - ``ready_edge_errors``
+     - 0
+   * - ``t_wake_ns``, the longer wake
+     - 18.335
+   * - VVSS and VDDP at the wake after 2 us
+     - -12.0 mV and 1075 mV
+   * - VVSS and VDDP at the wake after 1 ms
+     - 188.8 mV and 583.8 mV
+
+After 1 ms VDDP is still far above its DC retention point, so this run does not wake from retention at its own corner. The first cut ended the same sleep with VDDP at 749 mV, and the decap's gate current now drains VDDP faster. The wake bench covers that case from the DC point at every corner, and its ``t_wake_ns`` is now the own row ``settled_wake_time`` (18.25 to 18.38 ns, section 5.2).
+
+5.5 Crossings of the ranges
+---------------------------
+
+``make crossings`` runs the read, hold, sleep and wake benches once at four corners that the ranges allow but sign-off does not run: ff at 1.08 V and 70 C, ss at 1.32 V and 0 C, and the wire-load ends against the transistor corners (ff 1.32 V 70 C with res and cap wcs, ss 1.08 V 0 C with res and cap bcs). The corners are defined in ``runs/crossings.toml``, which includes the project's configuration. The hold bench runs 20 samples, the others one nominal run. The read bench also runs at 0 C and 70 C at every corner, since its row sets both temperatures. The results of the one run so far are given in the table below.
+
+.. list-table:: Results at the crossings (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - ff 1.08 V 70 C
+     - ss 1.32 V 0 C
+     - ff 1.32 V 70 C, wcs
+     - ss 1.08 V 0 C, bcs
+   * - ``t_access_ns`` at 0 and 70 C
+     - 0.464, 0.463
+     - 0.458, 0.475
+     - 0.303, 0.314
+     - 0.804, 0.788
+   * - ``margin_mv`` at 0 and 70 C, no mismatch
+     - 442, 418
+     - 556, 536
+     - 517, 492
+     - 472, 452
+   * - ``snm_mv``, minimum of 20 samples
+     - 320.5
+     - 432.4
+     - 388.4
+     - 338.6
+   * - ``i_sleep_na``
+     - 65.8
+     - see below
+     - 79.35
+     - 0.80
+   * - ``vvss_mv`` and ``vvss_settle_mv``
+     - 221.3, 0.0
+     - see below
+     - 227.1, 0.0005
+     - 137.3, 0.13
+   * - ``t_wake_ns``, every read correct
+     - 18.30
+     - see below
+     - 18.25
+     - 18.38
+
+Every row met its limit wherever a figure was printed. The wire-load corners give the same figures as ff 1.32 V 70 C and ss 1.08 V 0 C to every printed digit, because the schematic's wire loads are plain capacitors and no kit resistor or capacitor is used, so the res and cap corners change nothing until a drawn block brings kit passives.
+
+At ss 1.32 V 0 C the sleep and wake benches did not run. In both, dynamic and true gmin stepping and source stepping failed on the operating point with the pattern switches closed, and ngspice fell back to a transient operating point. The wake bench (KLU) stopped there with "timestep too small"; with Sparse in a scratch copy, and in the sleep bench, the transient operating point was still running after more than 10 minutes and was stopped. The case stands in ``signoff/pending``.

@@ -9,7 +9,7 @@ davret plan review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation. A second review of the plan added the cases S1 to S3. S2 and S3 were run on the built design, and S1 waits for the drawn core. Each finding is listed below with its failing case, its severity, the fix taken and the test or run in this project that would fail if the fault came back.
+The plan was reviewed before design work by reading and hand calculation, with no simulation. A second review of the plan added the cases S1 to S3. S2 and S3 were run on the built design, and S1 waits for the drawn core. The first cut was then reviewed as built, which added the findings D1 to D5 on the design and C1 to C5 on the changed plan. D1 (input latches), C3 (the name of the drawn block), C4 (budgets) and C5 (the decoupling size, folded into D3) are covered elsewhere or by the plan itself. Each finding is listed below with its failing case, its severity, the fix taken and the test or run in this project that would fail if the fault came back.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +95,33 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - moderate
      - The case holds: at ss 1.08 V 0 C the macro bench ends its 1 ms sleep with VDDP at 749 mV, against 91 mV at the DC retention point. A wake bench now starts from that DC point (VDDP, VVSS and the bitlines where their leakages settle, the pattern held by bench switches that open at 1 ns), steps the sequencer's outputs at the CLK falls of WAKE and ACTIVE, and reads every word. At ss 0 C it wakes from VDDP at 91 mV with no bit error, in 18.4 ns.
      - ``wake`` bench, own row ``settled_wake`` at every corner.
+   * - D2
+     - The hold and drv benches defined their own half-cell with the bitcell's sizes typed in, so a resized pull-down in the bitcell changed the array but neither ``snm_mv`` nor ``drv_mv``.
+     - serious
+     - Both butterflies now come from two ``bitcell`` instances, one with Q forced by the swept source and one with QB forced. A scratch run with the pull-downs halved moved ``snm_mv`` (design notes, section 5.1).
+     - ``hold`` bench (row ``hold_snm``) and ``drv`` bench (row ``drv``); the scratch run in the design notes.
+   * - D3
+     - VDDP dipped by 135 mV (11.3% of VDD) at tt 1.2 V 27 C when the bitlines precharge after a read that discharges every RBL, with only wiring and junction capacitance on the rail.
+     - moderate
+     - The ``decap`` cell adds about 1.6 pF of NMOS gate capacitance on VDDP in ``davret_core``. Its gate sits on VDDP, which collapses in retention, so it adds nothing to the sleep current.
+     - ``energy`` bench (``vddp_dip_mv``) at every corner, recorded in the design notes; ``wake`` bench (rows ``settled_wake`` and ``settled_wake_time``); ``sleep`` bench (row ``sleep_current``).
+   * - D4
+     - Repeated reads of an all-zero word discharge every RBL but leave Q at 0 after the first read, so the output stage's energy was never counted.
+     - moderate
+     - The energy bench prints ``e_read_pj`` as the worse of repeated reads of that word (``e_read_zero_pj``) and alternate reads of two complementary words (``e_read_toggle_pj``), and prints both parts. Every read is checked before a figure is printed.
+     - ``energy`` bench (row ``read_energy``).
+   * - D5
+     - Four benches repeated the pin drivers and Q loads, and the hold bench kept its own pattern and a stricter check loop beside the shared one, so a fix to one copy missed the others.
+     - moderate
+     - One include (``bench/pins.spice``) holds the pin drivers, the Q and READY loads and the drivers of the sequencer's outputs. One generated check holds every storage node within 0.1 V of its own rail, and a measure that fails counts as an error.
+     - ``tests/test_pattern.py``, which runs the generated check in ngspice on known node voltages; ``hold`` and ``sleep`` benches (``retention_errors``, ``settle_errors``).
+   * - C1
+     - The macro bench's 1 ms sleep set the CI wall time, and at ss 0 C it no longer reaches the retention point, which the ``wake`` bench already covers.
+     - moderate
+     - The ``wake`` bench's ``t_wake_ns`` from the DC retention point is an own row at every corner. The 1 ms sleep moved to ``make long-sleep``, whose results are recorded in the design notes. The macro bench in CI keeps the 2 us sleep and the SLEEP pulse.
+     - ``wake`` bench (own row ``settled_wake_time``); ``make long-sleep`` (design notes, section 5.4).
+   * - C2
+     - A host that launches SLEEP and the next access from the same CLK rise has that access captured in DRAIN, where it is silently not performed. READY returns at the sampling edge when the request is withdrawn in DRAIN or ISOLATE, not two edges later.
+     - moderate
+     - The README states both rules. The macro bench presents a write of the complement of word 8 at the rise that DRAIN ignores and reads word 8 in the next cycle. It withdraws SLEEP in DRAIN, ISOLATE, GATE and RETAIN, and checks each READY edge against the state left.
+     - ``macro`` bench (``ignored_write_errors`` within ``bit_errors``, and ``ready_edge_errors``, own row ``wake_edges``); ``test_changed_word_after_ignored_write_is_caught``, ``test_drain_return_one_fall_late_is_caught``, ``test_gate_return_one_fall_early_is_caught``.
