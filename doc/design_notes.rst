@@ -103,7 +103,7 @@ Each failure met while the first cut was built is listed below with its cause an
    With the decap on VDDP, the 10 ms transient of the sleep bench stopped with "timestep too small" on a storage node at ff (9.9 us) and fs (51 us), as the collapsing VDDP and the floating bitlines passed VVSS. A 1 us step limit stopped at 10.8 us at ff, and a 0.1 us limit passed that point, at a cost far beyond the bench's budget over 10 ms. The transient now runs at reltol 1e-3 with the 3 us limit, which passes at ff and fs in about 2 minutes. The DC retention point keeps reltol 1e-4 and gave the same figures as before to five digits at ff (79.352 nA, 227.1 mV).
 
 2.17 No operating point at ss 1.32 V 0 C
-   At the crossing of the slow corner with the highest supply, the sleep and wake benches find no operating point with the pattern switches closed. Dynamic and true gmin stepping and source stepping all fail, with KLU and with Sparse, and ngspice falls back to a transient operating point, which stopped with "timestep too small" in the wake bench and ran for over 10 minutes in the sleep bench. The cause is not found yet, and the case stands in ``signoff/pending``.
+   At the crossing of the slow corner with the highest supply, the sleep and wake benches find no operating point with the pattern switches closed. Dynamic and true gmin stepping and source stepping all fail, with KLU and with Sparse, and ngspice falls back to a transient operating point. That stopped with "timestep too small" in the wake bench, with KLU and again with Sparse in a scratch copy, and in the sleep bench it ran for 27 CPU-minutes and was stopped. The cause is not found yet, and the case stands in ``signoff/pending``.
 
 3. Bench run times
 ==================
@@ -342,4 +342,4 @@ After 1 ms VDDP is still far above its DC retention point, so this run does not 
 
 Every row met its limit wherever a figure was printed. The wire-load corners give the same figures as ff 1.32 V 70 C and ss 1.08 V 0 C to every printed digit, because the schematic's wire loads are plain capacitors and no kit resistor or capacitor is used, so the res and cap corners change nothing until a drawn block brings kit passives.
 
-At ss 1.32 V 0 C the sleep and wake benches did not run. In both, dynamic and true gmin stepping and source stepping failed on the operating point with the pattern switches closed, and ngspice fell back to a transient operating point. The wake bench (KLU) stopped there with "timestep too small"; with Sparse in a scratch copy, and in the sleep bench, the transient operating point was still running after more than 10 minutes and was stopped. The case stands in ``signoff/pending``.
+At ss 1.32 V 0 C the sleep and wake benches gave no figure, because neither found its operating point (item 2.17). The case stands in ``signoff/pending``. The whole ``make crossings`` took 31 minutes of wall time and 54 CPU-minutes, 27 of them in the stopped sleep run.
