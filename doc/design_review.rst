@@ -130,3 +130,18 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - moderate
      - The README states both rules. The macro bench presents a write of the complement of word 8 at the rise that DRAIN ignores and reads word 8 in the next cycle. It withdraws SLEEP in DRAIN, ISOLATE, GATE and RETAIN, and checks each READY edge against the state left.
      - ``macro`` bench (``ignored_write_errors`` within ``bit_errors``, and ``ready_edge_errors``, own row ``wake_edges``); ``test_changed_word_after_ignored_write_is_caught``, ``test_drain_return_one_fall_late_is_caught``, ``test_gate_return_one_fall_early_is_caught``.
+   * - C3
+     - The wake bench was planned on the drawn block, while a wake needs the footer, header, decoder and output stage that the drawn block leaves out.
+     - moderate
+     - The drawn block is named ``array_core`` and holds the array with its read sense. The ``wake`` and ``inputs`` benches instantiate ``davret_core``, the whole transistor macro without the sequencer, which contains ``array_core``.
+     - ``wake`` and ``inputs`` benches at every corner.
+   * - C4
+     - The sleep budget summed to 150 nA against its 120 nA target, the header's share used the leakage of the wrong length, and the energy budget left out the input latches.
+     - moderate
+     - The budgets of the architecture (section 5) were rebased on the first cut's measured figures.
+     - ``sleep`` bench (``i_sleep_na``) at ff 1.32 V 70 C and ``energy`` bench (``e_read_pj``) at tt, with the input latches and decoupling in the circuit.
+   * - C5
+     - About 1 pF of decoupling would leave the precharge dip on VDDP near 11 to 12% of VDD at tt and ss.
+     - moderate
+     - The ``decap`` cell adds about 1.6 pF. The dip is now 85.7 mV (7.1%) at tt and at most 5.4% at the other corners (design notes, section 7.2).
+     - ``energy`` bench (``vddp_dip_mv``); ``wake`` bench (own rows ``settled_wake`` and ``settled_wake_time``) for the slower VDDP ramp.
