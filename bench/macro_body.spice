@@ -13,6 +13,12 @@
 vvdd  vdd  0 pwl(0 0 10n {vdd})
 vvddb vddb 0 pwl(0 0 10n {vdd})
 
+* The edges of this source are breakpoints that hold the step to 50 ps for
+* the first 20 ns. With the input latches, the decap and the extracted core,
+* longer steps stopped the power-up with "timestep too small" at ss and fs.
+vramp_steps ramp_steps 0 pulse(0 1 0 10p 10p 15p 50p 400)
+rramp_steps ramp_steps 0 1meg
+
 *==============================================================================
 * Macro
 *==============================================================================
