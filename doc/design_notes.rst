@@ -138,6 +138,9 @@ Each failure met while the first cut was built is listed below with its cause an
 2.26 No operating point at ss 1.32 V 0 C
    At the crossing of the slow corner with the highest supply, the sleep and wake benches find no operating point with the pattern switches closed. Dynamic and true gmin stepping and source stepping all fail, with KLU and with Sparse, and ngspice falls back to a transient operating point. That stopped with "timestep too small" in the wake bench, with KLU and again with Sparse in a scratch copy, and in the sleep bench it ran for 27 CPU-minutes and was stopped. The cause is not found yet, and the case stands in ``signoff/pending``.
 
+2.27 Macro power-up stopped at ss and fs
+   In the first clean-clone run with the input latches, the decap and the extracted core together, the macro bench stopped with "timestep too small" during the supply ramp, at 8.0 ns at ss 1.08 V 0 C and at 6.8 ns at fs 1.08 V 70 C. On a copy of the ss deck run to 40 ns, the trapezoidal rule, a supply ramp of 20 ns and the default solver in place of KLU all stopped at the same point, and reltol 1e-4 or a 50 ps step limit ran through. A source whose edges are breakpoints every 50 ps for the first 20 ns now holds the step there only, and copies of both decks ran through the power-up with it.
+
 3. Bench run times
 ==================
 
@@ -259,7 +262,7 @@ The read sense is drawn at the bitcell pitch in five bands. From the top they ho
 5.4 Checks and extracted figures
 --------------------------------
 
-``signoff run signoff/array_core.toml`` passed whole with the kit's KLayout DRC at zero violations, an LVS match, the extraction and the core's own row. That row, the RBL margin of the core alone 4.5 ns after RWL15 rises, was 474.95 mV at its worst corner (ss 1.08 V 0 C, extracted). The planted fault ``vvss_strap_gap`` cuts the lower VVSS strap of every bitcell at the column boundaries, and LVS catches it (112 pull-down sources lost from VVSS). The LU.a and LU.b distances above are taken from the drawing and are not yet measured by a script of the project's own.
+``signoff run signoff/array_core.toml`` passed whole with the kit's KLayout DRC at zero violations, an LVS match, the extraction and the core's own row. That row, the RBL margin of the core alone 4.5 ns after RWL15 rises, was 474.95 mV at its worst corner (ss 1.08 V 0 C, extracted). The planted fault ``vvss_strap_gap`` cuts the lower VVSS strap of every bitcell at the column boundaries, and LVS catches it (112 pull-down sources lost from VVSS). LU.b and the wide-line spacing rules of Metal1 to Metal5 and TopMetal2 are measured on the drawn core by the project's own script, ``scripts/layout_rules.py`` (KLayout's Python module), as the ``rules`` bench and its own row ``layout_rules``, with 0 violations. Its tests build small layouts with known answers (ties at 19.9 and 20.1 um, along an axis and on a diagonal, and gaps just under and over each spacing rule with the wide line on either side). LU.a is taken from the drawing alone.
 
 The read bench takes column 7 (farthest from the row drivers) and row 15 (farthest from the read sense) from the extracted core, with the rest of the array as load. Its figures are compared in the table below with those of the first cut's schematic, whose array carried estimated wire loads. The extracted figures come from ``signoff sim signoff/davret.toml read`` at ``--corner ss_1p08V_0C --samples 0`` and at ``--corner ff_1p32V_70C --samples 5``.
 
