@@ -301,7 +301,7 @@ The access time rises by 0.25 ns, inside the 0.3 ns that the plan allowed for ex
 
 A, D, WE and RE pass through fourteen latches (``inlatch``) on VDDP. Each latch is a clocked inverter into an inverter, with a minimum clocked inverter as keeper. One enable pair, INLAT and INLAT_N from ``inclock``, drives all fourteen. INLAT is the NOR of CLK, WCLK and RCLK, so the latches close at CLK rise and open only once both wordline clocks are low again. A new address therefore reaches the row gates only after WCLK and RCLK have shut them, and new data reaches the write drivers only after WCLK has turned off their stacks. No latch device sits on VDD, so in retention the latches collapse with VDDP and add nothing to the sleep current. They lose their contents there, which is harmless because the wordline clamps hold every wordline low until ACTIVE.
 
-The setup is set by the enable latches in ``phase``, which close at CLK rise like the input latches and must see the new WE and RE through the input latch, the write-enable inverter and the enable NAND before they do. The hold is the delay from CLK to INLAT_N rising, less the latch's own input delay. Both were found by scratch runs of the inputs bench with four writes and four reads, in which the valid window of every input was narrowed from one side and the other edge kept at its port-table value. The figures below are schematic, from ``signoff sim`` with a scratch configuration that includes the project's, and each is bracketed by the last passing and the first failing run. The ss runs used the bench's first step limit of 100 ps and the ff runs its present 50 ps (item 2.15).
+The setup is set by the enable latches in ``phase``, which close at CLK rise like the input latches and must see the new WE and RE through the input latch, the write-enable inverter and the enable NAND before they do. The hold is the delay from CLK to INLAT_N rising, less the latch's own input delay. Both were found by scratch runs of the inputs bench with four writes and four reads, in which the valid window of every input was narrowed from one side and the other edge kept at its port-table value. The figures below are schematic, from ``signoff sim`` with a scratch configuration that includes the project's, and each is bracketed by the last passing and the first failing run. The ss runs used the bench's first step limit of 100 ps and the ff runs its present 50 ps (item 2.20).
 
 .. list-table:: Setup and hold of A, D, WE and RE, schematic
    :header-rows: 1
@@ -398,7 +398,7 @@ In hold both wordlines are off, so the SNM depends on the inverters' own ratio a
 7.2 VDDP decoupling
 -------------------
 
-The ``decap`` cell is one NMOS of 64 um by 2 um in 16 fingers, with its gate on VDDP and its source, drain and body on VSS. A scratch bench that ramped the gate of a 10 um by 1 um device measured about 12.5 fF/um2 at 1.08 to 1.32 V (tt), so the cell gives about 1.6 pF. The dip is the energy bench's ``vddp_dip_mv``, VDD minus the lowest VDDP from the first write to the end of the run. It is listed below at each corner (``signoff sim signoff/davret.toml energy --corner NAME``). The figures without decap at tt, ss and ff come from the same bench before its supplies ramped from 0 V (item 2.15), and those at sf and fs from a copy of the netlists without the decap.
+The ``decap`` cell is one NMOS of 64 um by 2 um in 16 fingers, with its gate on VDDP and its source, drain and body on VSS. A scratch bench that ramped the gate of a 10 um by 1 um device measured about 12.5 fF/um2 at 1.08 to 1.32 V (tt), so the cell gives about 1.6 pF. The dip is the energy bench's ``vddp_dip_mv``, VDD minus the lowest VDDP from the first write to the end of the run. It is listed below at each corner (``signoff sim signoff/davret.toml energy --corner NAME``). The figures without decap at tt, ss and ff come from the same bench before its supplies ramped from 0 V (item 2.24), and those at sf and fs from a copy of the netlists without the decap.
 
 .. list-table:: VDDP dip at a precharge, in mV and in percent of VDD
    :header-rows: 1
@@ -534,4 +534,29 @@ After 1 ms VDDP is still far above its DC retention point, so this run does not 
 
 Every row met its limit wherever a figure was printed. The wire-load corners give the same figures as ff 1.32 V 70 C and ss 1.08 V 0 C to every printed digit, because the schematic's wire loads are plain capacitors and no kit resistor or capacitor is used, so the res and cap corners change nothing until a drawn block brings kit passives.
 
-At ss 1.32 V 0 C the sleep and wake benches gave no figure, because neither found its operating point (item 2.17). The case stands in ``signoff/pending``. The whole ``make crossings`` took 31 minutes of wall time and 54 CPU-minutes, 27 of them in the stopped sleep run.
+At ss 1.32 V 0 C the sleep and wake benches gave no figure, because neither found its operating point (item 2.26). The case stands in ``signoff/pending``. The whole ``make crossings`` took 31 minutes of wall time and 54 CPU-minutes, 27 of them in the stopped sleep run.
+
+The run above used the design from before the drawn core and the input latches joined the benches. ``make crossings CROSS_JOBS=1`` was started once more on commit 3effb6b, with the extracted core, the latches and the decap, and stopped by hand after its first six benches so that it would not slow the clean-clone sign-off run beside it. Its results are given in the table below. The sleep bench at ss 1.32 V 0 C again found no DC point (gmin and source stepping failed, and all 256 storage nodes were wrong), and its transient was stopped after 18 minutes. The wake bench at that corner and the wire-load corners were not run again.
+
+.. list-table:: Results at the crossings with the extracted core
+   :header-rows: 1
+
+   * - Figure
+     - ff 1.08 V 70 C
+     - ss 1.32 V 0 C
+   * - ``t_access_ns`` at 0 and 70 C
+     - 0.596, 0.589
+     - 0.592, 0.612
+   * - ``margin_mv`` at 0 and 70 C, no mismatch
+     - 443.9, 421.0
+     - 558.0, 538.1
+   * - ``snm_mv``, minimum of 20 samples
+     - 320.6
+     - 428.0
+   * - ``i_sleep_na``, ``vvss_mv``, ``vvss_settle_mv``
+     - 65.7, 221.1, 0.0002
+     - no DC point
+   * - ``t_wake_ns``, every read correct
+     - 18.30
+     - not run
+
