@@ -210,6 +210,50 @@ The macro bench misses the plan's 10 minute budget by up to a factor of 2.1, so 
 
 The table above is from the clean-clone run of the first cut. After the repairs of section 7, single runs on this machine, shared with about ten other simulations, took the times below. The hold bench still takes 1.3 s a sample on an idle core, as the typed half-cell did. The energy bench took 170 to 200 s at each corner, since its run is now 115 ns long. The sleep bench took 130 to 175 s and the wake bench about 180 s. The macro bench, with the 2 us sleep only, took 20.3 CPU-minutes at ss 1.08 V 0 C, and its version with the 1 ms sleep (``make long-sleep``) 25.6 CPU-minutes at the same corner. Moving the 1 ms sleep out of CI therefore saves about 5 minutes a corner, and the active cycles set most of the macro bench's time.
 
+The clean-clone run of ``.ci/run`` on commit 53d7de8, with the drawn core extracted in every bench that contains it, took 44 minutes 58 seconds of wall time and 283 CPU-minutes on eight cores, against the 30 minutes that CI aims at. Its run times are given in the table below, from the files of each run (median and range of one run).
+
+.. list-table:: Run times with the extracted core, clean-clone run of commit 53d7de8
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - One run, median (range)
+     - CPU-minutes in all
+   * - ``hold``
+     - 500
+     - 8.1 s (4.6 to 46 s)
+     - 69
+   * - ``drv``
+     - 100
+     - 5.0 s (3.9 to 7.8 s)
+     - 8.5
+   * - ``read``
+     - 52
+     - 67 s (60 to 108 s)
+     - 63
+   * - ``sleep``
+     - 5
+     - 176 s (160 to 184 s)
+     - 14.5
+   * - ``wake``
+     - 5
+     - 193 s (173 to 195 s)
+     - 15.5
+   * - ``inputs``
+     - 5
+     - 189 s (158 to 205 s)
+     - 15.5
+   * - ``energy``
+     - 1
+     - 233 s
+     - 3.9
+   * - ``macro``
+     - 5
+     - 24.9 minutes (24.5 to 26.5)
+     - 126
+
+Two causes put the run over 30 minutes. First, the extracted core (1064 devices and 4474 capacitors) is in every bench that contains the array, so a read run takes about 67 s instead of 8 to 9 s on the first cut's schematic column, a hold sample about 8 s instead of 3 to 5 s, and a macro corner about 25 minutes instead of 17 to 21. Second, signoff starts the benches in the order of the locked rows, so the read and hold runs (about 130 CPU-minutes) go first and the five macro corners start only 17 minutes into the run, and then set its end. The macro bench's ``minutes`` key is 45, above the 26.5 minutes that its slowest corner took here. On a machine of two cores the whole run would take well over two hours, beyond CI's limit.
+
 4. Open observations
 ====================
 

@@ -2,70 +2,103 @@
 
 davret is a 128-bit retention SRAM hard macro for the IHP SG13G2 process, built from the 1.2 V sg13_lv devices. It holds 16 words of 8 bits beside the microcontroller of a wearable patch and keeps them through a sleep mode whose current is limited to 200 nA at the fast hot corner. The array uses 8T cells with a decoupled read port, so a read never loads the storage nodes. A SystemVerilog sequencer takes the macro into and out of retention.
 
-The whole macro runs at transistor level in ngspice. The leaf cells are xschem schematics, the levels above them are SPICE, and the sequencer runs in ngspice's `d_cosim` under Icarus in the whole-macro bench. Nothing is drawn yet, so every figure below comes from schematic transistors with estimated wire loads.
+The whole macro runs at transistor level in ngspice. The leaf cells are xschem schematics, the levels above them are SPICE, and the sequencer runs in ngspice's `d_cosim` under Icarus in the whole-macro bench. The core (the 16 x 8 array with the read sense of each column) is drawn in Magic by a short Tcl script, and every bench that contains it simulates its extracted netlist. The rest of the macro is simulated from its schematics.
 
 ## 1. Block diagram
 
 ```
           A[3:0] WE RE CLK                         SLEEP RST_N
-               | input latches                        |
+               |                                      |
    +-----------v-----------+  ACC_EN PRE_EN   +-------v---------+
-   | decoder + phase       |<-----------------| sequencer (SV,  |
-   | WWL[15:0] RWL[15:0]   |  WL_HOLD         | d_cosim)        |--> READY
-   | on VDDP, clamps on VDD|<-----------------| ctlbuf, header  |
-   +-----------+-----------+                  +--------+--------+
-               | WWL, RWL        ISO_N FOOT_ON         |
-   +-----------v-----------+    +-------------+        |
-   | array 16 x 8, 8T      |----| footer      |<-------+
-   +--+-----------------+--+    +-------------+  VVSS: switch + diode NMOS
-      | WBL, WBLB       | RBL
+   | inlatch x 6, decoder, |<-----------------| sequencer (SV,  |
+   | phase: WWL, RWL       |  WL_HOLD         | d_cosim)        |--> READY
+   | on VDDP, clamps on VDD|<-----------------| ctlbuf, header, |
+   +-----------+-----------+                  | decap on VDDP   |
+               | WWL, RWL        ISO_N FOOT_ON +--------+--------+
+   +-----------v-----------------------+    +-------------+    |
+   | array_core (drawn)                |----| footer      |<---+
+   | array 16 x 8, 8T                  |    +-------------+  VVSS: switch + diode NMOS
+   | rsense x 8: precharge, keeper,    |
+   | skewed inverter (VDDP)            |
+   +--+-----------------+--------------+
+      | WBL, WBLB       | SO
    +--v-----------+  +--v-------------------------------------+
-   | wcol x 8     |  | rcol x 8 (VDDP): precharge, keeper,     |
-   | (VDDP)       |  | skewed inverter, latch; isolation (VDD) |--> Q[7:0]
+   | wcol x 8     |  | rout x 8: latch (VDDP), isolation and  |
+   | (VDDP)       |  | Q driver (VDD)                         |--> Q[7:0]
    +--^-----------+  +-----------------------------------------+
-      D[7:0], input latches
+      D[7:0] through inlatch x 8
 ```
 
 ## 2. Retention technique
 
-In retention the sleep footer opens its NMOS switch, and the array's virtual ground VVSS rises until a diode-connected NMOS beside the switch carries the array's leakage. The rise reverse-biases the off pull-downs and cuts the cell leakage, and because the clamp is set by a device of the same process as the leaking ones, VVSS tracks process and temperature with no reference and no trim (from 0.19 V at fs to 0.30 V at sf). The periphery (decoder, phase logic, write and read columns) runs from VDDP behind one header PMOS that opens in retention, so it leaks only through that one off device. Only the control buffers, the wordline clamps, the footer and the output isolation stay on VDD.
+In retention the sleep footer opens its NMOS switch, and the array's virtual ground VVSS rises until a diode-connected NMOS beside the switch carries the array's leakage. The rise reverse-biases the off pull-downs and cuts the cell leakage, and because the clamp is set by a device of the same process as the leaking ones, VVSS tracks process and temperature with no reference and no trim. The periphery (input latches, decoder, phase logic, write columns, read sense and output latches) runs from VDDP behind one header PMOS that opens in retention, so it leaks only through that one off device. Only the control buffers, the wordline clamps, the footer and the output isolation stay on VDD.
 
-## 3. Results
+## 3. Drawn core
 
-The table below gives each row of the specification with its limit and the value reached. Every value comes from schematic transistors with estimated wire loads, in the whole sign-off run `signoff run signoff/davret.toml` that `.ci/run` made on a clean clone on 2026-12-25. The rows that the specification judges on extracted transistors stay open until the core is drawn, and the open items are listed in `signoff/pending`.
+The drawn block `array_core` holds the 128 bitcells, a tie row above and below the array and one read sense (`rsense`) at the foot of each column. `layout/array_core.tcl` draws it under the kit's ordinary logic rules, with no SRAM rule relief, and `make layout` writes it to `build/layout/array_core.gds`. The bitcell is 4.92 um by 1.70 um, and the rows are mirrored so that every contact on a row edge is shared. WWL, RWL and the VVSS straps run on Metal3, and RBL, WBL, WBLB, VDD and VSS on Metal2. The row drivers sit on the left-hand edge and the write columns above the top edge, so column 7 and row 15 form the critical read path that the read bench takes.
 
-| Row | Condition | Limit | Value (schematic) |
-|---|---|---|---|
-| Read access, RWL rise to Q | ss 1.08 V, 0 and 70 C | at most 5 ns | 0.804 ns at 0 C, 0.788 ns at 70 C |
-| RBL margin, mismatch minimum | ff 1.32 V 70 C, 50 samples | at least 200 mV | 478 mV |
-| Hold SNM, mismatch minimum | 100 samples at each corner | at least 80 mV | 264 mV (sf 1.08 V 70 C) |
-| Sleep current | ff 1.32 V 70 C | at most 200 nA | 79.4 nA |
-| Wake time | ss 1.08 V 0 C | at most 40 ns | 18.3 ns |
-| Read energy per 8-bit access | tt 1.2 V 27 C | at most 2 pJ | 0.94 pJ |
-| Whole-macro pattern, bit errors | tt 1.2 V 27 C | 0 | 0 |
-| Whole-macro pattern, bit errors | every corner | 0 | 0 |
-| VVSS start-up, 10 ms from ACTIVE | every corner | within 20 mV | within 0.06 mV |
-| Reads after a wake from the DC retention point (own row) | every corner | 0 | 0 |
-| Reads with inputs valid only from 1.0 ns before to 0.3 ns after CLK rise (own row) | every corner | 0 | 0, see below |
-| Model against extracted RBL margin | ff 70 C | within 15% | not built |
-| Data retention voltage (stretch) | tt, 100 samples | at most 0.55 V | 120 mV |
-| Wake time (stretch) | ss 1.08 V 0 C | at most 20 ns | 18.3 ns |
+![array_core](doc/array_core.png)
 
-The input capture row was added after that run. Its value comes from `signoff sim signoff/davret.toml inputs --corner C` at each of the five corners, on the schematic. The input latches raise the read energy at tt to 1.02 pJ (`signoff sim signoff/davret.toml energy --corner tt_1p20V_27C`, schematic), and leave the sleep current at ff 1.32 V 70 C at 79.4 nA.
+The block's figures and checks are given in the table below, from the clean-clone run described in section 4.
 
-The retention point itself, from the sleep bench's DC analysis in the same run, is given in the next table. VVSS stays between 0.19 V and 0.30 V at every corner, and VDDP collapses to within 0.1 V of VSS.
+| Item | Result |
+|---|---|
+| Area of `array_core` | 1434.7 um2 (`array_core.area_um2`) |
+| Area per bit | 11.2 um2, of which the bitcell pitch is 8.36 um2 |
+| DRC, the kit's KLayout deck | 0 violations |
+| LVS against `spice/array_core.spice` | match |
+| LU.b and wide-line spacing, own script (`scripts/layout_rules.py`) | 0 violations |
+| Planted fault `vvss_strap_gap` (VVSS strap cut at the column boundaries) | caught by LVS |
 
-| Corner | Sleep current | VVSS | VDDP |
-|---|---|---|---|
-| tt 1.2 V 27 C | 2.72 nA | 218 mV | 14 mV |
-| ss 1.08 V 0 C | 0.19 nA | 261 mV | 91 mV |
-| ff 1.32 V 70 C | 79.4 nA | 227 mV | 12 mV |
-| sf 1.08 V 70 C | 15.7 nA | 298 mV | 10 mV |
-| fs 1.08 V 70 C | 12.4 nA | 191 mV | 17 mV |
+## 4. Results
+
+The table below gives each row of the specification, and the project's own rows, with its limit and the value reached in the whole sign-off run that `.ci/run` made on a clean clone of commit 53d7de8 on 2026-12-25 (`signoff run signoff/davret.toml` and `signoff run signoff/array_core.toml`). The drawn core is extracted in every bench that contains it, and the other blocks are simulated from their schematics with estimated wire loads. The source column says whether a figure comes through the extracted core or from schematic cells alone. The open items are listed in `signoff/pending`.
+
+| Row | Condition | Limit | Value | Source |
+|---|---|---|---|---|
+| Read access, RWL rise to Q | ss 1.08 V, 0 and 70 C | at most 5 ns | 1.052 ns at 0 C, 1.022 ns at 70 C | extracted core |
+| RBL margin, mismatch minimum | ff 1.32 V 70 C, 50 samples | at least 200 mV | 473.6 mV | extracted core |
+| Hold SNM, mismatch minimum | 100 samples at each corner | at least 80 mV | 261.7 mV (sf 1.08 V 70 C) | schematic cells, VVSS from the extracted core |
+| Sleep current | ff 1.32 V 70 C | at most 200 nA | 79.0 nA | extracted core |
+| Wake time, whole macro | ss 1.08 V 0 C | at most 40 ns | 18.3 ns | extracted core |
+| Read energy per 8-bit access | tt 1.2 V 27 C | at most 2 pJ | 1.11 pJ | extracted core |
+| Whole-macro pattern, bit errors | tt 1.2 V 27 C | 0 | 0 | extracted core |
+| Whole-macro pattern, bit errors | every corner | 0 | 0 | extracted core |
+| VVSS start-up, 10 ms from ACTIVE | every corner | within 20 mV | within 0.50 mV | extracted core |
+| FOOT_ON low once CLK stops (own row) | every corner | 0 | 0 | extracted core |
+| READY edge against the state left (own row) | every corner | 0 | 0 | extracted core |
+| Reads after a wake from the DC retention point (own row) | every corner | 0 | 0 | extracted core |
+| Wake time from the DC retention point (own row) | every corner | at most 40 ns | 18.38 ns (ss 1.08 V 0 C) | extracted core |
+| Reads with inputs valid only from 1.0 ns before to 0.3 ns after CLK rise (own row) | every corner | 0 | 0 | extracted core |
+| LU.b and wide-line spacing of the drawn core (own row) | layout | 0 violations | 0 | drawn layout |
+| RBL margin of the core alone (own row of `signoff/array_core.toml`) | tt, ss 1.08 V 0 C, ff 1.32 V 70 C | at least 200 mV | 474.9 mV (ss 1.08 V 0 C) | extracted core |
+| Model against extracted RBL margin | ff 70 C | within 15% | not built | |
+| Data retention voltage (stretch) | tt, 100 samples | at most 0.55 V | 120 mV | schematic cells |
+| Wake time (stretch) | ss 1.08 V 0 C | at most 20 ns | 18.3 ns | extracted core |
 
 The sequencer's self-checking bench and reset test in Icarus report no failure and no unknown output. The kit's OpenROAD flow routes it with no violation, with 1.909 ns of setup slack and 0.173 ns of hold slack over its slow and fast corners with a 5% derate.
 
-## 4. Ports
+The retention point itself, from the sleep bench's DC analysis in the same run, is given in the next table. VVSS stays between 0.19 V and 0.30 V at every corner, and VDDP collapses to within 0.07 V of VSS.
+
+| Corner | Sleep current | VVSS | VDDP |
+|---|---|---|---|
+| tt 1.2 V 27 C | 2.66 nA | 216 mV | 13 mV |
+| ss 1.08 V 0 C | 0.189 nA | 257 mV | 67 mV |
+| ff 1.32 V 70 C | 79.0 nA | 227 mV | 12 mV |
+| sf 1.08 V 70 C | 15.7 nA | 298 mV | 10 mV |
+| fs 1.08 V 70 C | 12.3 nA | 190 mV | 16 mV |
+
+Beside the sign-off corners, the read, hold, sleep and wake benches were run at the crossings of the specification's ranges (`make crossings`, design notes section 7.5), once on the schematic design from before the drawn core and the input latches joined the benches, and again in part on the present design. Every figure that was printed met its row. At ss 1.32 V 0 C the sleep and wake benches find no operating point, so that case stands in `signoff/pending`.
+
+Sign-off plants each of the faults below in a copy of the project and requires the named check to fail there. The fault that must move a figure of the model is not built yet and stands in `signoff/pending`.
+
+| Fault | Slip | Must fail | Configuration |
+|---|---|---|---|
+| `gate_skips_wake` | a wake request in GATE returns straight to ACTIVE | row `sequencer_bench` | `davret` |
+| `write_data_phase` | the WBL write stack's data device is gated by the true data, so a write of 0 pulls neither bitline | row `read_access` | `davret` |
+| `vvss_strap_gap` | the lower VVSS strap of every bitcell is cut at the column boundaries | LVS of `array_core` | `array_core` |
+
+## 5. Ports
 
 The macro's pins are listed in the table below. A, D, WE and RE are captured at CLK rise by input latches on VDDP, so a host may launch them from flip-flops on the same rising edge. They must be valid from 1.0 ns before CLK rise until 0.3 ns after it, the edges at which the inputs bench moves them at every corner.
 
@@ -99,7 +132,7 @@ An access is performed only in ACTIVE. The access captured at the first CLK rise
 | GATE | the second falling edge, through WAKE |
 | RETAIN | the second falling edge, through WAKE |
 
-## 5. Power modes
+## 6. Power modes
 
 The sequencer steps on the falling edge of CLK through the states below. WL_HOLD is the complement of ACC_EN, and the VDDP header is on whenever FOOT_ON is high.
 
@@ -112,31 +145,33 @@ The sequencer steps on the falling edge of CLK through the states below. WL_HOLD
 | RETAIN | 0 | 0 | 0 | 0 | 0 | SLEEP low: WAKE |
 | WAKE | 0 | 0 | 1 | 1 | 0 | next edge: ACTIVE |
 
-## 6. Use
+## 7. Use
 
-The project needs the `signoff` command, the project's sign-off tool, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. The project also needs ngspice 45 with `d_cosim`, Icarus Verilog, xschem, Yosys, OpenROAD-flow-scripts with its ihp-sg13g2 platform, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+The project needs the `signoff` command, the project's sign-off tool, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. The project also needs ngspice 45 with `d_cosim`, Icarus Verilog, xschem, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Yosys, OpenROAD-flow-scripts with its ihp-sg13g2 platform, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
-From a fresh clone, two commands do all the work:
+The make targets are listed in the table below. `make check` is the test command that CI runs.
 
-```
-make macro     # netlists the cells, builds the sequencer, runs the whole-macro bench at typical
-make check     # installs the Python test packages, runs the tests, then signoff run, whole
-```
+| Target | What it does |
+|---|---|
+| `make all` | netlists the cells, types out the array and the bench stimulus, draws the core into `build/layout`, builds the sequencer |
+| `make check` | runs the tests, then `signoff run` whole on `signoff/array_core.toml` and `signoff/davret.toml` |
+| `make macro` | runs the whole-macro bench at typical |
+| `make long-sleep` | runs the whole-macro sequence with a second sleep of 1 ms (outside CI, design notes section 7.4) |
+| `make crossings` | runs the short benches at the crossings of the ranges (outside CI, design notes section 7.5) |
+| `make png` | renders `doc/array_core.png` from the drawn core |
 
-`make macro` prints `bit_errors` and `t_wake_ns` among the macro bench's figures. `make check` is the test command that CI runs.
-
-Two longer runs stay outside CI, and their results are recorded in the design notes. `make long-sleep` runs the macro bench's sequence with a second sleep of 1 ms, at ss 1.08 V 0 C unless `LONG_CORNER` names another corner. `make crossings` runs the read, hold (20 samples), sleep and wake benches once at each crossing of the ranges, two runs at a time, and prints every figure.
-
-## 7. Contents
+## 8. Contents
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells, xschem schematics |
-| `spice/` | decoder, periphery, array (typed out by `scripts/gen_array.py`) and the top level |
+| `spice/` | decoder, periphery, the drawn core's netlist (typed out by `scripts/gen_array.py`) and the top level |
+| `layout/` | the Magic Tcl script that draws `array_core` |
 | `rtl/` | sequencer, its `d_cosim` wrapper and its testbench |
-| `bench/` | ngspice benches; the macro stimulus and the pattern files are typed out by scripts in `scripts/` |
+| `bench/` | ngspice benches; the stimulus and pattern files are typed out by scripts in `scripts/` |
 | `flow/` | the sequencer's OpenROAD flow |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `runs/` | configurations of the runs outside CI: the long sleep and the crossings |
-| `doc/` | design review and design notes |
-| `tests/` | tests of the project's own measurement scripts |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `runs/` | configurations of the runs outside CI (crossings, long sleep) |
+| `scripts/` | generators, the benches' checks and the layout rule script |
+| `doc/` | design review, design notes and the layout picture |
+| `tests/` | tests of the project's own scripts, their cases and the planted faults |
