@@ -15,7 +15,7 @@ COLUMNS = ["clk"] + [f"q{bit}" for bit in range(8)]
 def judge(trace, checks, vdd):
     half = vdd / 2
     errors, settles = 0, []
-    for when, _word, value in checks:
+    for when, _word, value, _group in checks:
         # A read past the end of a run that stopped early is eight errors.
         if not trace.time[0] <= when <= trace.time[-1]:
             errors += 8
@@ -45,7 +45,6 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     checks, _marks, _edges = read_expect(Path(__file__).resolve().parent.parent / "bench" / "inputs_expect.txt",
                                          need_edges=False)
-    checks = [(when, word, value) for when, word, value, _group in checks]
     figures = judge(Trace(folder / "inputs.dat", COLUMNS), checks, vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -46,7 +46,7 @@ def write_trace(path, words, stop=40.0):
 def test_known_reads_and_settle(tmp_path):
     # Q moves 0.8 ns after the rise at 10 ns and 1.3 ns after the one at 20 ns.
     trace = write_trace(tmp_path / "inputs.dat", [(10.8, 0xA3), (21.3, 0x5C)])
-    figures = inputs_check.judge(trace, [(19.8 * NS, 0, 0xA3), (29.8 * NS, 15, 0x5C)], VDD)
+    figures = inputs_check.judge(trace, [(19.8 * NS, 0, 0xA3, "read"), (29.8 * NS, 15, 0x5C, "read")], VDD)
     assert figures["input_errors"] == 0
     # the 50% point of the second ramp lies 1.35 ns after CLK's 50% point at 20.05 ns
     assert figures["q_settle_ns"] == pytest.approx(1.3, abs=0.01)
@@ -55,30 +55,30 @@ def test_known_reads_and_settle(tmp_path):
 def test_later_settle_wins_in_either_order(tmp_path):
     early_then_late = write_trace(tmp_path / "a.dat", [(10.8, 0xA3), (21.3, 0x5C)])
     late_then_early = write_trace(tmp_path / "b.dat", [(11.3, 0xA3), (20.8, 0x5C)])
-    checks = [(19.8 * NS, 0, 0xA3), (29.8 * NS, 15, 0x5C)]
+    checks = [(19.8 * NS, 0, 0xA3, "read"), (29.8 * NS, 15, 0x5C, "read")]
     assert inputs_check.judge(early_then_late, checks, VDD)["q_settle_ns"] == pytest.approx(1.3, abs=0.01)
     assert inputs_check.judge(late_then_early, checks, VDD)["q_settle_ns"] == pytest.approx(1.3, abs=0.01)
 
 
 def test_every_wrong_bit_counts_both_ways(tmp_path):
     trace = write_trace(tmp_path / "inputs.dat", [(10.8, 0xA3), (21.3, 0x5C)])
-    assert inputs_check.judge(trace, [(19.8 * NS, 0, 0xA2)], VDD)["input_errors"] == 1
-    assert inputs_check.judge(trace, [(29.8 * NS, 0, 0x5D)], VDD)["input_errors"] == 1
-    figures = inputs_check.judge(trace, [(19.8 * NS, 0, 0x5C), (29.8 * NS, 15, 0xA3)], VDD)
+    assert inputs_check.judge(trace, [(19.8 * NS, 0, 0xA2, "read")], VDD)["input_errors"] == 1
+    assert inputs_check.judge(trace, [(29.8 * NS, 0, 0x5D, "read")], VDD)["input_errors"] == 1
+    figures = inputs_check.judge(trace, [(19.8 * NS, 0, 0x5C, "read"), (29.8 * NS, 15, 0xA3, "read")], VDD)
     assert figures["input_errors"] == 16
     assert "q_settle_ns" not in figures
 
 
 def test_read_past_the_end_counts_as_errors(tmp_path):
     trace = write_trace(tmp_path / "inputs.dat", [(10.8, 0xA3)], stop=25.0)
-    figures = inputs_check.judge(trace, [(19.8 * NS, 0, 0xA3), (29.8 * NS, 15, 0x5C)], VDD)
+    figures = inputs_check.judge(trace, [(19.8 * NS, 0, 0xA3, "read"), (29.8 * NS, 15, 0x5C, "read")], VDD)
     assert figures["input_errors"] == 8
 
 
 def test_read_before_any_clock_fails(tmp_path):
     trace = write_trace(tmp_path / "inputs.dat", [(10.8, 0xA3)])
     with pytest.raises(ValueError):
-        inputs_check.judge(trace, [(5 * NS, 0, 0x00)], VDD)
+        inputs_check.judge(trace, [(5 * NS, 0, 0x00, "read")], VDD)
 
 
 def test_garbled_or_missing_trace_fails(tmp_path):
