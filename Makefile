@@ -12,7 +12,7 @@ CONFIG    = signoff/davret.toml
 CELLS     = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  = $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells layout layout-rules png stimulus rtl sequencer-tb sequencer-flow macro long-sleep crossings devices test signoff check clean
+.PHONY: all cells layout layout-rules png stimulus rtl sequencer-tb sequencer-flow macro long-sleep crossings model-sweep devices test signoff check clean
 
 all: cells spice/array_core.spice layout stimulus rtl
 
@@ -135,6 +135,13 @@ build/crossings/%.log: runs/crossings.toml
 	samples=$$( [ $$bench = hold ] && echo 20 || echo 0 ); \
 	signoff sim runs/crossings.toml $$bench --corner $$corner --samples $$samples -j 1 \
 	  --out build/crossings/$* > $@.part 2>&1; mv $@.part $@
+
+# The model bench at every corner, two at a time. The table and the record of
+# each corner, failures too, are left in build/model_sweep.
+SWEEP_JOBS ?= 2
+
+model-sweep: all
+	$(PYTHON) -m model.sweep --jobs $(SWEEP_JOBS) --out build/model_sweep
 
 test: all
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
