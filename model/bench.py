@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -111,14 +112,20 @@ def read_noise(corner, wire, t_read1):
     return total
 
 
+def scientific(log10_value):
+    """A probability given by its log10, written out even below a double's range."""
+    exponent = math.floor(log10_value)
+    return f"{10 ** (log10_value - exponent):.4g}e{exponent}"
+
+
 def write_sweep(path, corner, points):
     with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
         out.writerow(["corner", "cell_supply_mv", "snm_mean_mv", "snm_sigma_mv", "p_bit", "p_128", "p_512", "p_64k"])
         for point in points:
             out.writerow([corner.name, f"{point.cell_supply * 1e3:.1f}", f"{point.snm_mean * 1e3:.2f}",
-                          f"{point.snm_sigma * 1e3:.3f}", f"{10 ** point.log10_bit_fail:.4g}"]
-                         + [f"{10 ** point.log10_array_fail(bits):.4g}" for bits in retention.ARRAYS.values()])
+                          f"{point.snm_sigma * 1e3:.3f}", scientific(point.log10_bit_fail)]
+                         + [scientific(point.log10_array_fail(bits)) for bits in retention.ARRAYS.values()])
 
 
 def main():
