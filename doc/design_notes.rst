@@ -604,3 +604,136 @@ The run above used the design from before the drawn core and the input latches j
      - 18.30
      - not run
 
+
+8. Error and noise model
+========================
+
+The Python package ``model`` takes its parameters from short decks of the leaf blocks and of the drawn core, which its command bench (``python3 -m model.bench``, bench ``model`` of ``signoff/davret.toml``) runs at the corner that sign-off gives it. Each deck includes the corner's header and netlist from sign-off, and nothing passes from one bench to another. The decks are listed in the table below.
+
+.. list-table:: Decks of the model bench
+   :header-rows: 1
+
+   * - Deck
+     - Blocks
+     - Gives
+   * - ``bench/model/read_timing.sp``
+     - ``phase`` and ``rowdriver``, loaded by eight bitcells, eight read senses, a write column, an output latch and the drawn wire capacitance of RWL15, WWL15 and PRE_N
+     - precharge release to sense instant (read 1), RWL rise to sense instant (read 0)
+   * - ``bench/model/rbl_dc.sp``
+     - ``bitcell`` and ``rsense``
+     - RBL current of the selected stack holding 0 and 1, of an unselected stack, of the read sense with the precharge off, and the sense trip
+   * - ``bench/model/rbl_cap.sp``
+     - drawn core, extracted
+     - C_RBL, from a 100 uA pull between VDDP - 20 mV and the trip, with the keeper held off
+   * - ``bench/read.sp``
+     - drawn core, extracted, as in the read row
+     - the transistors' margin and access time that the model is compared with
+   * - ``bench/hold.sp``
+     - drawn core, extracted, with the footer
+     - VVSS at the DC retention point
+   * - ``bench/model/snm_mc.sp``
+     - 100 pairs of ``bitcell`` with the kit's mismatch models
+     - hold SNM mean and sigma at the active supply, the retention point and fixed supplies down to 0.2 V
+   * - ``bench/model/access.sp``
+     - 20 columns of 16 ``bitcell``, ``rsense`` and ``rout`` with the kit's mismatch models, and the drawn wire of RBL and SO
+     - access time mean and sigma
+   * - ``bench/model/noise.sp``
+     - one such column, no mismatch
+     - RBL noise of a read 1, integrated from 1 / t_read1 to 100 GHz
+
+The read-1 level is VDDP - (I_leak - I_keep) t_read1 / C_RBL, clamped at the keeper's hold point, and the read-0 level follows C_RBL dV/dt = -(I_on + 15 I_off - I_keep) from RWL rise to the sense instant. The margin is the smaller gap to the trip. The mismatch decks switch the header's low-voltage MOS library to its mismatch section, so that every device draws its own deviation, with the header's fixed seed. A bit fails when its SNM, taken as normal with the measured mean and sigma, lies below zero, and an array of N bits fails when any bit does (1 - (1 - p)^N). The access miss is the normal tail beyond the 5 ns limit.
+
+The figures below come from ``make model-sweep`` on commit 7fe4c78, which ran the model bench at every corner through ``signoff sim``. The margin is met with the model error well inside the specification's 15% at every corner, because both levels sit near the rails at the sense instant and the trip sets the margin. The model's access time is 4 to 6% above the extracted read bench, since the column deck is built from schematic blocks.
+
+.. list-table:: Model figures by corner (model, against the extracted core where named)
+   :header-rows: 1
+
+   * - Corner
+     - RBL margin, model
+     - RBL margin, extracted
+     - Error
+     - C_RBL
+     - Access, model mean and sigma
+     - Access, extracted
+     - Retention supply
+     - SNM mean and sigma there
+     - 64-word bank fail, log10
+   * - tt 1.2 V 27 C
+     - 493.5 mV
+     - 492.0 mV
+     - 0.30%
+     - 22.1 fF
+     - 0.626 ns, 14.8 ps
+     - 0.593 ns
+     - 990 mV
+     - 414.1 mV, 7.1 mV
+     - -735
+   * - ss 1.08 V 0 C
+     - 474.1 mV
+     - 473.6 mV
+     - 0.11%
+     - 22.1 fF
+     - 1.113 ns, 38.4 ps
+     - 1.052 ns
+     - 824 mV
+     - 361.4 mV, 6.5 mV
+     - -672
+   * - ff 1.32 V 70 C
+     - 496.4 mV
+     - 495.0 mV
+     - 0.29%
+     - 22.1 fF
+     - 0.419 ns, 7.9 ps
+     - 0.398 ns
+     - 1106 mV
+     - 407.5 mV, 9.0 mV
+     - -442
+   * - sf 1.08 V 70 C
+     - 400.3 mV
+     - 399.5 mV
+     - 0.22%
+     - 22.1 fF
+     - 0.840 ns, 24.5 ps
+     - 0.796 ns
+     - 783 mV
+     - 309.8 mV, 7.5 mV
+     - -367
+   * - fs 1.08 V 70 C
+     - 477.6 mV
+     - 476.7 mV
+     - 0.18%
+     - 22.1 fF
+     - 0.787 ns, 19.8 ps
+     - 0.747 ns
+     - 926 mV
+     - 364.4 mV, 8.7 mV
+     - -380
+
+The own row ``retention_bank_fail`` asks for a fail probability of at most 1e-9 for a 64-word bank (512 bits) at the DC retention point of each corner, printed as -log10 (at least 9). At that limit a 64 kbit memory of 128 banks loses at most 1.3e-7 of its parts to retention at the same point. The row is met by a wide distance, since the SNM at the retention point lies 41 to 58 sigma above zero. Such tails are far beyond what 100 samples can show, so the figures say that the retention point is not where a bank fails, and the sweep below it shows where it does. At tt the bank fail passes 1e-9 between 300 and 250 mV of cell supply.
+
+The read noise at the sense instant is an estimate from ngspice's ``.noise`` on RBL, since the devices are silent in transient and ngspice has no periodic noise analysis. The storage nodes are held by sources in that deck, so the cells' own inverters add no noise. It came to 94 to 100 uV rms at tt, ss and ff, and 290 to 300 uV at sf and fs, at least 1300 times below the margin.
+
+8.1 Capacitance run started above VDDP
+--------------------------------------
+
+The first capacitance run started from the stored data with every other node at 0 V, and the start-up coupling lifted RBL7 to 1.58 V before the test current began. The precharge now holds RBL7 at VDDP for the first 0.8 ns, and the pull starts 0.2 ns after its release.
+
+8.2 Negative capacitance under the keeper fault
+-----------------------------------------------
+
+The capacitance was first taken from the drawn core's discharge less the model's own keeper current. With the keeper fault, that current came from the faulty schematic while the drawn core kept its weak keeper, and C_RBL came out at -0.76 fF. SO7 is now held high in the capacitance run, so the keeper is off there and only the stacks' leakage is subtracted, and a C_RBL outside 1 fF to 1 pF stops the bench.
+
+8.3 Noise run with no input and no start frequency
+--------------------------------------------------
+
+``.noise`` needs an input source with an AC value, and a ``{param}`` inside ``.control`` is not expanded. The precharge source now has ``ac 1``, and the start frequency is set as a control variable by the bench.
+
+8.4 Read bench refused for a warning
+------------------------------------
+
+The model's runner first failed the extracted read bench for the line ``Warning: singular matrix`` from a floating stack node in the trip sweep, which sign-off accepts. The runner now fails on error lines, a time step too small and an aborted analysis, and every figure that the model needs must be printed.
+
+8.5 Access deck too slow
+------------------------
+
+The 20-column access deck took 140 s with the default solver and a 2 ps step. With KLU and a 10 ps step it takes 40 s, and the access times moved by less than 2 ps.
