@@ -19,6 +19,7 @@ import snm as butterfly  # noqa: E402
 
 DECKS = BENCH / "model"
 SNM_PAIRS = 100
+VVSS_SAMPLES = 10
 
 # capacitance run: a 100 uA pull from 1 ns, 20 ps edge
 I_TEST = 100e-6
@@ -77,12 +78,18 @@ def extracted_margin(corner):
     return margin * 1e-3, access_time * 1e-9
 
 
-def retention_point(corner):
-    _, log = run(BENCH / "hold.sp", corner, "retention_point")
-    errors, vvss = need(figures(log), "retention_errors", "vvss_mv", where="retention_point")
+def retention_point(corner, seed=None):
+    name = "retention_point" if seed is None else f"retention_point_{seed}"
+    _, log = run(BENCH / "hold.sp", corner, name, mismatch=seed is not None, seed=seed)
+    errors, vvss = need(figures(log), "retention_errors", "vvss_mv", where=name)
     if errors != 0:
-        raise SimulationError(f"retention point: {errors:g} cells lost their bit")
+        raise SimulationError(f"{name}: {errors:g} cells lost their bit")
     return vvss * 1e-3
+
+
+def retention_spread(corner):
+    """VVSS of the array and footer with mismatch, one run a seed."""
+    return np.array([retention_point(corner, seed) for seed in range(1, VVSS_SAMPLES + 1)])
 
 
 def hold_points(corner, supplies):
@@ -174,11 +181,15 @@ def main():
 
     # retention at the DC retention point, and below it
     vvss = retention_point(corner)
+    vvss_samples = retention_spread(corner)
     supply = corner.vdd - vvss
     points = hold_points(corner, retention.supply_grid(corner.vdd, supply))
     write_sweep(corner.folder / "bitfail.csv", corner, points)
     at_retention = min(points, key=lambda point: abs(point.cell_supply - supply))
+    vvss_mean, vvss_sigma = float(np.mean(vvss_samples)), float(np.std(vvss_samples, ddof=1))
     say("vvss_mv", vvss * 1e3)
+    say("vvss_mean_mv", vvss_mean * 1e3)
+    say("vvss_sigma_mv", vvss_sigma * 1e3)
     say("retention_supply_mv", supply * 1e3)
     say("snm_mean_mv", at_retention.snm_mean * 1e3)
     say("snm_sigma_mv", at_retention.snm_sigma * 1e3)
@@ -186,7 +197,13 @@ def main():
     say("bit_fail_log10", at_retention.log10_bit_fail)
     for label, bits in retention.ARRAYS.items():
         say(f"fail_{label}_log10", at_retention.log10_array_fail(bits))
-    say("bank_fail_nines", -at_retention.log10_array_fail(retention.ARRAYS["512"]))
+
+    # every bit of an array shares its VVSS, drawn from the mismatch runs' spread
+    shared = {label: retention.log10_bank_fail(points, corner.vdd, vvss_mean, vvss_sigma, bits)
+              for label, bits in retention.ARRAYS.items()}
+    for label, value in shared.items():
+        say(f"fail_{label}_vvss_spread_log10", value)
+    say("bank_fail_nines", -shared["512"])
 
 
 if __name__ == "__main__":

@@ -34,6 +34,35 @@ def hold_point(cell_supply, snms):
     return HoldPoint(cell_supply, float(np.mean(snms)), float(np.std(snms, ddof=1)), int(snms.size))
 
 
+def log10_bit_fail_at(points, supply):
+    """Bit fail at any supply, from SNM mean and sigma taken linearly between the grid's points."""
+    ordered = sorted(points, key=lambda point: point.cell_supply)
+    supplies = [point.cell_supply for point in ordered]
+    mean = float(np.interp(supply, supplies, [point.snm_mean for point in ordered]))
+    sigma = float(np.interp(supply, supplies, [point.snm_sigma for point in ordered]))
+    return fail_probability(mean, sigma)
+
+
+def log10_bank_fail(points, vdd, vvss_mean, vvss_sigma, bits, span=40.0, steps=1601):
+    """Array fail with VVSS drawn once for the whole array, N(vvss_mean, vvss_sigma).
+
+    Every bit of an array shares its VVSS, so the array fails with
+    E[1 - (1 - p_bit(VDD - VVSS))^N] over the VVSS distribution. The sum runs
+    in log10 over +-40 sigma, since a far tail of VVSS that empties the cells
+    can outweigh the cells' own tail at the mean.
+    """
+    if vvss_sigma < 0 or not np.isfinite(vvss_sigma):
+        raise ValueError(f"VVSS sigma {vvss_sigma}")
+    if vvss_sigma == 0:
+        return log10_array_fail(log10_bit_fail_at(points, vdd - vvss_mean), bits)
+    u = np.linspace(-span, span, steps)
+    density = -u * u / 2 * np.log10(np.e) - np.log10(np.sqrt(2 * np.pi)) + np.log10(u[1] - u[0])
+    terms = np.array([log10_array_fail(log10_bit_fail_at(points, vdd - (vvss_mean + x * vvss_sigma)), bits)
+                      for x in u]) + density
+    top = terms.max()
+    return float(top + np.log10(np.sum(10.0 ** (terms - top))))
+
+
 def supply_grid(vdd, retention_supply, floor=0.2):
     """Active supply, the retention point, and fixed steps below it down to the floor."""
     steps = [1.0, 0.8, 0.6, 0.5, 0.4, 0.3, 0.25, 0.2]

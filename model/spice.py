@@ -48,22 +48,27 @@ class Corner:
             raise SimulationError(f"{missing.args[0]} is not set: run under signoff") from None
 
 
-def mismatch_header(text):
-    """The same corner with the kit's per-device mismatch switched on."""
+def mismatch_header(text, seed=None):
+    """The same corner with the kit's per-device mismatch switched on, at a fixed seed."""
     lines = []
-    found = 0
+    found = seeds = 0
     for line in text.splitlines():
         match = re.match(r"(\.lib\s+\S*cornerMOSlv\.lib\s+)(mos_\w\w)\s*$", line, re.IGNORECASE)
         if match:
             line = match.group(1) + match.group(2) + "_mismatch"
             found += 1
+        if seed is not None and re.match(r"\.option.*\bseed=\d+", line, re.IGNORECASE):
+            line = re.sub(r"\bseed=\d+", f"seed={seed}", line)
+            seeds += 1
         lines.append(line)
     if found != 1:
         raise SimulationError("header: no single cornerMOSlv.lib line to switch to mismatch")
+    if seed is not None and seeds != 1:
+        raise SimulationError("header: no single .option line with a seed")
     return "\n".join(lines) + "\n"
 
 
-def compose(deck, corner, params=None, mismatch=False, extra=""):
+def compose(deck, corner, params=None, mismatch=False, extra="", seed=None):
     """Deck text behind the corner's header and netlist.
 
     The deck's own .param vdd and cell includes are dropped, as sign-off drops
@@ -74,7 +79,7 @@ def compose(deck, corner, params=None, mismatch=False, extra=""):
     title, body = lines[0], lines[1:]
     header = corner.header.read_text()
     if mismatch:
-        header = mismatch_header(header)
+        header = mismatch_header(header, seed)
 
     kept = []
     for line in body:
@@ -97,12 +102,12 @@ def compose(deck, corner, params=None, mismatch=False, extra=""):
     return "\n".join(text) + "\n"
 
 
-def run(deck, corner, name, params=None, mismatch=False, extra="", minutes=20):
+def run(deck, corner, name, params=None, mismatch=False, extra="", minutes=20, seed=None):
     """Runs one deck in its own folder under the corner's; returns the folder and log."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "run.sp"
-    netlist.write_text(compose(deck, corner, params, mismatch, extra))
+    netlist.write_text(compose(deck, corner, params, mismatch, extra, seed))
     try:
         done = subprocess.run(["ngspice", "-b", str(netlist)], cwd=folder, capture_output=True,
                               text=True, timeout=60 * minutes)

@@ -261,3 +261,45 @@ def test_wire_capacitance(tmp_path):
 def test_corner_needs_its_files(tmp_path):
     with pytest.raises(SimulationError):
         Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Array fail with VVSS shared by every bit
+# ------------------------------------------------------------------------------
+
+def grid_points():
+    # SNM falls by 0.5 mV per mV of cell supply, sigma 10 mV everywhere
+    return [retention.HoldPoint(s, 0.5 * s - 0.1, 0.01, 100) for s in (0.3, 0.5, 0.7, 0.9, 1.1)]
+
+
+def test_shared_vvss_without_spread_is_the_plain_array_fail():
+    points = grid_points()
+    plain = probability.log10_array_fail(retention.log10_bit_fail_at(points, 0.9), 512)
+    assert retention.log10_bank_fail(points, 1.2, 0.3, 0.0, 512) == pytest.approx(plain)
+
+
+def test_bit_fail_between_grid_points():
+    # at 0.8 V the SNM is 300 mV, 30 sigma
+    assert retention.log10_bit_fail_at(grid_points(), 0.8) == pytest.approx(
+        probability.log10_gaussian_tail(30.0), rel=1e-9)
+
+
+def test_shared_vvss_spread_raises_the_fail():
+    points = grid_points()
+    values = [retention.log10_bank_fail(points, 1.2, 0.3, sigma, 512) for sigma in (0.0, 0.01, 0.03, 0.1)]
+    assert values == sorted(values)
+    assert values[-1] > values[0] + 10
+
+
+def test_shared_vvss_of_flat_cells_is_the_plain_array_fail():
+    # a bit fail that does not depend on supply comes out the same whatever VVSS does
+    flat = [retention.HoldPoint(s, 0.05, 0.01, 100) for s in (0.3, 0.7, 1.1)]
+    plain = probability.log10_array_fail(probability.log10_gaussian_tail(5.0), 512)
+    assert retention.log10_bank_fail(flat, 1.2, 0.3, 0.05, 512) == pytest.approx(plain, abs=1e-3)
+
+
+def test_mismatch_header_takes_a_seed():
+    text = mismatch_header(HEADER, seed=7)
+    assert ".option seed=7" in text
+    with pytest.raises(SimulationError):
+        mismatch_header(HEADER.replace(".option seed=1", ""), seed=7)
