@@ -176,6 +176,7 @@ rprobe probe RBL 1e15
 .control
 save v(RWL15) v(Q) v(LAT) v(RBL) v(SO) v(xarr.xr15c7.q) v(xarr.xr0c7.qb) v(xarr.xr14c7.qb) v(VDD)
 tran 50p 28n uic
+wrdata read_wave.txt v(RWL15) v(LAT) v(RBL) v(Q)
 
 let vsup = v(VDD)[0]
 let half = vsup/2
