@@ -58,6 +58,15 @@ png: doc/array_core.png
 doc/array_core.png: build/layout/array_core.gds scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@ --width 800
 
+# datasheet plots from a run's spec folder and the model's sweep, committed
+RUN            ?= build/signoff/davret/spec
+BITFAIL        ?= build/model_sweep/bitfail.csv
+DATASHEET_SKIP ?=
+
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) doc --bitfail $(BITFAIL) $(addprefix --skip ,$(DATASHEET_SKIP))
+
 # own check of LU.b and the wide-line spacing rules
 layout-rules:
 	$(PYTHON_EXE) scripts/layout_rules.py build/layout/array_core.gds array_core
