@@ -142,11 +142,12 @@ def clip_probability(values):
 
 
 def corner_label(corner):
-    """tt_1p20V_27C reads as tt 1.20 V 27 C."""
+    """tt_1p20V_27C reads as tt 1.20 V 27 C"""
     parts = corner.split("_")
     if len(parts) < 3:
         return corner
-    return f"{parts[0]} {parts[1].replace('p', '.')} {parts[2].replace('C', ' C')}"
+    supply = parts[1].replace("p", ".").replace("V", " V")
+    return f"{parts[0]} {supply} {parts[2].replace('C', ' C')}"
 
 
 # ==============================================================================
@@ -155,7 +156,7 @@ def corner_label(corner):
 
 def save(figure, path):
     figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
+    figure.savefig(path, dpi=DPI, metadata={"Description": "written by scripts/datasheet_plots.py"})
     plt.close(figure)
 
 
@@ -166,15 +167,15 @@ def plot_hold(run, corners, path):
         x, left, right = read_butterfly(folder / "butterfly.txt")
         (vvss,) = need(read_figures(folder / "run.log"), ["vvss_mv"], folder / "run.log")
         margin = snm.snm(x, left, right) * 1000
-        label = f"{corner_label(corner)}, VVSS {vvss:.0f} mV, SNM {margin:.0f} mV"
+        label = f"{corner_label(corner)}\nVVSS {vvss:.0f} mV, SNM {margin:.0f} mV"
         line, = axis.plot(x, right, label=label)
         axis.plot(left, x, color=line.get_color())
 
     axis.set_xlabel("Q (V)")
     axis.set_ylabel("QB (V)")
-    axis.set_aspect("equal", adjustable="datalim")
+    axis.set_aspect("equal", adjustable="box")
     axis.grid(True, alpha=0.3)
-    axis.legend(loc="upper right", fontsize=9)
+    axis.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize=9)
     save(figure, path)
 
 
@@ -239,7 +240,7 @@ def plot_bitfail(csv_path, path):
         axis.semilogy(supply, clip_probability([row["p_512"] for row in rows]),
                       linestyle="--", color=line.get_color(), label=f"{corner_label(corner)}, 512 bits")
 
-    axis.set_ylim(PROBABILITY_FLOOR / 3, 3.0)
+    axis.set_ylim(PROBABILITY_FLOOR, 3.0)
     axis.set_xlabel("retention cell supply VDD - VVSS (mV)")
     axis.set_ylabel("fail probability")
     axis.grid(True, which="major", alpha=0.3)

@@ -161,6 +161,11 @@ def test_probabilities_are_clipped_at_the_floor():
     assert list(clipped) == [1e-30, 1e-30, 2e-5]
 
 
+def test_corner_labels():
+    assert plots.corner_label("tt_1p20V_27C") == "tt 1.20 V 27 C"
+    assert plots.corner_label("ss_1p08V_0C") == "ss 1.08 V 0 C"
+
+
 def test_garbled_bitfail_row_fails():
     with pytest.raises(plots.InputError, match="bitfail_garbled.csv:3"):
         plots.read_bitfail(BITFAIL / "bitfail_garbled.csv")
