@@ -1,0 +1,896 @@
+.. ============================================================================
+.. datasheet.rst : davret retention SRAM macro datasheet
+.. ============================================================================
+
+=================================================
+davret 128-bit retention SRAM macro, datasheet
+=================================================
+
+1. Description
+==============
+
+davret is a 16-word by 8-bit static RAM hard macro for the IHP SG13G2 process, built from the 1.2 V sg13_lv devices. It runs from a single supply of 1.08 V to 1.32 V, from 0 C to 70 C, with a 100 MHz clock. Each word is one row of the array, so the macro has no column multiplexer and every write drives a whole row. A sleep mode keeps the stored data at a current that the specification limits to 200 nA at ff 1.32 V 70 C.
+
+The array uses an 8T bitcell with a decoupled read port. The read stack (RA gated by the read wordline RWL, RD gated by the storage node QB) hangs from the read bitline RBL to VSS, so a read never loads the storage nodes and read stability does not trade against write ability. The storage inverters return to the array's virtual ground VVSS.
+
+In retention the sleep footer opens its NMOS switch, and VVSS rises until a diode-connected NMOS beside the switch carries the leakage of the array. The rise reverse-biases the pull-downs that are off and cuts the cell leakage. The clamp is set by a device of the same process as the leaking ones, so VVSS tracks process and temperature with no reference and no trim. The periphery runs from VDDP, a rail behind one header PMOS that opens in retention, and then leaks only through that device. Only the control buffers, the wordline clamps, the footer and the output isolation stay on VDD. A power-mode sequencer written in SystemVerilog steps the macro into and out of retention on the falling edge of CLK.
+
+Every figure in this datasheet states its source, using the terms given in the table below.
+
+.. list-table:: Sources of the figures
+   :header-rows: 1
+
+   * - Source
+     - Meaning
+   * - extracted core
+     - The drawn block ``array_core`` (array and read sense) is simulated from its extracted netlist, which holds capacitance only. The rest of the circuit is simulated from its schematics.
+   * - schematic
+     - The circuit is simulated from its xschem schematics and SPICE levels, with estimated wire loads.
+   * - model
+     - The figure comes from the Python model of bit-fail probability and read-bitline margin.
+
+Each figure also names the run that made it. The sign-off run is the clean-clone run of ``.ci/run`` on commit 53d7de8 (2026-12-25), which ran ``signoff run signoff/davret.toml`` and ``signoff run signoff/array_core.toml`` whole. The datasheet runs are ``signoff sim`` runs of single benches at every corner with no mismatch, made on 2026-12-25 and listed in section 11.3.
+
+2. Block diagram
+================
+
+The blocks of the macro and their main nets are shown below.
+
+::
+
+            A[3:0] WE RE CLK                         SLEEP RST_N
+                 |                                      |
+     +-----------v-----------+  ACC_EN PRE_EN   +-------v---------+
+     | inlatch x 6, decoder, |<-----------------| sequencer (SV,  |
+     | phase: WWL, RWL       |  WL_HOLD         | d_cosim)        |--> READY
+     | on VDDP, clamps on VDD|<-----------------| ctlbuf, header, |
+     +-----------+-----------+                  | decap on VDDP   |
+                 | WWL, RWL        ISO_N FOOT_ON +--------+--------+
+     +-----------v-----------------------+    +-------------+    |
+     | array_core (drawn)                |----| footer      |<---+
+     | array 16 x 8, 8T                  |    +-------------+  VVSS: switch + diode NMOS
+     | rsense x 8: precharge, keeper,    |
+     | skewed inverter (VDDP)            |
+     +--+-----------------+--------------+
+        | WBL, WBLB       | SO
+     +--v-----------+  +--v-------------------------------------+
+     | wcol x 8     |  | rout x 8: latch (VDDP), isolation and  |
+     | (VDDP)       |  | Q driver (VDD)                         |--> Q[7:0]
+     +--^-----------+  +-----------------------------------------+
+        D[7:0] through inlatch x 8
+
+The blocks are listed in the table below with their supply and the form in which they are simulated.
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Function
+     - Supply
+     - Simulated as
+   * - ``inlatch`` (14)
+     - capture A, D, WE and RE at CLK rise
+     - VDDP
+     - schematic
+   * - decoder and ``phase``
+     - two 2-to-4 predecoders, 16 row gates with separate WWL and RWL drivers, edge ordering
+     - VDDP, clamps on VDD
+     - schematic
+   * - ``array_core``
+     - 128 bitcells and one read sense (``rsense``) for each column: RBL precharge, weak PMOS keeper and skewed inverter
+     - VDD and VVSS (cells), VDDP (sense)
+     - extracted core
+   * - ``wcol`` (8)
+     - write bitline precharge and write drivers
+     - VDDP
+     - schematic
+   * - ``rout`` (8)
+     - output latch, isolation and Q driver
+     - VDDP (latch), VDD (driver)
+     - schematic
+   * - ``footer``
+     - NMOS switch and diode-connected NMOS from VVSS to VSS
+     - gate from VDD
+     - schematic
+   * - ``ctlbuf``, ``header``, ``decap``
+     - buffers of the sequencer's outputs, the VDDP header PMOS, about 1.6 pF of MOS capacitance on VDDP
+     - VDD (decap on VDDP)
+     - schematic
+   * - sequencer
+     - power-mode state machine on CLK fall
+     - VDD
+     - SystemVerilog in ``d_cosim`` under Icarus
+
+3. Pins
+=======
+
+The pins of the macro are listed in the table below.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - CLK
+     - input
+     - 100 MHz clock, 50% duty. Access while high, precharge while low.
+   * - A[3:0]
+     - input
+     - Word address, captured at CLK rise.
+   * - D[7:0]
+     - input
+     - Write data, captured at CLK rise.
+   * - WE
+     - input
+     - Write enable, captured at CLK rise. A write takes priority over a read.
+   * - RE
+     - input
+     - Read enable, captured at CLK rise.
+   * - Q[7:0]
+     - output
+     - Read data, valid from the access time after CLK rise until the next read. Q may show 1 before the access time, and is 0 while isolated.
+   * - SLEEP
+     - input
+     - Retention request, sampled at CLK fall.
+   * - RST_N
+     - input
+     - Sequencer reset, active low, asserted asynchronously. Reset enters WAKE.
+   * - READY
+     - output
+     - High while the macro accepts accesses.
+   * - VDD, VSS
+     - supply
+     - 1.08 V to 1.32 V. VSS is the substrate.
+
+4. Timing
+=========
+
+4.1 Access cycle
+----------------
+
+A, D, WE and RE are captured at CLK rise by input latches on VDDP, so a host can launch them from flip-flops on the same rising edge. The latches stay shut from CLK rise until both wordline clocks are low again, so a new address never reaches a row gate while a wordline is still falling. While CLK is high the decoder raises one write wordline (WWL) for a write or one read wordline (RWL) for a read. While CLK is low the bitlines are precharged and every wordline is low. The output latch is transparent during the read phase and holds Q from CLK fall onwards, so the sense instant is the closing of that latch.
+
+The timing of the access cycle is given in the table below. The required setup and hold are the edges at which the inputs bench moves every input at every corner. Each measured setup and hold lies between a passing and a failing run.
+
+.. list-table:: Access timing
+   :header-rows: 1
+
+   * - Parameter
+     - Required
+     - Measured
+     - Source and run
+   * - Setup of A, D, WE, RE before CLK rise
+     - 1.0 ns
+     - 0.62 to 0.68 ns at ss 1.08 V 0 C, 0.22 to 0.30 ns at ff 1.32 V 70 C
+     - schematic, scratch runs of the inputs bench (davret design notes, section 6)
+   * - Hold of A, D, WE, RE after CLK rise
+     - 0.3 ns
+     - 0.04 to 0.08 ns at ss 1.08 V 0 C and at ff 1.32 V 70 C
+     - schematic, as above
+   * - Read access, RWL rise to Q
+     - at most 5 ns at ss 1.08 V, 0 C and 70 C
+     - 1.052 ns at 0 C, 1.022 ns at 70 C
+     - extracted core, sign-off run
+   * - Latest Q settling after CLK rise
+     - none
+     - section 6.3
+     - extracted core, datasheet runs
+
+The access time is timed on the falling Q of a read 0 that follows a read 1 in the same column, because the transparent latch passes the precharged RBL to Q at the start of every read. The read bench takes column 7, the farthest from the row drivers, and row 15, the farthest from the read sense, from the extracted core, with the rest of the array as load. Its waveforms at the corner of the access row are shown below.
+
+.. figure:: read_waveforms.png
+
+   RWL15, LAT, RBL and Q of the read bench: read 1 at the CLK rise at 2 ns, write 0 at 12 ns and read 0 at 22 ns (dotted lines). Extracted core, ss 1.08 V 0 C, no mismatch, datasheet run 1 (``signoff sim`` on commit 0efc9eb, 2026-12-25, section 11.3). The run starts from the stored data and settles before the first CLK rise.
+
+4.2 Sleep entry and wake
+------------------------
+
+SLEEP is sampled at every CLK fall. CLK must keep running through the fourth falling edge that samples SLEEP high, which is the edge that enters RETAIN. READY falls at the first of those edges, so a host must not take READY low as the signal to stop CLK. CLK can then stop low, and restarts with the wake request.
+
+An access is performed only in ACTIVE. The access captured at the first CLK rise after SLEEP is sampled high is ignored and changes no word, so a host must present no access for that rise. DRAIN keeps Q valid for one cycle, so a read in the cycle that samples SLEEP is not lost.
+
+When SLEEP is sampled low again, the edge at which READY rises depends on the state that the request leaves. It is given in the table below, where the sampling edge counts as the first falling edge.
+
+.. list-table:: READY after a wake request
+   :header-rows: 1
+
+   * - State when SLEEP is sampled low
+     - READY rises at
+   * - DRAIN or ISOLATE
+     - the first falling edge
+   * - GATE
+     - the second falling edge, through WAKE
+   * - RETAIN
+     - the second falling edge, through WAKE
+
+The wake time from RETAIN is therefore set by two falling edges of the 100 MHz clock. The figures are given in the table below.
+
+.. list-table:: Wake time
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Value
+     - Source and run
+   * - Wake request to READY, first read correct, whole macro after a 2 us sleep
+     - ss 1.08 V 0 C
+     - at most 40 ns (stretch 20 ns)
+     - 18.3 ns
+     - extracted core, sign-off run
+   * - Wake request to READY from the DC retention point, every read correct
+     - every corner
+     - at most 40 ns
+     - 18.38 ns at ss 1.08 V 0 C, the worst corner
+     - extracted core, sign-off run
+
+5. Power modes
+==============
+
+The macro has two modes. In ACTIVE the footer switch and the VDDP header are on, and the macro accepts reads and writes. In RETAIN both are off, VVSS rises to the clamp of the footer's diode, VDDP collapses towards VSS, the wordlines are held low by their clamps from VDD and Q is held at 0 by the isolation. The sleep current is specified with CLK stopped low.
+
+The sequencer steps on the falling edge of CLK, so each mode output changes during the precharge phase and never cuts a wordline pulse. Its states and outputs are given in the table below. WL_HOLD is the complement of ACC_EN, and the VDDP header is on whenever FOOT_ON is high.
+
+.. list-table:: Sequencer states
+   :header-rows: 1
+
+   * - State
+     - ACC_EN
+     - ISO_N
+     - PRE_EN
+     - FOOT_ON
+     - READY
+     - Next state
+   * - ACTIVE
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - DRAIN if SLEEP is high
+   * - DRAIN
+     - 0
+     - 1
+     - 1
+     - 1
+     - 0
+     - ACTIVE if SLEEP is low, else ISOLATE
+   * - ISOLATE
+     - 0
+     - 0
+     - 1
+     - 1
+     - 0
+     - ACTIVE if SLEEP is low, else GATE
+   * - GATE
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+     - WAKE if SLEEP is low, else RETAIN
+   * - RETAIN
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - WAKE if SLEEP is low
+   * - WAKE
+     - 0
+     - 0
+     - 1
+     - 1
+     - 0
+     - ACTIVE at the next edge
+
+In WAKE the footer closes, the header opens and the precharge runs in the same low phase. The wordline clamps stay on until ACTIVE, so no wordline can rise while VDDP ramps up. The sequencer's self-checking bench and its reset test in Icarus report no failure and no unknown output. The kit's OpenROAD flow routes it with no violation, with 1.909 ns of setup slack and 0.173 ns of hold slack over its slow and fast corners with a 5% derate (sign-off run).
+
+6. Electrical characteristics
+=============================
+
+6.1 Conditions
+--------------
+
+The corners at which the macro is characterised are listed in the table below. The read bench also runs at 0 C and at 70 C at every corner, because its row names both temperatures.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors, capacitors, HBT
+   * - tt_1p20V_27C
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_1p08V_0C
+     - ss
+     - 1.08 V
+     - 0 C
+     - wcs
+   * - ff_1p32V_70C
+     - ff
+     - 1.32 V
+     - 70 C
+     - bcs
+   * - sf_1p08V_70C
+     - sf
+     - 1.08 V
+     - 70 C
+     - typical
+   * - fs_1p08V_70C
+     - fs
+     - 1.08 V
+     - 70 C
+     - typical
+
+Every bench drives the macro's inputs through a kit buffer (``sg13g2_buf_2``) from sources with 100 ps edges, and loads each Q with a kit buffer's input and 10 fF of wire. Mismatch runs use fixed seeds.
+
+6.2 Specification rows
+----------------------
+
+The rows of the specification and the project's own rows are given in the table below with their limits and the values of the sign-off run.
+
+.. list-table:: Sign-off rows
+   :header-rows: 1
+
+   * - Row
+     - Condition
+     - Limit
+     - Value
+     - Source
+   * - Read access, RWL rise to Q
+     - ss 1.08 V, 0 C and 70 C
+     - at most 5 ns
+     - 1.052 ns at 0 C, 1.022 ns at 70 C
+     - extracted core
+   * - RBL margin, minimum over mismatch
+     - ff 1.32 V 70 C, 50 samples
+     - at least 200 mV
+     - 473.6 mV
+     - extracted core
+   * - Hold SNM at the DC retention point, minimum over mismatch
+     - 100 samples at every corner
+     - at least 80 mV
+     - 261.7 mV (sf 1.08 V 70 C)
+     - schematic cells, VVSS from the extracted core
+   * - Sleep current at the DC retention point, sequencer cells aside
+     - ff 1.32 V 70 C
+     - at most 200 nA
+     - 79.0 nA
+     - extracted core
+   * - Wake time, whole macro
+     - ss 1.08 V 0 C
+     - at most 40 ns
+     - 18.3 ns
+     - extracted core
+   * - Read energy per 8-bit access
+     - tt 1.2 V 27 C
+     - at most 2 pJ
+     - 1.11 pJ
+     - extracted core
+   * - Whole-macro pattern, bit errors
+     - tt 1.2 V 27 C, then every corner
+     - 0
+     - 0
+     - extracted core
+   * - VVSS 10 ms after ACTIVE, against the DC retention point
+     - every corner
+     - within 20 mV
+     - within 0.50 mV
+     - extracted core
+   * - FOOT_ON low once CLK stops (own row)
+     - every corner
+     - 0
+     - 0
+     - extracted core
+   * - READY edge against the state left (own row)
+     - every corner
+     - 0
+     - 0
+     - extracted core
+   * - Reads after a wake from the DC retention point (own row)
+     - every corner
+     - 0
+     - 0
+     - extracted core
+   * - Wake time from the DC retention point (own row)
+     - every corner
+     - at most 40 ns
+     - 18.38 ns (ss 1.08 V 0 C)
+     - extracted core
+   * - Reads with inputs valid only from 1.0 ns before to 0.3 ns after CLK rise (own row)
+     - every corner
+     - 0
+     - 0
+     - extracted core
+   * - RBL margin of the core alone, 4.5 ns after RWL15 rises (own row)
+     - tt, ss 1.08 V 0 C, ff 1.32 V 70 C
+     - at least 200 mV
+     - 474.9 mV (ss 1.08 V 0 C)
+     - extracted core
+   * - Model against extracted RBL margin
+     - ff 1.32 V 70 C
+     - within 15%
+     - not built
+     - model
+   * - Data retention voltage, maximum over mismatch (stretch)
+     - tt 1.2 V 27 C, 100 samples
+     - at most 0.55 V
+     - 120 mV
+     - schematic cells
+   * - Wake time (stretch)
+     - ss 1.08 V 0 C
+     - at most 20 ns
+     - 18.3 ns
+     - extracted core
+
+The RBL margin is the smaller of two gaps against the sense inverter's own trip point at the sense instant: a read 1 with the 15 unselected stacks of the column conducting, and a read 0. The read energy is the worse of repeated reads of a word that discharges every RBL and alternate reads of two complementary words, each read counted with its precharge.
+
+6.3 Figures at every corner
+---------------------------
+
+The nominal figures of the benches at every corner are given in the table below, with no mismatch. The read bench runs at 0 C and at 70 C at every corner, and the other benches at the corner's own temperature. All figures come from datasheet runs 1 and 2 (section 11.3).
+
+.. list-table:: Nominal figures at every corner
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt 1.2 V
+     - ss 1.08 V
+     - ff 1.32 V
+     - sf 1.08 V
+     - fs 1.08 V
+   * - Read access, RWL15 rise to Q, 0 C (ns)
+     - extracted core
+     - 0.593
+     - 1.052
+     - 0.384
+     - 0.822
+     - 0.758
+   * - Read access, RWL15 rise to Q, 70 C (ns)
+     - extracted core
+     - 0.597
+     - 1.022
+     - 0.398
+     - 0.796
+     - 0.747
+   * - RBL margin, 0 C (mV)
+     - extracted core
+     - 499.4
+     - 473.6
+     - 519.8
+     - 421.8
+     - 496.9
+   * - RBL margin, 70 C (mV)
+     - extracted core
+     - 478.4
+     - 450.2
+     - 495.0
+     - 399.5
+     - 476.7
+   * - Latest Q settling after CLK rise, inputs bench (ns)
+     - extracted core
+     - 1.339
+     - 2.113
+     - 0.979
+     - 1.726
+     - 1.694
+   * - Input errors with the 1.0 ns and 0.3 ns window
+     - extracted core
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Wake request to READY from the DC retention point (ns)
+     - extracted core
+     - 18.29
+     - 18.38
+     - 18.25
+     - 18.34
+     - 18.34
+   * - Read energy per 8-bit access (pJ)
+     - extracted core
+     - 1.111
+     - 0.887
+     - 1.406
+     - 0.908
+     - 0.899
+   * - VDDP dip at a precharge (mV)
+     - extracted core
+     - 86.3
+     - 58.0
+     - 77.1
+     - 65.6
+     - 63.1
+   * - Hold SNM at the DC retention point (mV)
+     - schematic cells, VVSS from the extracted core
+     - 421.0
+     - 368.0
+     - 415.4
+     - 312.1
+     - 370.1
+   * - CLK rise to RWL rise, latest row (ns)
+     - schematic decoder
+     - 0.705
+     - 1.019
+     - 0.558
+     - 0.891
+     - 0.896
+   * - CLK rise to WWL rise, latest row (ns)
+     - schematic decoder
+     - 0.737
+     - 1.072
+     - 0.579
+     - 0.928
+     - 0.939
+   * - Wordline fall to precharge start, least (ns)
+     - schematic decoder
+     - 1.113
+     - 1.396
+     - 1.031
+     - 1.438
+     - 1.522
+   * - Precharge end to wordline rise, least (ns)
+     - schematic decoder
+     - 0.421
+     - 0.582
+     - 0.352
+     - 0.541
+     - 0.533
+   * - Latch close before RWL fall, least (ns)
+     - schematic decoder
+     - 0.709
+     - 1.004
+     - 0.571
+     - 0.905
+     - 0.900
+   * - Wordlines pulsed that were not selected
+     - schematic decoder
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The read energy is the worse of the two read patterns of section 6.2, and the VDDP dip is VDD minus the lowest VDDP from the first write to the end of the energy bench. The decoder figures come from the decoder block bench, whose edges are measured at half the supply, except the gaps between a wordline and the precharge, which run from 10% of the wordline to 90% of PRE_N.
+
+7. Retention
+============
+
+7.1 Retention point
+-------------------
+
+The retention point is the DC operating point of the whole macro in RETAIN with CLK stopped low and the pattern stored, found by the sleep bench with every storage node checked. The sleep current is the current drawn from VDD there, without the sequencer's cells. The figures of the sign-off run are given in the table below (extracted core). VVSS stays between 0.19 V and 0.30 V at every corner, and VDDP collapses to within 0.07 V of VSS.
+
+.. list-table:: Retention point by corner
+   :header-rows: 1
+
+   * - Corner
+     - Sleep current
+     - VVSS
+     - VDDP
+   * - tt 1.2 V 27 C
+     - 2.66 nA
+     - 216 mV
+     - 13 mV
+   * - ss 1.08 V 0 C
+     - 0.189 nA
+     - 257 mV
+     - 67 mV
+   * - ff 1.32 V 70 C
+     - 79.0 nA
+     - 227 mV
+     - 12 mV
+   * - sf 1.08 V 70 C
+     - 15.7 nA
+     - 298 mV
+     - 10 mV
+   * - fs 1.08 V 70 C
+     - 12.3 nA
+     - 190 mV
+     - 16 mV
+
+The same figures are plotted below from the datasheet runs of the sleep bench, which agree with the table to every digit given.
+
+.. figure:: retention_by_corner.png
+
+   Sleep current (left, log axis) and VVSS and VDDP (right) at the DC retention point of each corner. Extracted core, no mismatch, datasheet run 1 (``signoff sim`` on commit 0efc9eb, 2026-12-25, section 11.3).
+
+The sleep bench also runs a 10 ms transient from ACTIVE, and at its end VVSS lies within 0.50 mV of the DC point at ss 1.08 V 0 C and within 0.001 mV at the other corners, which shows that the footer's clamp starts up. A clock left running in RETAIN toggles the input and phase logic, and was estimated at about 1.3 uA at ff by hand calculation (davret plan review, finding M4). It was not simulated.
+
+7.2 Hold margin
+---------------
+
+The hold bench solves the retention point of the footer and the whole array once, with every wordline and bitline held at 0 V. It then sweeps the butterfly of two more ``bitcell`` instances biased at that VVSS, with Q forced in one and QB in the other. The SNM is the side of the largest square in the smaller lobe. The 25 mV step of the sweep reads the SNM up to about 8 mV low. The butterflies at the corner of the worst sign-off minimum and at typical are shown below.
+
+.. figure:: hold_butterfly.png
+
+   Hold butterflies at the retention point of the hold bench, sf 1.08 V 70 C and tt 1.2 V 27 C, no mismatch. Schematic cells biased at the VVSS of the extracted array and the footer in retention, datasheet run 1 (``signoff sim`` on commit 0efc9eb, 2026-12-25, section 11.3).
+
+Because the hold bench leaves out the rest of the macro, its VVSS differs from the retention point of section 7.1. Both are given in the table below (datasheet run 1). A lower VVSS gives a larger cell supply and a larger SNM, so at fs 1.08 V 70 C the hold bench judges the cell at a supply 37 mV above that of the whole macro.
+
+.. list-table:: VVSS of the hold bench against the sleep bench, in mV
+   :header-rows: 1
+
+   * - Corner
+     - Hold bench (array and footer)
+     - Sleep bench (whole macro)
+   * - tt 1.2 V 27 C
+     - 209.6
+     - 216.4
+   * - ss 1.08 V 0 C
+     - 256.5
+     - 257.2
+   * - ff 1.32 V 70 C
+     - 214.2
+     - 226.7
+   * - sf 1.08 V 70 C
+     - 297.0
+     - 298.0
+   * - fs 1.08 V 70 C
+     - 153.7
+     - 190.3
+
+7.3 Retention voltage
+---------------------
+
+The data retention voltage is the lowest cell supply at which both lobes of the butterfly exist, stepped down in 10 mV steps with the cell ground at 0 V. Its maximum over 100 samples at tt 1.2 V 27 C was 120 mV in the sign-off run (schematic cells), against the stretch limit of 0.55 V. In retention the cell supply is VDD minus VVSS, which lies well above that at every corner (section 8.3).
+
+7.4 Bit-fail probability
+------------------------
+
+The model takes the mean and sigma of the hold SNM against the retention cell supply (VDD minus VVSS) from the hold bench at each corner, and gives the bit-fail probability as the Gaussian tail below zero margin. From it the model gives the fail probability of the 128 bits of the macro, of the 512 bits of a 64-word bank and of larger arrays. The bit-fail and bank-fail probabilities are plotted below.
+
+.. figure:: bitfail_vs_supply.png
+
+   Bit-fail probability (solid) and fail probability of a 64-word bank of 512 bits (dashed) against the retention cell supply, at each corner. Model, from ``make model-sweep`` and ``make datasheet-plots``, @@MODEL:bitfail_run@@. Probabilities below 1e-30 are drawn on the lower edge of the axis.
+
+The fail probabilities at each corner's DC retention point, and the limit that the project sets on the bank's, are given in section 8.3.
+
+8. Model
+========
+
+8.1 Read-bitline margin
+-----------------------
+
+The model gives the RBL level at the sense instant t_s from five per-corner distributions, each taken from short block runs on the netlists that sign-off simulates: the capacitance of RBL (C_RBL), the current of the selected stack (I_on), the leakage of the 15 unselected stacks (I_leak), the keeper's current (I_keep) and the sense trip (V_trip). The read-1 level is VDDP - (I_leak - I_keep) t_s / C_RBL, clamped at the keeper's hold point, and the read-0 level follows the discharge of the selected stack. The margin is the smaller of the two gaps to V_trip, as in the read bench.
+
+The model is compared with the extracted read bench at ff 1.32 V 70 C, where the specification requires agreement within 15%. The comparison is given in the table below.
+
+.. list-table:: Model against extracted transistors, ff 1.32 V 70 C
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Extracted core
+     - Error
+     - Limit
+   * - RBL margin
+     - @@MODEL:rbl_margin_mv:ff_1p32V_70C@@ mV
+     - @@MODEL:rbl_margin_extracted_mv:ff_1p32V_70C@@ mV
+     - @@MODEL:rbl_margin_error_pct@@%
+     - within 15%
+
+8.2 Read noise
+--------------
+
+The model's margin at every corner is given in the table below beside the read noise at the sense instant. ngspice's devices are silent in transient, so the read noise is an estimate from ngspice's ``.noise`` analysis on RBL, integrated over the read phase, and not a transient result.
+
+.. list-table:: Model margin and estimated read noise
+   :header-rows: 1
+
+   * - Corner
+     - RBL margin (model)
+     - Read noise on RBL, RMS (estimate from ``.noise``)
+   * - tt 1.2 V 27 C
+     - @@MODEL:rbl_margin_mv:tt_1p20V_27C@@ mV
+     - @@MODEL:read_noise_uv:tt_1p20V_27C@@ uV
+   * - ss 1.08 V 0 C
+     - @@MODEL:rbl_margin_mv:ss_1p08V_0C@@ mV
+     - @@MODEL:read_noise_uv:ss_1p08V_0C@@ uV
+   * - ff 1.32 V 70 C
+     - @@MODEL:rbl_margin_mv:ff_1p32V_70C@@ mV
+     - @@MODEL:read_noise_uv:ff_1p32V_70C@@ uV
+   * - sf 1.08 V 70 C
+     - @@MODEL:rbl_margin_mv:sf_1p08V_70C@@ mV
+     - @@MODEL:read_noise_uv:sf_1p08V_70C@@ uV
+   * - fs 1.08 V 70 C
+     - @@MODEL:rbl_margin_mv:fs_1p08V_70C@@ mV
+     - @@MODEL:read_noise_uv:fs_1p08V_70C@@ uV
+
+8.3 Bank fail probability at the retention point
+------------------------------------------------
+
+The fail probabilities at each corner's DC retention point are given in the table below. The cell supply there is VDD minus the VVSS of section 7.1 (extracted core). The project limits the fail probability of a 64-word bank (512 bits) to @@MODEL:bank_fail_limit@@ at every corner. This limit is the project's own and not a row of the specification. @@MODEL:bank_fail_limit_reason@@
+
+.. list-table:: Fail probability at the DC retention point (model)
+   :header-rows: 1
+
+   * - Corner
+     - Cell supply
+     - SNM mean
+     - SNM sigma
+     - Bit-fail probability
+     - 64-word bank (512 bits)
+   * - tt 1.2 V 27 C
+     - 984 mV
+     - @@MODEL:snm_mean_mv:tt_1p20V_27C@@ mV
+     - @@MODEL:snm_sigma_mv:tt_1p20V_27C@@ mV
+     - @@MODEL:p_bit:tt_1p20V_27C@@
+     - @@MODEL:p_512:tt_1p20V_27C@@
+   * - ss 1.08 V 0 C
+     - 823 mV
+     - @@MODEL:snm_mean_mv:ss_1p08V_0C@@ mV
+     - @@MODEL:snm_sigma_mv:ss_1p08V_0C@@ mV
+     - @@MODEL:p_bit:ss_1p08V_0C@@
+     - @@MODEL:p_512:ss_1p08V_0C@@
+   * - ff 1.32 V 70 C
+     - 1093 mV
+     - @@MODEL:snm_mean_mv:ff_1p32V_70C@@ mV
+     - @@MODEL:snm_sigma_mv:ff_1p32V_70C@@ mV
+     - @@MODEL:p_bit:ff_1p32V_70C@@
+     - @@MODEL:p_512:ff_1p32V_70C@@
+   * - sf 1.08 V 70 C
+     - 782 mV
+     - @@MODEL:snm_mean_mv:sf_1p08V_70C@@ mV
+     - @@MODEL:snm_sigma_mv:sf_1p08V_70C@@ mV
+     - @@MODEL:p_bit:sf_1p08V_70C@@
+     - @@MODEL:p_512:sf_1p08V_70C@@
+   * - fs 1.08 V 70 C
+     - 890 mV
+     - @@MODEL:snm_mean_mv:fs_1p08V_70C@@ mV
+     - @@MODEL:snm_sigma_mv:fs_1p08V_70C@@ mV
+     - @@MODEL:p_bit:fs_1p08V_70C@@
+     - @@MODEL:p_512:fs_1p08V_70C@@
+
+9. Area
+=======
+
+Only the core is drawn. Its area is given in the table below, from the figure ``array_core.area_um2`` of the sign-off run. The periphery, footer and control blocks are not drawn, so the area of the whole macro is not known.
+
+.. list-table:: Area
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - ``array_core`` (128 bitcells, two tie rows, eight read senses)
+     - 1434.7 um²
+   * - Area per bit of ``array_core``
+     - 11.2 um²
+   * - Bitcell, 4.92 um by 1.70 um
+     - 8.36 um²
+
+10. Layout
+==========
+
+The drawn block ``array_core`` holds the 128 bitcells, a tie row above and below the array and one read sense at the foot of each column. It is drawn by a Magic Tcl script under the kit's ordinary logic rules, with no SRAM rule relief. The rows are mirrored so that every contact on a row edge is shared. The row drivers sit on the left-hand edge and the write columns above the top edge, so column 7 and row 15 form the critical read path. The picture below is rendered by ``make png`` from the drawn layout.
+
+.. figure:: array_core.png
+
+   ``array_core``, drawn layout, rendered by ``make png`` on commit 146d8a9 (2026-12-25). Later commits changed only a comment in the layout script.
+
+The metal layers are used as given in the table below.
+
+.. list-table:: Metal use in ``array_core``
+   :header-rows: 1
+
+   * - Layer
+     - Direction
+     - Nets
+   * - Metal1
+     - local
+     - Q, QB, contact pads
+   * - Metal2
+     - vertical
+     - RBL, VSS, WBL, VDD, WBLB
+   * - Metal3
+     - horizontal
+     - WWL, RWL, VVSS straps
+
+A VVSS strap runs along every row boundary and serves the pull-downs of the two rows beside it. The 17 straps are joined along the right-hand edge, where the footer connects, and VVSS touches no substrate tie. The physical checks of the sign-off run are given in the table below.
+
+.. list-table:: Layout checks
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck
+     - 0 violations
+   * - LVS against the core's netlist
+     - match
+   * - LU.b and wide-line spacing, the project's own script
+     - 0 violations
+   * - LU.a
+     - from the drawing only, not measured
+   * - Planted fault ``vvss_strap_gap`` (lower VVSS strap cut at the column boundaries)
+     - caught by LVS
+
+11. Verification status
+=======================
+
+11.1 Sign-off
+-------------
+
+Every row of the specification that is built met its limit in the sign-off run, as given in section 6.2. The row that compares the model with the extracted transistors is not built, so that run cannot end in SIGNOFF PASS. Its verdict line is not recorded in the project's documents. The items open in ``signoff/pending`` are listed in the table below.
+
+.. list-table:: Open items
+   :header-rows: 1
+
+   * - Item
+     - State
+   * - Row ``model_rbl_margin``
+     - not built, since the model and its bench do not exist yet
+   * - Model of bit-fail probability against retention voltage
+     - not built
+   * - Datasheet
+     - listed as not written, since it follows the model
+   * - Planted circuit fault that moves a figure of the model
+     - not built
+   * - Crossing ss 1.32 V 0 C
+     - the sleep and wake benches find no operating point, so neither gives a figure there
+
+Sign-off plants each fault below in a copy of the project and requires the named check to fail there.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Must fail
+   * - ``gate_skips_wake``
+     - a wake request in GATE returns straight to ACTIVE
+     - row ``sequencer_bench``
+   * - ``write_data_phase``
+     - the WBL write stack's data device is gated by the true data, so a write of 0 pulls neither bitline
+     - row ``read_access``
+   * - ``vvss_strap_gap``
+     - the lower VVSS strap of every bitcell is cut at the column boundaries
+     - LVS of ``array_core``
+
+11.2 Runs outside sign-off
+--------------------------
+
+The read, hold, sleep and wake benches were also run once at the crossings of the specification's ranges (ff 1.08 V 70 C, ss 1.32 V 0 C, and the wire-load ends against ff and ss) with ``make crossings``. Every figure that was printed met its row. The first run covered every crossing on the schematic design from before the drawn core and the input latches. A second run on the extracted core was stopped after its first six benches, so the wake bench at ss 1.32 V 0 C and the wire-load corners were not run again. ``make long-sleep`` ran the whole-macro sequence with a 1 ms sleep once, at ss 1.08 V 0 C, with no bit error.
+
+11.3 Datasheet runs
+-------------------
+
+The runs made for this datasheet are listed in the table below. Each ran every named bench once at each of the five corners with no mismatch, three simulations at a time, on the extracted core wherever a bench contains it. The benches are the same at both commits.
+
+.. list-table:: Datasheet runs
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Command
+   * - 1
+     - 0efc9eb
+     - ``signoff sim signoff/davret.toml hold read sleep decoder energy --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C,sf_1p08V_70C,fs_1p08V_70C --samples 0 -j 3``
+   * - 2
+     - 92e1b76
+     - ``signoff sim signoff/davret.toml wake inputs --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C,sf_1p08V_70C,fs_1p08V_70C --samples 0 -j 3``
+
+Every run printed all of its figures, with no retention, settle, read, bit, input or measure error and no wordline pulsed that was not selected. Where a run repeats a figure of the sign-off run (the read row at ss 1.08 V, the sleep current at ff, the read energy at tt and the retention point of section 7.1), it agrees with it to the digits given. The whole-macro bench with the sequencer, the mismatch runs, the retention voltage bench and the core's own bench were not run for the datasheet, and their figures come from the sign-off run. The plot ``bitfail_vs_supply.png`` is not made yet, since the model's sweep does not exist.
+
+12. Limitations
+===============
+
+- The periphery, footer, header, decoder and output stage are simulated from their schematics with estimated wire loads. Only ``array_core`` is drawn, and its extraction holds capacitance only.
+- At ss 1.32 V 0 C the sleep and wake benches find no DC operating point, so the retention point and the wake from it are not verified at that crossing.
+- At ss 1.08 V 0 C the retention point may not be unique. Earlier scratch runs of the sleep bench landed at VVSS 137 mV and VDDP 31 mV (0.80 nA) as well as at 257 mV and 67 mV, and the cause was not traced.
+- After a 1 ms sleep at ss 1.08 V 0 C, VDDP is still far above its DC retention point. The wake from the settled point is covered by the wake bench only, not by the whole macro with the sequencer.
+- Setup and hold of A, D, WE and RE are schematic figures bracketed by scratch runs. Setup and hold of SLEEP around CLK fall were not measured.
+- The sleep current holds only with CLK stopped low in RETAIN, and leaves out the sequencer's cells.
+- The hold SNM is judged at the VVSS of the array and footer alone, which lies below that of the whole macro at every corner, by 37 mV at fs 1.08 V 70 C (section 7.2).
+- The whole-macro bench runs at reltol 1e-3 and judges logic levels only.
+- The read noise is an estimate from ``.noise`` on RBL, integrated over the read phase, because ngspice's devices make no noise in transient.
+- The model is not built, so the bit-fail figures of section 7.4 and the comparison of section 8 are still open.
+- The macro has no Liberty view and no column multiplexer.
