@@ -169,13 +169,13 @@ The timing of the access cycle is given in the table below. The required setup a
      - 0.04 to 0.08 ns at ss 1.08 V 0 C and at ff 1.32 V 70 C
      - schematic, as above
    * - Read access, RWL rise to Q
-     - at most 5 ns at ss 1.08 V, 0 C and 70 C
-     - 1.052 ns at 0 C, 1.022 ns at 70 C
-     - extracted core, sign-off run
+     - section 6.2
+     - sections 6.2 and 6.3
+     - extracted core
    * - Latest Q settling after CLK rise
      - none
      - section 6.3
-     - extracted core, datasheet runs
+     - extracted core
 
 The access time is timed on the falling Q of a read 0 that follows a read 1 in the same column, because the transparent latch passes the precharged RBL to Q at the start of every read. The read bench takes column 7, the farthest from the row drivers, and row 15, the farthest from the read sense, from the extracted core, with the rest of the array as load. Its waveforms at the corner of the access row are shown below.
 
@@ -204,26 +204,7 @@ When SLEEP is sampled low again, the edge at which READY rises depends on the st
    * - RETAIN
      - the second falling edge, through WAKE
 
-The wake time from RETAIN is therefore set by two falling edges of the 100 MHz clock. The figures are given in the table below.
-
-.. list-table:: Wake time
-   :header-rows: 1
-
-   * - Parameter
-     - Condition
-     - Limit
-     - Value
-     - Source and run
-   * - Wake request to READY, first read correct, whole macro after a 2 us sleep
-     - ss 1.08 V 0 C
-     - at most 40 ns (stretch 20 ns)
-     - 18.3 ns
-     - extracted core, sign-off run
-   * - Wake request to READY from the DC retention point, every read correct
-     - every corner
-     - at most 40 ns
-     - 18.38 ns at ss 1.08 V 0 C, the worst corner
-     - extracted core, sign-off run
+The wake time from RETAIN is therefore set by two falling edges of the 100 MHz clock. Its limit and its values are given in sections 6.2 and 6.3.
 
 5. Power modes
 ==============
@@ -435,18 +416,18 @@ The RBL margin is the smaller of two gaps against the sense inverter's own trip 
 6.3 Figures at every corner
 ---------------------------
 
-The nominal figures of the benches at every corner are given in the table below, with no mismatch. The read bench runs at 0 C and at 70 C at every corner, and the other benches at the corner's own temperature. All figures come from datasheet runs 1 and 2 (section 11.3).
+The nominal figures of the benches at every corner are given in the table below, with no mismatch. Figures without a temperature of their own are taken at the corner's temperature. All of them come from datasheet runs 1 and 2 (section 11.3).
 
 .. list-table:: Nominal figures at every corner
    :header-rows: 1
 
    * - Figure
      - Source
-     - tt 1.2 V
-     - ss 1.08 V
-     - ff 1.32 V
-     - sf 1.08 V
-     - fs 1.08 V
+     - tt 1.2 V 27 C
+     - ss 1.08 V 0 C
+     - ff 1.32 V 70 C
+     - sf 1.08 V 70 C
+     - fs 1.08 V 70 C
    * - Read access, RWL15 rise to Q, 0 C (ns)
      - extracted core
      - 0.593
