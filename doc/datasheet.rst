@@ -623,7 +623,7 @@ Because the hold bench leaves out the rest of the macro, its VVSS differs from t
 7.3 Retention voltage
 ---------------------
 
-The data retention voltage is the lowest cell supply at which both lobes of the butterfly exist, stepped down in 10 mV steps with the cell ground at 0 V. Its maximum over 100 samples at tt 1.2 V 27 C was 120 mV in the sign-off run (schematic cells), against the stretch limit of 0.55 V. In retention the cell supply is VDD minus VVSS, which lies well above that at every corner (section 8.3).
+The data retention voltage is the lowest cell supply at which both lobes of the butterfly exist, stepped down in 10 mV steps with the cell ground at 0 V. Its maximum over 100 samples at tt 1.2 V 27 C is a stretch row of section 6.2 (schematic cells). In retention the cell supply is VDD minus VVSS, which lies well above it at every corner (section 8.3).
 
 7.4 Bit-fail probability
 ------------------------
