@@ -59,13 +59,17 @@ doc/array_core.png: build/layout/array_core.gds scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@ --width 800
 
 # datasheet plots from a run's spec folder and the model's sweep, committed
+# A whole signoff run keeps only the hold bench's mismatch samples, so HOLD_RUN
+# names the spec folder of a nominal run (signoff sim ... hold --samples 0).
 RUN            ?= build/signoff/davret/spec
+HOLD_RUN       ?= $(RUN)
 BITFAIL        ?= build/model_sweep/bitfail.csv
 DATASHEET_SKIP ?=
 
 .PHONY: datasheet-plots
 datasheet-plots:
-	$(PYTHON) scripts/datasheet_plots.py $(RUN) doc --bitfail $(BITFAIL) $(addprefix --skip ,$(DATASHEET_SKIP))
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) doc --hold-run $(HOLD_RUN) --bitfail $(BITFAIL) \
+	  $(addprefix --skip ,$(DATASHEET_SKIP))
 
 # own check of LU.b and the wide-line spacing rules
 layout-rules:

@@ -256,6 +256,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet figures")
     parser.add_argument("run", type=Path, help="spec folder of a signoff run or of signoff sim runs")
     parser.add_argument("out", type=Path, help="folder for the PNG files")
+    # A whole signoff run keeps only the hold bench's mismatch samples, so the
+    # nominal butterflies may come from another run's spec folder.
+    parser.add_argument("--hold-run", type=Path)
     parser.add_argument("--hold-corners", default="sf_1p08V_70C,tt_1p20V_27C")
     # The read row runs at 0 and 70 C, so its folders carry the temperature.
     parser.add_argument("--read-folder", default="ss_1p08V_0C_temp_0")
@@ -264,12 +267,14 @@ def main(argv=None):
     parser.add_argument("--skip", action="append", default=[], choices=PLOTS)
     args = parser.parse_args(argv)
 
-    if not args.run.is_dir():
-        raise InputError(f"{args.run}: no such folder")
+    hold_run = args.hold_run or args.run
+    for folder in (args.run, hold_run):
+        if not folder.is_dir():
+            raise InputError(f"{folder}: no such folder")
     args.out.mkdir(parents=True, exist_ok=True)
 
     jobs = {
-        "hold":      (lambda path: plot_hold(args.run, args.hold_corners.split(","), path), "hold_butterfly.png"),
+        "hold":      (lambda path: plot_hold(hold_run, args.hold_corners.split(","), path), "hold_butterfly.png"),
         "read":      (lambda path: plot_read(args.run, args.read_folder, path), "read_waveforms.png"),
         "retention": (lambda path: plot_retention(args.run, args.sleep_corners.split(","), path),
                       "retention_by_corner.png"),

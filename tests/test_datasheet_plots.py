@@ -214,6 +214,19 @@ def test_skipped_plot_is_not_written(tmp_path):
     assert sorted(path.name for path in out.iterdir()) == ["read_waveforms.png", "retention_by_corner.png"]
 
 
+def test_hold_from_another_run(tmp_path):
+    run = whole_run(tmp_path)
+    nominal = tmp_path / "nominal"
+    nominal.mkdir()
+    (run / "hold").rename(nominal / "hold")
+    out = tmp_path / "doc"
+    with pytest.raises(plots.InputError, match="butterfly.txt"):
+        plots.main(arguments(run, out, "--skip", "read", "--skip", "retention", "--skip", "bitfail"))
+    plots.main(arguments(run, out, "--hold-run", str(nominal), "--skip", "read", "--skip", "retention",
+                         "--skip", "bitfail"))
+    assert (out / "hold_butterfly.png").exists()
+
+
 def test_missing_corner_exits_with_its_path(tmp_path):
     run = whole_run(tmp_path)
     command = [sys.executable, str(ROOT / "scripts" / "datasheet_plots.py"),
