@@ -155,6 +155,8 @@ SWEEP_JOBS ?= 2
 
 model-sweep: all
 	$(PYTHON) -m model.sweep --jobs $(SWEEP_JOBS) --out build/model_sweep
+	$(PYTHON) scripts/datasheet_plots.py build/model_sweep build/model_sweep --bitfail build/model_sweep/bitfail.csv \
+	  --skip hold --skip read --skip retention
 
 test: all
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -260,10 +260,12 @@ Two causes put the run over 30 minutes. First, the extracted core (1064 devices 
 The points below were seen in scratch decks that are not part of the project, and no row judges them yet.
 
 - With the decap, the sleep bench's DC retention point at ss 1.08 V 0 C lies at VVSS 137 mV and VDDP 31 mV (0.80 nA), and its 10 ms transient from ACTIVE ends within 0.13 mV of it. Without the decap the same bench gives 261 mV and 91 mV (0.19 nA), and so does the wake bench's operating point with the decap. The decap draws only 25 fA at 90 mV there (scratch DC sweep of its gate at ss 0 C), which suggests that the retention point at ss 0 C is not unique, for example with latches on VDDP that settle in states of different leakage. The cause was not traced further. 137 mV lies below the 0.15 V floor of the plan's VVSS window. The hold SNM rises as VVSS falls, and the ff sleep current does not change, so no row fails. In the merged design, with the extracted core and the input latches as well, the same bench at the same corner lands at VVSS 257 mV and VDDP 67 mV (0.19 nA, ``signoff sim signoff/davret.toml sleep --corner ss_1p08V_0C``), close to the first cut again.
+- The hold bench solves VVSS for the footer and the array alone, with every wordline and bitline at 0 V, and lands below the sleep bench's DC point of the whole macro at every corner: 209.6 against 216.4 mV at tt, 256.5 against 257.2 at ss, 214.2 against 226.7 at ff, 297.0 against 298.0 at sf and 153.7 against 190.3 at fs (nominal ``signoff sim`` runs of both benches on commit 0efc9eb). The hold row and the model's retention figures therefore take the cell at up to 37 mV more supply than the whole macro gives it. At about 0.5 mV of SNM per mV of supply that flatters the SNM by up to about 19 mV, against 180 mV of room above the row's 80 mV at fs. The hold bench was kept as it is, since the whole macro's DC point would need every cell of the macro and the sequencer's co-simulation in each of its 500 samples.
+- The hold SNM of the hold bench spreads wider under mismatch than the cell alone does, because VVSS moves with the mismatch of the footer and the array. At sf 1.08 V 70 C, 20 samples (``signoff sim signoff/davret.toml hold --corner sf_1p08V_70C --samples 20``, commit 78171c4) gave VVSS from 262 to 348 mV (sigma 22.8 mV) and SNM from 275 to 335 mV (sigma 16 mV), against a sigma of 7.5 mV for the cells alone at a fixed supply in the model. The model therefore takes the VVSS spread from ten mismatch runs of the hold bench's retention point and draws it once for every bit of an array.
 - The header of 10 fingers of 3 um at L = 0.25 um brought VDDP above 0.95 VDD 1.32 ns after FOOT_ON rose at ss 1.08 V 0 C, against the plan's 4 ns, with 300 fF of VDDP and 24 bitlines of 30 fF as load.
 
 5. Drawn core
-======
+=============
 
 
 The drawn core ``array_core`` holds the 128 bitcells, a tie row above and below the array and one read sense at the foot of each column. It is drawn by ``layout/array_core.tcl`` under the kit's ordinary logic rules and built into ``build/layout`` by ``make layout``. Its area is 1434.7 um² (figure ``array_core.area_um2`` of ``signoff run signoff/array_core.toml``), or 11.2 um² per bit. A picture of it is ``doc/array_core.png`` (``make png``).
@@ -339,7 +341,7 @@ The read bench takes column 7 (farthest from the row drivers) and row 15 (farthe
      - 495.0
 
 The access time rises by 0.25 ns, inside the 0.3 ns that the plan allowed for extraction. The extracted wiring is far heavier than the estimates, with 16.5 fF on RBL7 (6.4 fF estimated), 21.5 fF on WWL15 and 13.6 fF on RWL15 (4.8 fF each estimated), coupling included. The read-1 margin barely moves, since the keeper holds RBL7 at VDDP through the read phase.
-=======
+
 6. Input capture
 ================
 
