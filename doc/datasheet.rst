@@ -27,9 +27,9 @@ Every figure in this datasheet states its source, using the terms given in the t
    * - schematic
      - The circuit is simulated from its xschem schematics and SPICE levels, with estimated wire loads.
    * - model
-     - The figure comes from the Python model of bit-fail probability and read-bitline margin.
+     - The figure comes from the Python model of errors and noise (package ``model``), whose parameters come from block runs at the same corner (section 8).
 
-Each figure also names the run that made it. The sign-off run is the clean-clone run of ``.ci/run`` on commit 53d7de8 (2026-12-25), which ran ``signoff run signoff/davret.toml`` and ``signoff run signoff/array_core.toml`` whole. The datasheet runs are ``signoff sim`` runs of single benches at every corner with no mismatch, made on 2026-12-25 and listed in section 11.3.
+Each figure also names the run that made it. The sign-off run is the clean-clone run of ``.ci/run`` on commit 53d7de8 (2026-12-25), which ran ``signoff run signoff/davret.toml`` and ``signoff run signoff/array_core.toml`` whole. The datasheet runs are ``signoff sim`` runs of single benches at every corner with no mismatch, made on 2026-12-25 and listed in section 11.3. The model run is ``make model-sweep`` on commit c807f32 (2026-12-25), which ran the model bench at every corner through ``signoff sim``.
 
 2. Block diagram
 ================
@@ -398,7 +398,12 @@ The rows of the specification and the project's own rows are given in the table 
    * - Model against extracted RBL margin
      - ff 1.32 V 70 C
      - within 15%
-     - not built
+     - 0.29% (model run)
+     - model against extracted core
+   * - Retention fail of a 64-word bank at the DC retention point, as -log10 (own row)
+     - every corner
+     - at least 9
+     - 93.3 (sf 1.08 V 70 C, model run)
      - model
    * - Data retention voltage, maximum over mismatch (stretch)
      - tt 1.2 V 27 C, 100 samples
@@ -628,109 +633,212 @@ The data retention voltage is the lowest cell supply at which both lobes of the 
 7.4 Bit-fail probability
 ------------------------
 
-The model takes the mean and sigma of the hold SNM against the retention cell supply (VDD minus VVSS) from the hold bench at each corner, and gives the bit-fail probability as the Gaussian tail below zero margin. From it the model gives the fail probability of the 128 bits of the macro, of the 512 bits of a 64-word bank and of larger arrays. The bit-fail and bank-fail probabilities are plotted below.
+The model takes the mean and sigma of the hold SNM of 100 mismatched cells at each of several cell supplies (VDD minus VVSS), from the corner's active supply through the retention point down to 0.2 V, and gives the bit-fail probability as the Gaussian tail below zero margin. An array of N bits fails when any of its bits does, with probability 1 - (1 - p)^N, for the 128 bits of the macro, the 512 bits of a 64-word bank and 64 kbit. The bit-fail and bank-fail probabilities against the cell supply are plotted below.
 
 .. figure:: bitfail_vs_supply.png
 
-   Bit-fail probability (solid) and fail probability of a 64-word bank of 512 bits (dashed) against the retention cell supply, at each corner. Model, from ``make model-sweep`` and ``make datasheet-plots``, @@MODEL:bitfail_run@@. Probabilities below 1e-30 are drawn on the lower edge of the axis.
+   Bit-fail probability (solid) and fail probability of a 64-word bank of 512 bits (dashed) against the retention cell supply, at each corner. Model, from the model run (``make model-sweep`` on commit c807f32, 2026-12-25). Probabilities below 1e-30 are drawn on the lower edge of the axis. The retention points of the corners lie between 783 and 1106 mV (section 8.4), where every curve is on that edge.
 
-The fail probabilities at each corner's DC retention point, and the limit that the project sets on the bank's, are given in section 8.3.
+At tt 1.2 V 27 C the bank's fail probability passes 1e-9 between 300 and 250 mV of cell supply, a quarter of the cell supply that the retention point leaves. The fail probabilities at each corner's retention point, and the limit that the project sets on the bank's, are given in section 8.4.
 
 8. Model
 ========
 
+The Python package ``model`` reads like the equations below. Its command bench (bench ``model``, ``python3 -m model.bench``) runs at each corner that sign-off gives it, simulates its own block decks and the extracted read bench through the corner's header and netlist, and prints the figures of this section. Nothing passes to it from another bench. Every figure in this section comes from the model run (``make model-sweep`` on commit c807f32, 2026-12-25).
+
 8.1 Read-bitline margin
 -----------------------
 
-The model gives the RBL level at the sense instant t_s from five per-corner distributions, each taken from short block runs on the netlists that sign-off simulates: the capacitance of RBL (C_RBL), the current of the selected stack (I_on), the leakage of the 15 unselected stacks (I_leak), the keeper's current (I_keep) and the sense trip (V_trip). The read-1 level is VDDP - (I_leak - I_keep) t_s / C_RBL, clamped at the keeper's hold point, and the read-0 level follows the discharge of the selected stack. The margin is the smaller of the two gaps to V_trip, as in the read bench.
+At the sense instant the model takes the read-1 level as VDDP - (I_leak - I_keep) t_read1 / C_RBL, clamped at the keeper's hold point, where I_leak is the leakage of the 15 unselected stacks and of the selected stack holding 1, and t_read1 runs from the precharge release to the sense instant. The read-0 level follows C_RBL dV/dt = -(I_on + 15 I_off - I_keep) from RWL rise to the sense instant. The margin is the smaller of the two gaps to the sense trip V_trip, as in the read bench. The parameters come from the runs listed in the table below.
 
-The model is compared with the extracted read bench at ff 1.32 V 70 C, where the specification requires agreement within 15%. The comparison is given in the table below.
-
-.. list-table:: Model against extracted transistors, ff 1.32 V 70 C
+.. list-table:: Parameters of the read-bitline model
    :header-rows: 1
 
-   * - Figure
-     - Model
-     - Extracted core
+   * - Parameter
+     - Run
+     - Source
+   * - t_read1, t_read0
+     - ``phase`` and ``rowdriver`` with the loads of the read bench and the drawn wire of RWL15, WWL15 and PRE_N
+     - schematic, wire capacitance read from the extracted core
+   * - I_on, I_leak, I_off, I_keep, V_trip
+     - DC sweep of RBL on ``bitcell`` stacks and on ``rsense`` with the precharge off
+     - schematic
+   * - C_RBL
+     - a 100 uA pull on RBL7 of the drawn core from VDDP - 20 mV to V_trip, with the keeper held off
+     - extracted core
+
+The model is compared with the extracted read bench at the same corner, with no mismatch. The specification requires agreement within 15% at ff 1.32 V 70 C. The comparison at every corner is given in the table below.
+
+.. list-table:: Read-bitline margin, model against extracted core
+   :header-rows: 1
+
+   * - Corner
+     - C_RBL
+     - V_trip
+     - Margin, model
+     - Margin, extracted core
      - Error
-     - Limit
-   * - RBL margin
-     - @@MODEL:rbl_margin_mv:ff_1p32V_70C@@ mV
-     - @@MODEL:rbl_margin_extracted_mv:ff_1p32V_70C@@ mV
-     - @@MODEL:rbl_margin_error_pct@@%
-     - within 15%
+   * - tt 1.2 V 27 C
+     - 22.1 fF
+     - 706.5 mV
+     - 493.5 mV
+     - 492.0 mV
+     - 0.30%
+   * - ss 1.08 V 0 C
+     - 22.1 fF
+     - 605.9 mV
+     - 474.1 mV
+     - 473.6 mV
+     - 0.11%
+   * - ff 1.32 V 70 C
+     - 22.1 fF
+     - 822.5 mV
+     - 496.4 mV
+     - 495.0 mV
+     - 0.29%
+   * - sf 1.08 V 70 C
+     - 22.1 fF
+     - 679.6 mV
+     - 400.3 mV
+     - 399.5 mV
+     - 0.22%
+   * - fs 1.08 V 70 C
+     - 22.1 fF
+     - 602.1 mV
+     - 477.6 mV
+     - 476.7 mV
+     - 0.18%
+
+The read-1 gap sets the margin at every corner. The keeper holds RBL within 1.1 mV of VDDP through the read phase, and the selected stack takes RBL to within 0.1 mV of VSS before the sense instant, so both levels lie near the rails and the margin follows the trip. The error stays small for that reason.
 
 8.2 Read noise
 --------------
 
-The model's margin at every corner is given in the table below beside the read noise at the sense instant. ngspice's devices are silent in transient, so the read noise is an estimate from ngspice's ``.noise`` analysis on RBL, integrated over the read phase, and not a transient result.
+ngspice's devices are silent in transient, and ngspice has no periodic noise analysis, so the read noise is an estimate from ``.noise`` on RBL. The run takes one column of 16 ``bitcell`` and an ``rsense`` in the read-1 state, with the storage nodes held by sources, and integrates the noise from 1 / t_read1 to 100 GHz. The estimates are given in the table below.
 
-.. list-table:: Model margin and estimated read noise
+.. list-table:: Estimated read noise on RBL (estimate from ``.noise``)
    :header-rows: 1
 
    * - Corner
-     - RBL margin (model)
-     - Read noise on RBL, RMS (estimate from ``.noise``)
+     - Read noise, RMS
+     - Margin over noise
    * - tt 1.2 V 27 C
-     - @@MODEL:rbl_margin_mv:tt_1p20V_27C@@ mV
-     - @@MODEL:read_noise_uv:tt_1p20V_27C@@ uV
+     - 96 uV
+     - 5143
    * - ss 1.08 V 0 C
-     - @@MODEL:rbl_margin_mv:ss_1p08V_0C@@ mV
-     - @@MODEL:read_noise_uv:ss_1p08V_0C@@ uV
+     - 94 uV
+     - 5044
    * - ff 1.32 V 70 C
-     - @@MODEL:rbl_margin_mv:ff_1p32V_70C@@ mV
-     - @@MODEL:read_noise_uv:ff_1p32V_70C@@ uV
+     - 100 uV
+     - 4968
    * - sf 1.08 V 70 C
-     - @@MODEL:rbl_margin_mv:sf_1p08V_70C@@ mV
-     - @@MODEL:read_noise_uv:sf_1p08V_70C@@ uV
+     - 301 uV
+     - 1328
    * - fs 1.08 V 70 C
-     - @@MODEL:rbl_margin_mv:fs_1p08V_70C@@ mV
-     - @@MODEL:read_noise_uv:fs_1p08V_70C@@ uV
+     - 291 uV
+     - 1639
 
-8.3 Bank fail probability at the retention point
-------------------------------------------------
+8.3 Access time
+---------------
 
-The fail probabilities at each corner's DC retention point are given in the table below. The cell supply there is VDD minus the VVSS of section 7.1 (extracted core). The project limits the fail probability of a 64-word bank (512 bits) to @@MODEL:bank_fail_limit@@ at every corner. This limit is the project's own and not a row of the specification. @@MODEL:bank_fail_limit_reason@@
+The access time of a read 0 is taken from 20 columns of 16 ``bitcell``, an ``rsense`` and an ``rout`` each, with the kit's mismatch models and the drawn wire of RBL and SO. The chance of missing the 5 ns limit is the Gaussian tail beyond it. The figures are given in the table below. The columns, built from schematic blocks, are 5 to 6% slower than the extracted read bench.
 
-.. list-table:: Fail probability at the DC retention point (model)
+.. list-table:: Access time, model
    :header-rows: 1
 
    * - Corner
+     - Mean
+     - Sigma
+     - Extracted core, no mismatch
+     - Distance to 5 ns
+   * - tt 1.2 V 27 C
+     - 0.626 ns
+     - 14.8 ps
+     - 0.593 ns
+     - 295 sigma
+   * - ss 1.08 V 0 C
+     - 1.113 ns
+     - 38.4 ps
+     - 1.052 ns
+     - 101 sigma
+   * - ff 1.32 V 70 C
+     - 0.419 ns
+     - 7.9 ps
+     - 0.398 ns
+     - 581 sigma
+   * - sf 1.08 V 70 C
+     - 0.840 ns
+     - 24.5 ps
+     - 0.796 ns
+     - 170 sigma
+   * - fs 1.08 V 70 C
+     - 0.787 ns
+     - 19.8 ps
+     - 0.747 ns
+     - 213 sigma
+
+At 101 sigma or more the miss probability of every array is below 1e-2000, so an access miss is not a yield figure of this macro.
+
+8.4 Retention fail at the retention point
+-----------------------------------------
+
+The model takes VVSS at each corner's DC retention point from the hold bench's retention point (the footer and the extracted array, section 7.2), and its spread from ten mismatch runs of the same point with fixed seeds. Every bit of a bank shares its VVSS, so the bank fails with the mean of 1 - (1 - p_bit)^512 over the VVSS distribution, and p_bit follows the SNM mean and sigma between the supplies of the sweep. The figures are given in the table below, with probabilities as powers of ten.
+
+.. list-table:: Retention fail at the DC retention point (model)
+   :header-rows: 1
+
+   * - Corner
+     - VVSS, mean and sigma
      - Cell supply
-     - SNM mean
-     - SNM sigma
-     - Bit-fail probability
-     - 64-word bank (512 bits)
+     - SNM mean and sigma
+     - Bit fail
+     - Bank fail, VVSS fixed
+     - Bank fail, VVSS spread
    * - tt 1.2 V 27 C
-     - 984 mV
-     - @@MODEL:snm_mean_mv:tt_1p20V_27C@@ mV
-     - @@MODEL:snm_sigma_mv:tt_1p20V_27C@@ mV
-     - @@MODEL:p_bit:tt_1p20V_27C@@
-     - @@MODEL:p_512:tt_1p20V_27C@@
+     - 211 mV, 17.7 mV
+     - 990 mV
+     - 414.1 mV, 7.1 mV
+     - 1e-738
+     - 1e-735
+     - 1e-285
    * - ss 1.08 V 0 C
-     - 823 mV
-     - @@MODEL:snm_mean_mv:ss_1p08V_0C@@ mV
-     - @@MODEL:snm_sigma_mv:ss_1p08V_0C@@ mV
-     - @@MODEL:p_bit:ss_1p08V_0C@@
-     - @@MODEL:p_512:ss_1p08V_0C@@
+     - 258 mV, 19.0 mV
+     - 824 mV
+     - 361.4 mV, 6.5 mV
+     - 1e-674
+     - 1e-672
+     - 1e-158
    * - ff 1.32 V 70 C
-     - 1093 mV
-     - @@MODEL:snm_mean_mv:ff_1p32V_70C@@ mV
-     - @@MODEL:snm_sigma_mv:ff_1p32V_70C@@ mV
-     - @@MODEL:p_bit:ff_1p32V_70C@@
-     - @@MODEL:p_512:ff_1p32V_70C@@
+     - 216 mV, 17.7 mV
+     - 1106 mV
+     - 407.5 mV, 9.0 mV
+     - 1e-445
+     - 1e-442
+     - 1e-352
    * - sf 1.08 V 70 C
-     - 782 mV
-     - @@MODEL:snm_mean_mv:sf_1p08V_70C@@ mV
-     - @@MODEL:snm_sigma_mv:sf_1p08V_70C@@ mV
-     - @@MODEL:p_bit:sf_1p08V_70C@@
-     - @@MODEL:p_512:sf_1p08V_70C@@
+     - 300 mV, 21.2 mV
+     - 783 mV
+     - 309.8 mV, 7.5 mV
+     - 1e-370
+     - 1e-367
+     - 1e-93
    * - fs 1.08 V 70 C
-     - 890 mV
-     - @@MODEL:snm_mean_mv:fs_1p08V_70C@@ mV
-     - @@MODEL:snm_sigma_mv:fs_1p08V_70C@@ mV
-     - @@MODEL:p_bit:fs_1p08V_70C@@
-     - @@MODEL:p_512:fs_1p08V_70C@@
+     - 155 mV, 10.8 mV
+     - 926 mV
+     - 364.4 mV, 8.7 mV
+     - 1e-383
+     - 1e-380
+     - 1e-378
+
+The project limits the bank's fail probability with the VVSS spread to 1e-9 at every corner (own row ``retention_bank_fail``, printed as -log10 and at least 9). At that limit a 64 kbit memory built of 128 such banks loses at most 1.3e-7 of its parts to retention at the same point. The cell supply at the nominal retention point is the corner's VDD less the hold bench's VVSS, and the SNM mean and sigma there are those of the sweep point at that supply.
+
+8.5 Limits of the model
+-----------------------
+
+- The probabilities far below 1e-9 extrapolate a Gaussian fit of 100 cells, or of 10 VVSS samples, many sigma beyond what those samples show. They say that neither retention nor access fails near the operating point, and the sweep of section 7.4 shows where retention does fail.
+- The margin is nominal. The mismatch minimum of the RBL margin is a row of the specification judged on the extracted core (section 6.2).
+- VVSS comes from the hold bench's retention point, which lies up to 37 mV below that of the whole macro (section 7.2), so the bit-fail figures at the retention point are optimistic by that much supply.
+- The read noise is an estimate from ``.noise`` with the storage nodes held by sources, not a transient result.
 
 9. Area
 =======
@@ -800,23 +908,15 @@ A VVSS strap runs along every row boundary and serves the pull-downs of the two 
 11.1 Sign-off
 -------------
 
-Every row of the specification that is built met its limit in the sign-off run, as given in section 6.2. The row that compares the model with the extracted transistors is not built, so that run cannot end in SIGNOFF PASS. Its verdict line is not recorded in the project's documents. The items open in ``signoff/pending`` are listed in the table below.
+The sign-off run ended SIGNOFF PASS for ``signoff/array_core.toml`` and SIGNOFF OPEN for ``signoff/davret.toml``. Every row that was built met its limit, as given in section 6.2, and the one row left open was the comparison of the model with the extracted transistors, which was not built at that commit and stood in ``signoff/pending``. The model and its rows were built afterwards and met their limits in the model run (section 8). The items that ``signoff/pending`` still lists are given in the table below.
 
 .. list-table:: Open items
    :header-rows: 1
 
    * - Item
      - State
-   * - Row ``model_rbl_margin``
-     - not built, since the model and its bench do not exist yet
-   * - Model of bit-fail probability against retention voltage
-     - not built
-   * - Datasheet
-     - listed as not written, since it follows the model
-   * - Planted circuit fault that moves a figure of the model
-     - not built
    * - Crossing ss 1.32 V 0 C
-     - the sleep and wake benches find no operating point, so neither gives a figure there
+     - the sleep and wake benches find no operating point, so neither gives a figure there (``make crossings``, outside sign-off)
 
 Sign-off plants each fault below in a copy of the project and requires the named check to fail there.
 
@@ -832,9 +932,14 @@ Sign-off plants each fault below in a copy of the project and requires the named
    * - ``write_data_phase``
      - the WBL write stack's data device is gated by the true data, so a write of 0 pulls neither bitline
      - row ``read_access``
+   * - ``keeper_swapped``
+     - the read sense's keeper is netlisted with its width and length swapped, so it fights the selected stack in a read 0
+     - row ``model_rbl_margin``
    * - ``vvss_strap_gap``
      - the lower VVSS strap of every bitcell is cut at the column boundaries
      - LVS of ``array_core``
+
+The keeper fault moves the model's read-0 level from 0 to 1145 mV at ff 1.32 V 70 C and its margin to -323 mV, 165% from the extracted core, which keeps its drawn keeper and still reads correctly (``signoff sim`` of the model bench on a patched copy of commit 7fe4c78). The row fails because the model no longer agrees with the transistors.
 
 11.2 Runs outside sign-off
 --------------------------
@@ -858,8 +963,11 @@ The runs made for this datasheet are listed in the table below. Each ran every n
    * - 2
      - 92e1b76
      - ``signoff sim signoff/davret.toml wake inputs --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C,sf_1p08V_70C,fs_1p08V_70C --samples 0 -j 3``
+   * - model run
+     - c807f32
+     - ``make model-sweep SWEEP_JOBS=5``, which runs ``signoff sim signoff/davret.toml model --corner CORNER`` at each corner
 
-Every run printed all of its figures, with no retention, settle, read, bit, input or measure error and no wordline pulsed that was not selected. Where a run repeats a figure of the sign-off run (the read row at ss 1.08 V, the sleep current at ff, the read energy at tt and the retention point of section 7.1), it agrees with it to the digits given. The whole-macro bench with the sequencer, the mismatch runs, the retention voltage bench and the core's own bench were not run for the datasheet, and their figures come from the sign-off run. The plot ``bitfail_vs_supply.png`` is not made yet, since the model's sweep does not exist.
+Every run printed all of its figures, with no retention, settle, read, bit, input or measure error and no wordline pulsed that was not selected. Where a run repeats a figure of the sign-off run (the read row at ss 1.08 V, the sleep current at ff, the read energy at tt and the retention point of section 7.1), it agrees with it to the digits given. The whole-macro bench with the sequencer, the mismatch runs, the retention voltage bench and the core's own bench were not run for the datasheet, and their figures come from the sign-off run.
 
 12. Limitations
 ===============
@@ -873,5 +981,5 @@ Every run printed all of its figures, with no retention, settle, read, bit, inpu
 - The hold SNM is judged at the VVSS of the array and footer alone, which lies below that of the whole macro at every corner, by 37 mV at fs 1.08 V 70 C (section 7.2).
 - The whole-macro bench runs at reltol 1e-3 and judges logic levels only.
 - The read noise is an estimate from ``.noise`` on RBL, integrated over the read phase, because ngspice's devices make no noise in transient.
-- The model is not built, so the bit-fail figures of section 7.4 and the comparison of section 8 are still open.
+- The model's probabilities far below 1e-9 are Gaussian extrapolations (section 8.5).
 - The macro has no Liberty view and no column multiplexer.

@@ -631,8 +631,8 @@ The Python package ``model`` takes its parameters from short decks of the leaf b
      - drawn core, extracted, as in the read row
      - the transistors' margin and access time that the model is compared with
    * - ``bench/hold.sp``
-     - drawn core, extracted, with the footer
-     - VVSS at the DC retention point
+     - drawn core, extracted, with the footer, once without mismatch and ten times with the kit's mismatch models (seeds 1 to 10)
+     - VVSS at the DC retention point and its spread
    * - ``bench/model/snm_mc.sp``
      - 100 pairs of ``bitcell`` with the kit's mismatch models
      - hold SNM mean and sigma at the active supply, the retention point and fixed supplies down to 0.2 V
@@ -645,7 +645,7 @@ The Python package ``model`` takes its parameters from short decks of the leaf b
 
 The read-1 level is VDDP - (I_leak - I_keep) t_read1 / C_RBL, clamped at the keeper's hold point, and the read-0 level follows C_RBL dV/dt = -(I_on + 15 I_off - I_keep) from RWL rise to the sense instant. The margin is the smaller gap to the trip. The mismatch decks switch the header's low-voltage MOS library to its mismatch section, so that every device draws its own deviation, with the header's fixed seed. A bit fails when its SNM, taken as normal with the measured mean and sigma, lies below zero, and an array of N bits fails when any bit does (1 - (1 - p)^N). The access miss is the normal tail beyond the 5 ns limit.
 
-The figures below come from ``make model-sweep`` on commit 7fe4c78, which ran the model bench at every corner through ``signoff sim``. The margin is met with the model error well inside the specification's 15% at every corner, because both levels sit near the rails at the sense instant and the trip sets the margin. The model's access time is 4 to 6% above the extracted read bench, since the column deck is built from schematic blocks.
+The figures below come from ``make model-sweep`` on commit 7fe4c78, which ran the model bench at every corner through ``signoff sim``. The margin is met with the model error well inside the specification's 15% at every corner, because both levels sit near the rails at the sense instant and the trip sets the margin. The model's access time is 5 to 6% above the extracted read bench, since the column deck is built from schematic blocks.
 
 .. list-table:: Model figures by corner (model, against the extracted core where named)
    :header-rows: 1
@@ -659,7 +659,7 @@ The figures below come from ``make model-sweep`` on commit 7fe4c78, which ran th
      - Access, extracted
      - Retention supply
      - SNM mean and sigma there
-     - 64-word bank fail, log10
+     - 64-word bank fail, log10, VVSS fixed
    * - tt 1.2 V 27 C
      - 493.5 mV
      - 492.0 mV
@@ -711,7 +711,7 @@ The figures below come from ``make model-sweep`` on commit 7fe4c78, which ran th
      - 364.4 mV, 8.7 mV
      - -380
 
-The own row ``retention_bank_fail`` asks for a fail probability of at most 1e-9 for a 64-word bank (512 bits) at the DC retention point of each corner, printed as -log10 (at least 9). At that limit a 64 kbit memory of 128 banks loses at most 1.3e-7 of its parts to retention at the same point. The row is met by a wide distance, since the SNM at the retention point lies 41 to 58 sigma above zero. Such tails are far beyond what 100 samples can show, so the figures say that the retention point is not where a bank fails, and the sweep below it shows where it does. At tt the bank fail passes 1e-9 between 300 and 250 mV of cell supply.
+The own row ``retention_bank_fail`` asks for a fail probability of at most 1e-9 for a 64-word bank (512 bits) at the DC retention point of each corner, printed as -log10 (at least 9). At that limit a 64 kbit memory of 128 banks loses at most 1.3e-7 of its parts to retention at the same point. After the 20-sample run of section 4 showed VVSS moving with mismatch, the row takes VVSS from ten mismatch runs of the hold bench's retention point and draws it once for the whole bank. With that spread, ``make model-sweep`` on commit c807f32 gave 285, 158, 352, 93 and 378 for tt, ss, ff, sf and fs, against 735, 672, 442, 367 and 380 with VVSS fixed, so a VVSS far up its tail sets the bank's fail at most corners. Such tails are far beyond what 100 cells or ten VVSS samples can show, so the figures say that the retention point is not where a bank fails, and the sweep below it shows where it does. At tt the bank fail passes 1e-9 between 300 and 250 mV of cell supply.
 
 The read noise at the sense instant is an estimate from ngspice's ``.noise`` on RBL, since the devices are silent in transient and ngspice has no periodic noise analysis. The storage nodes are held by sources in that deck, so the cells' own inverters add no noise. It came to 94 to 100 uV rms at tt, ss and ff, and 290 to 300 uV at sf and fs, at least 1300 times below the margin.
 

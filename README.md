@@ -52,7 +52,7 @@ The block's figures and checks are given in the table below, from the clean-clon
 
 ## 4. Results
 
-The table below gives each row of the specification, and the project's own rows, with its limit and the value reached in the whole sign-off run that `.ci/run` made on a clean clone of commit 53d7de8 on 2026-12-25 (`signoff run signoff/davret.toml` and `signoff run signoff/array_core.toml`). The drawn core is extracted in every bench that contains it, and the other blocks are simulated from their schematics with estimated wire loads. The source column says whether a figure comes through the extracted core or from schematic cells alone. The open items are listed in `signoff/pending`.
+The table below gives each row of the specification, and the project's own rows, with its limit and the value reached in the whole sign-off run that `.ci/run` made on a clean clone of commit 53d7de8 on 2026-12-25 (`signoff run signoff/davret.toml` and `signoff run signoff/array_core.toml`). The drawn core is extracted in every bench that contains it, and the other blocks are simulated from their schematics with estimated wire loads. The source column says whether a figure comes through the extracted core or from schematic cells alone. The two rows of the model were built after that run, and their values come from the model run (`make model-sweep` on commit c807f32, 2026-12-25). The open items are listed in `signoff/pending`. The datasheet, `doc/datasheet.rst`, gives the figures at every corner, the model and its limits.
 
 | Row | Condition | Limit | Value | Source |
 |---|---|---|---|---|
@@ -72,7 +72,8 @@ The table below gives each row of the specification, and the project's own rows,
 | Reads with inputs valid only from 1.0 ns before to 0.3 ns after CLK rise (own row) | every corner | 0 | 0 | extracted core |
 | LU.b and wide-line spacing of the drawn core (own row) | layout | 0 violations | 0 | drawn layout |
 | RBL margin of the core alone (own row of `signoff/array_core.toml`) | tt, ss 1.08 V 0 C, ff 1.32 V 70 C | at least 200 mV | 474.9 mV (ss 1.08 V 0 C) | extracted core |
-| Model against extracted RBL margin | ff 70 C | within 15% | not built | |
+| Model against extracted RBL margin | ff 1.32 V 70 C | within 15% | 0.29% (model run) | model against extracted core |
+| Retention fail of a 64-word bank at the DC retention point, -log10 (own row) | every corner | at least 9 | 93.3 (sf 1.08 V 70 C, model run) | model |
 | Data retention voltage (stretch) | tt, 100 samples | at most 0.55 V | 120 mV | schematic cells |
 | Wake time (stretch) | ss 1.08 V 0 C | at most 20 ns | 18.3 ns | extracted core |
 
@@ -90,12 +91,13 @@ The retention point itself, from the sleep bench's DC analysis in the same run, 
 
 Beside the sign-off corners, the read, hold, sleep and wake benches were run at the crossings of the specification's ranges (`make crossings`, design notes section 7.5), once on the schematic design from before the drawn core and the input latches joined the benches, and again in part on the present design. Every figure that was printed met its row. At ss 1.32 V 0 C the sleep and wake benches find no operating point, so that case stands in `signoff/pending`.
 
-Sign-off plants each of the faults below in a copy of the project and requires the named check to fail there. The fault that must move a figure of the model is not built yet and stands in `signoff/pending`.
+Sign-off plants each of the faults below in a copy of the project and requires the named check to fail there. `keeper_swapped` is the circuit fault that moves a figure of the model.
 
 | Fault | Slip | Must fail | Configuration |
 |---|---|---|---|
 | `gate_skips_wake` | a wake request in GATE returns straight to ACTIVE | row `sequencer_bench` | `davret` |
 | `write_data_phase` | the WBL write stack's data device is gated by the true data, so a write of 0 pulls neither bitline | row `read_access` | `davret` |
+| `keeper_swapped` | the read sense's keeper is netlisted with its width and length swapped, so the model's read 0 stays above the trip | row `model_rbl_margin` | `davret` |
 | `vvss_strap_gap` | the lower VVSS strap of every bitcell is cut at the column boundaries | LVS of `array_core` | `array_core` |
 
 ## 5. Ports
@@ -159,6 +161,8 @@ The make targets are listed in the table below. `make check` is the test command
 | `make long-sleep` | runs the whole-macro sequence with a second sleep of 1 ms (outside CI, design notes section 7.4) |
 | `make crossings` | runs the short benches at the crossings of the ranges (outside CI, design notes section 7.5) |
 | `make png` | renders `doc/array_core.png` from the drawn core |
+| `make model-sweep` | runs the model bench at every corner and draws bit-fail against retention cell supply into `build/model_sweep` (outside CI) |
+| `make datasheet-plots` | draws the datasheet's plots into `doc/` from a run's `spec` folder (`RUN`, `HOLD_RUN`) and the model sweep's table (`BITFAIL`) |
 
 ## 8. Contents
 
@@ -168,10 +172,11 @@ The make targets are listed in the table below. `make check` is the test command
 | `spice/` | decoder, periphery, the drawn core's netlist (typed out by `scripts/gen_array.py`) and the top level |
 | `layout/` | the Magic Tcl script that draws `array_core` |
 | `rtl/` | sequencer, its `d_cosim` wrapper and its testbench |
-| `bench/` | ngspice benches; the stimulus and pattern files are typed out by scripts in `scripts/` |
+| `bench/` | ngspice benches, with the model's block decks in `bench/model/`; the stimulus and pattern files are typed out by scripts in `scripts/` |
 | `flow/` | the sequencer's OpenROAD flow |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `runs/` | configurations of the runs outside CI (crossings, long sleep) |
 | `scripts/` | generators, the benches' checks and the layout rule script |
-| `doc/` | design review, design notes and the layout picture |
+| `model/` | the Python model of errors and noise and its command bench |
+| `doc/` | datasheet and its plots, design review, design notes and the layout picture |
 | `tests/` | tests of the project's own scripts, their cases and the planted faults |
