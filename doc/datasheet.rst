@@ -29,7 +29,7 @@ Every figure in this datasheet states its source, using the terms given in the t
    * - model
      - The figure comes from the Python model of errors and noise (package ``model``), whose parameters come from block runs at the same corner (section 8).
 
-Each figure also names the run that made it. The sign-off run is the clean-clone run of ``.ci/run`` on commit 53d7de8 (2026-12-25), which ran ``signoff run signoff/davret.toml`` and ``signoff run signoff/array_core.toml`` whole. The datasheet runs are ``signoff sim`` runs of single benches at every corner with no mismatch, made on 2026-12-25 and listed in section 11.3. The model run is ``make model-sweep`` on commit c807f32 (2026-12-25), which ran the model bench at every corner through ``signoff sim``.
+Each figure also names the run that made it. The sign-off run is the clean-clone run of ``.ci/run`` on commit 2efaba5 (2026-12-25), which ran ``signoff run signoff/davret.toml`` and ``signoff run signoff/array_core.toml`` whole. The datasheet runs are ``signoff sim`` runs of single benches at every corner with no mismatch, made on 2026-12-25 and listed in section 11.3. The model run is ``make model-sweep`` on commit c807f32 (2026-12-25), which ran the model bench at every corner through ``signoff sim``.
 
 2. Block diagram
 ================
@@ -398,12 +398,12 @@ The rows of the specification and the project's own rows are given in the table 
    * - Model against extracted RBL margin
      - ff 1.32 V 70 C
      - within 15%
-     - 0.29% (model run)
+     - 0.29%
      - model against extracted core
    * - Retention fail of a 64-word bank at the DC retention point, as -log10 (own row)
      - every corner
      - at least 9
-     - 93.3 (sf 1.08 V 70 C, model run)
+     - 93.3 (sf 1.08 V 70 C)
      - model
    * - Data retention voltage, maximum over mismatch (stretch)
      - tt 1.2 V 27 C, 100 samples
@@ -644,7 +644,7 @@ At tt 1.2 V 27 C the bank's fail probability passes 1e-9 between 300 and 250 mV 
 8. Model
 ========
 
-The Python package ``model`` reads like the equations below. Its command bench (bench ``model``, ``python3 -m model.bench``) runs at each corner that sign-off gives it, simulates its own block decks and the extracted read bench through the corner's header and netlist, and prints the figures of this section. Nothing passes to it from another bench. Every figure in this section comes from the model run (``make model-sweep`` on commit c807f32, 2026-12-25).
+The Python package ``model`` reads like the equations below. Its command bench (bench ``model``, ``python3 -m model.bench``) runs at each corner that sign-off gives it, simulates its own block decks and the extracted read bench through the corner's header and netlist, and prints the figures of this section. Nothing passes to it from another bench. Every figure in this section comes from the model bench of the sign-off run. The model run (``make model-sweep`` on commit c807f32, 2026-12-25) printed the same figures to every digit.
 
 8.1 Read-bitline margin
 -----------------------
@@ -908,7 +908,7 @@ A VVSS strap runs along every row boundary and serves the pull-downs of the two 
 11.1 Sign-off
 -------------
 
-The sign-off run ended SIGNOFF PASS for ``signoff/array_core.toml`` and SIGNOFF OPEN for ``signoff/davret.toml``. Every row that was built met its limit, as given in section 6.2, and the one row left open was the comparison of the model with the extracted transistors, which was not built at that commit and stood in ``signoff/pending``. The model and its rows were built afterwards and met their limits in the model run (section 8). The items that ``signoff/pending`` still lists are given in the table below.
+Both configurations ended SIGNOFF PASS in the sign-off run, every row met its limit as given in section 6.2, and every planted fault below was caught. The run took 44 minutes 16 seconds of wall time and 305 CPU-minutes on eight cores. The item that ``signoff/pending`` still lists is a run outside sign-off, given in the table below.
 
 .. list-table:: Open items
    :header-rows: 1

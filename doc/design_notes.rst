@@ -254,6 +254,29 @@ The clean-clone run of ``.ci/run`` on commit 53d7de8, with the drawn core extrac
 
 Two causes put the run over 30 minutes. First, the extracted core (1064 devices and 4474 capacitors) is in every bench that contains the array, so a read run takes about 67 s instead of 8 to 9 s on the first cut's schematic column, a hold sample about 8 s instead of 3 to 5 s, and a macro corner about 25 minutes instead of 17 to 21. Second, signoff starts the benches in the order of the locked rows, so the read and hold runs (about 130 CPU-minutes) go first and the five macro corners start only 17 minutes into the run, and then set its end. The macro bench's ``minutes`` key is 45, above the 26.5 minutes that its slowest corner took here. On a machine of two cores the whole run would take well over two hours, beyond CI's limit.
 
+The clean-clone run of ``.ci/run`` on commit 2efaba5, with the model bench and the keeper fault added, took 44 minutes 16 seconds of wall time and 305 CPU-minutes, and both configurations ended SIGNOFF PASS. Its timeline, read from the files of each run, is given in the table below, in minutes from the start of the read runs.
+
+.. list-table:: Timeline of the run on commit 2efaba5
+   :header-rows: 1
+
+   * - Runs
+     - Start
+     - End
+   * - ``macro``, five corners
+     - 8
+     - 30 to 33 (22 to 25 minutes a corner)
+   * - ``wake`` and ``inputs``
+     - 18 to 26
+     - 21 to 29
+   * - ``model``, five corners
+     - 8 (ff), 27 to 30 (the others)
+     - 12 (ff), 30 to 34 (3.6 to 3.9 minutes a corner)
+   * - planted faults, after every row
+     - 
+     - 3.7 minutes in all, set by ``keeper_swapped`` (the model bench at ff)
+
+The model bench adds about 19 CPU-minutes to the run, and its fault about 3.7 minutes of wall time after the rows, since sign-off plants the faults once every row is done. The run's CPU time alone, spread over eight cores, takes 38 minutes, so no order of the benches brings it under the 30 minutes that CI aims at. Summed over the runs of each bench in the same files, the macro bench took 117 minutes, the hold bench's 500 samples 60 and the read bench's 52 runs 47, which is most of the total. The aim is not met, and it was not met before the model joined either.
+
 4. Open observations
 ====================
 

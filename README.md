@@ -52,7 +52,7 @@ The block's figures and checks are given in the table below, from the clean-clon
 
 ## 4. Results
 
-The table below gives each row of the specification, and the project's own rows, with its limit and the value reached in the whole sign-off run that `.ci/run` made on a clean clone of commit 53d7de8 on 2026-12-25 (`signoff run signoff/davret.toml` and `signoff run signoff/array_core.toml`). The drawn core is extracted in every bench that contains it, and the other blocks are simulated from their schematics with estimated wire loads. The source column says whether a figure comes through the extracted core or from schematic cells alone. The two rows of the model were built after that run, and their values come from the model run (`make model-sweep` on commit c807f32, 2026-12-25). The open items are listed in `signoff/pending`. The datasheet, `doc/datasheet.rst`, gives the figures at every corner, the model and its limits.
+The table below gives each row of the specification, and the project's own rows, with its limit and the value reached in the whole sign-off run that `.ci/run` made on a clean clone of commit 2efaba5 on 2026-12-25 (`signoff run signoff/davret.toml` and `signoff run signoff/array_core.toml`). The drawn core is extracted in every bench that contains it, and the other blocks are simulated from their schematics with estimated wire loads. The source column says whether a figure comes through the extracted core or from schematic cells alone. Both configurations ended SIGNOFF PASS, and every fault below was caught. The item that `signoff/pending` still lists is a run outside CI. The datasheet, `doc/datasheet.rst`, gives the figures at every corner, the model and its limits.
 
 | Row | Condition | Limit | Value | Source |
 |---|---|---|---|---|
@@ -72,8 +72,8 @@ The table below gives each row of the specification, and the project's own rows,
 | Reads with inputs valid only from 1.0 ns before to 0.3 ns after CLK rise (own row) | every corner | 0 | 0 | extracted core |
 | LU.b and wide-line spacing of the drawn core (own row) | layout | 0 violations | 0 | drawn layout |
 | RBL margin of the core alone (own row of `signoff/array_core.toml`) | tt, ss 1.08 V 0 C, ff 1.32 V 70 C | at least 200 mV | 474.9 mV (ss 1.08 V 0 C) | extracted core |
-| Model against extracted RBL margin | ff 1.32 V 70 C | within 15% | 0.29% (model run) | model against extracted core |
-| Retention fail of a 64-word bank at the DC retention point, -log10 (own row) | every corner | at least 9 | 93.3 (sf 1.08 V 70 C, model run) | model |
+| Model against extracted RBL margin | ff 1.32 V 70 C | within 15% | 0.29% (496.4 mV against 495.0 mV) | model against extracted core |
+| Retention fail of a 64-word bank at the DC retention point, -log10 (own row) | every corner | at least 9 | 93.3 (sf 1.08 V 70 C) | model |
 | Data retention voltage (stretch) | tt, 100 samples | at most 0.55 V | 120 mV | schematic cells |
 | Wake time (stretch) | ss 1.08 V 0 C | at most 20 ns | 18.3 ns | extracted core |
 
