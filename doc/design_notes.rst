@@ -136,7 +136,7 @@ Each failure met while the first cut was built is listed below with its cause an
    With the decap on VDDP, the 10 ms transient of the sleep bench stopped with "timestep too small" on a storage node at ff (9.9 us) and fs (51 us), as the collapsing VDDP and the floating bitlines passed VVSS. A 1 us step limit stopped at 10.8 us at ff, and a 0.1 us limit passed that point, at a cost far beyond the bench's budget over 10 ms. At reltol 1e-3 with the 3 us limit the schematic core passed at ff and fs in about 2 minutes, but the extracted core did not (item 2.23). The DC retention point keeps reltol 1e-4 and gave the same figures as before to five digits at ff (79.352 nA, 227.1 mV).
 
 2.26 No operating point at ss 1.32 V 0 C
-   At the crossing of the slow corner with the highest supply, the sleep and wake benches find no operating point with the pattern switches closed. Dynamic and true gmin stepping and source stepping all fail, with KLU and with Sparse, and ngspice falls back to a transient operating point. That stopped with "timestep too small" in the wake bench, with KLU and again with Sparse in a scratch copy, and in the sleep bench it ran for 27 CPU-minutes and was stopped. The cause is not found yet, and the case stands in ``signoff/pending``.
+   At the crossing of the slow corner with the highest supply, the sleep and wake benches find no operating point with the pattern switches closed. Dynamic and true gmin stepping and source stepping all fail, with KLU and with Sparse, and ngspice falls back to a transient operating point. That stopped with "timestep too small" in the wake bench, with KLU and again with Sparse in a scratch copy, and in the sleep bench it ran for 27 CPU-minutes and was stopped. The cause is not found yet, and the case stands in ``signoff/pending``. A later scratch copy of the sleep bench stepped VDD up from 1.08 V in an outer loop of the same DC sweep, with the buffers' supply tied to VDD, so that each supply would start from the last. Its first point, at 1.08 V, failed in the same way, but the sequencer drivers' bridges take their levels from the corner's ``vdd`` parameter (1.32 V there), so the run does not separate the two causes, and the attempt was not taken further.
 
 2.27 Macro power-up stopped at ss and fs
    In the first clean-clone run with the input latches, the decap and the extracted core together, the macro bench stopped with "timestep too small" during the supply ramp, at 8.0 ns at ss 1.08 V 0 C and at 6.8 ns at fs 1.08 V 70 C. On a copy of the ss deck run to 40 ns, the trapezoidal rule, a supply ramp of 20 ns and the default solver in place of KLU all stopped at the same point, and reltol 1e-4 or a 50 ps step limit ran through. A source whose edges are breakpoints every 50 ps for the first 20 ns now holds the step there only, and copies of both decks ran through the power-up with it.
