@@ -27,13 +27,12 @@ class SimulationError(RuntimeError):
 class Corner:
     """Header, netlist and folder that sign-off hands a command bench."""
 
-    def __init__(self, header, netlist, folder, vdd, name="", process=""):
+    def __init__(self, header, netlist, folder, vdd, name=""):
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.folder = Path(folder)
         self.vdd = float(vdd)
         self.name = name
-        self.process = process
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path}: missing")
@@ -43,7 +42,7 @@ class Corner:
         try:
             return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                        os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"],
-                       os.environ.get("SIGNOFF_CORNER", ""), os.environ.get("SIGNOFF_PROCESS", ""))
+                       os.environ.get("SIGNOFF_CORNER", ""))
         except KeyError as missing:
             raise SimulationError(f"{missing.args[0]} is not set: run under signoff") from None
 
@@ -124,7 +123,11 @@ def run(deck, corner, name, params=None, mismatch=False, extra="", minutes=20, s
 
 
 def figures(log):
-    """Figures printed as 'name = number'; a value that is not a number is an error."""
+    """Figures printed as 'name = number'.
+
+    ngspice also prints 'name = text' lines, which are passed over; a number
+    that is not finite is an error.
+    """
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
