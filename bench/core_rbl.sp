@@ -146,6 +146,7 @@ rprobe probe RBL7 1e15
 .control
 save v(RWL15) v(RBL6) v(RBL7) v(SO7) v(xarr.xr15c7.q) v(xarr.xr15c6.q) v(xarr.xr0c7.qb) v(VDD)
 tran 20p 9n uic
+rusage all > rusage_tran.txt
 
 let vsup = v(VDD)[0]
 let half = vsup/2
@@ -170,6 +171,7 @@ alter rprobe resistance=0.01
 let sweep_lo = 0.3*vsup
 let sweep_hi = 0.9*vsup
 dc vprobe $&sweep_lo $&sweep_hi 2m
+rusage all > rusage_trip.txt
 let half = v(VDD)[0]/2
 let trip = -1
 meas dc trip find v(RBL7) when v(SO7)=$&half > /dev/null

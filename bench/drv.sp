@@ -34,5 +34,6 @@ while supply_mv > 5
   destroy all
   let supply_mv = supply_mv - 10
 end
+rusage all > rusage_butterflies.txt
 .endc
 .end

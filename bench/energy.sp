@@ -66,6 +66,7 @@ vd7_src d7_src d0_src 0
 .control
 save v(vdd) i(vvdd) v(xdut.vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 tran 0.1n 115n 0 1n
+rusage all > rusage_tran.txt
 
 * A failed measure keeps its old value, so each starts at -1 and is checked.
 let charge_zero = -1

@@ -66,6 +66,7 @@ save vdd vvss
 * fell back to gmin stepping. The pattern switches are opened over a DC
 * sweep instead, each point starting from the last.
 dc vpattern 1 0 -0.5
+rusage all > rusage_retention.txt
 let last = length(v(vvss)) - 1
 let vvss_v = v(vvss)[last]
 let vdd_v = v(vdd)[last]
@@ -86,6 +87,7 @@ if wrong = 0
   let sweep_end = vdd_v + 0.05
   save xforceqb.q xforceq.qb
   dc vsweep $&sweep_start $&sweep_end 0.025
+  rusage all > rusage_butterfly.txt
   wrdata butterfly.txt v(xforceqb.q) v(xforceq.qb)
 end
 .endc

@@ -78,6 +78,7 @@ cready  ready  0 10f
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 run
+rusage all > rusage_tran.txt
 wrdata inputs.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .endc
 

@@ -176,6 +176,7 @@ rprobe probe RBL 1e15
 .control
 save v(RWL15) v(Q) v(LAT) v(RBL) v(SO) v(xarr.xr15c7.q) v(xarr.xr0c7.qb) v(xarr.xr14c7.qb) v(VDD)
 tran 50p 28n uic
+rusage all > rusage_tran.txt
 wrdata read_wave.txt v(RWL15) v(LAT) v(RBL) v(Q)
 
 let vsup = v(VDD)[0]
@@ -208,6 +209,7 @@ alter rprobe resistance=0.01
 let sweep_lo = 0.3*vsup
 let sweep_hi = 0.9*vsup
 dc vprobe $&sweep_lo $&sweep_hi 2m
+rusage all > rusage_trip.txt
 let half = v(VDD)[0]/2
 let trip = -1
 meas dc trip find v(RBL) when v(SO)=$&half > /dev/null

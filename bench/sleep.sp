@@ -62,6 +62,7 @@ xseq acc_en_src pre_en_src iso_n_src foot_on_src ready_src
 * DC retention point: the sweep opens the pattern switches, and each point
 * starts from the last, so the final point holds the pattern unforced.
 dc vpattern 1 0 -0.5
+rusage all > rusage_retention.txt
 let vdd_rail = v(vdd)
 let vvss_rail = v(xdut.vvss)
 .include pattern_check.spice
@@ -91,6 +92,7 @@ save v(vdd) v(xdut.vvss) v(xdut.vddp)
 .include pattern_save.spice
 option method=trap
 tran 1u 10m 0 3u uic
+rusage all > rusage_tran.txt
 let vdd_rail = v(vdd)
 let vvss_rail = v(xdut.vvss)
 .include pattern_check.spice

@@ -46,6 +46,7 @@ rsleep sleep_src 0 1meg
 .control
 save v(clk) v(sleep_src) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.foot_on) v(xdut.vvss) v(xdut.vddp)
 run
+rusage all > rusage_tran.txt
 wrdata wake.dat v(clk) v(sleep_src) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.foot_on) v(xdut.vvss) v(xdut.vddp)
 .endc
 

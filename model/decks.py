@@ -20,7 +20,7 @@ def snm_control(vdd, supplies, nodes, step=0.01):
         lines += [f"alter vbias dc = {vvss:.6f}",
                   f"dc vsweep {vvss - 0.05:.6f} {vdd + 0.05:.6f} {step}",
                   f"wrdata snm_{k}.txt " + " ".join(nodes)]
-    lines += [".endc"]
+    lines += ["rusage all > rusage_butterflies.txt", ".endc"]
     return "\n".join(lines)
 
 

@@ -58,6 +58,7 @@ xcol19 wwl rwl wbl wblb pre_n lat iso_n q19 VDD VDDP column
 save v(rwl) v(VDD) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
 + v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19)
 tran 10p 4n
+rusage all > rusage_tran.txt
 wrdata access.txt v(rwl) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
 + v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19)
 .endc

@@ -28,6 +28,7 @@ xcol wwl rwl wbl wbl PRE_N hi hi q VDD VDDP column
 * The default solver serves here, since KLU breaks .noise.
 .control
 noise v(xcol.rbl) vpre dec 20 $f_low 1e11
+rusage all > rusage_noise.txt
 setplot noise2
 let total = onoise_total
 echo "onoise_total = $&total"

@@ -58,6 +58,7 @@ xarr
 .control
 save v(RBL7)
 tran 1p 1.8n uic
+rusage all > rusage_tran.txt
 wrdata rbl_cap.txt v(RBL7)
 .endc
 

@@ -46,6 +46,7 @@ xso so_load so VDDP 0 sg13g2_buf_2
 .control
 save i(vion) i(vsel1) i(voff) i(vsense) v(so)
 dc vsweep 0 1.4 0.005
+rusage all > rusage_dc.txt
 wrdata rbl_dc.txt i(vion) i(vsel1) i(voff) i(vsense) v(so)
 .endc
 

@@ -80,6 +80,7 @@ cwrclk RCLK  0 6.4f
 .control
 save v(CLK) v(PRE_N) v(RWL) v(LAT) v(VDD)
 tran 5p 8n
+rusage all > rusage_tran.txt
 let half = v(VDD)[0]/2
 let t_pre = -1
 let t_rwl = -1
