@@ -12,7 +12,7 @@ CONFIG    = signoff/davret.toml
 CELLS     = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  = $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells layout layout-rules png stimulus rtl sequencer-tb sequencer-flow macro long-sleep crossings model-sweep devices test signoff check clean
+.PHONY: all cells layout layout-rules png stimulus rtl sequencer-tb sequencer-flow macro long-sleep crossings model-sweep devices run-times test signoff check clean
 
 all: cells spice/array_core.spice layout stimulus rtl
 
@@ -157,6 +157,12 @@ model-sweep: all
 	$(PYTHON) -m model.sweep --jobs $(SWEEP_JOBS) --out build/model_sweep
 	$(PYTHON) scripts/datasheet_plots.py build/model_sweep build/model_sweep --bitfail build/model_sweep/bitfail.csv \
 	  --skip hold --skip read --skip retention
+
+# where a sign-off run's simulation time went, bench by bench
+RUN_TIMES ?= build/signoff/array_core build/signoff/davret
+
+run-times:
+	$(PYTHON) scripts/run_times.py $(RUN_TIMES)
 
 test: all
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -163,6 +163,7 @@ The make targets are listed in the table below. `make check` is the test command
 | `make png` | renders `doc/array_core.png` from the drawn core |
 | `make model-sweep` | runs the model bench at every corner and draws bit-fail against retention cell supply into `build/model_sweep` (outside CI) |
 | `make datasheet-plots` | draws the datasheet's plots into `doc/` from a run's `spec` folder (`RUN`, `HOLD_RUN`) and the model sweep's table (`BITFAIL`) |
+| `make run-times` | tabulates where a sign-off run's simulation time went, bench by bench, from the `rusage` files that every bench writes (`RUN_TIMES`, the run folders) |
 
 ## 8. Contents
 
