@@ -21,6 +21,7 @@ FIELDS = [
     ("Transient timepoints", "points"),
     ("Rejected timepoints", "rejected"),
     ("Total iterations", "iterations"),
+    ("Circuit Equations", "equations"),
     ("Matrix load time", "load_s"),
     ("Matrix factor time", "factor_s"),
     ("Matrix solve time", "solve_s"),
@@ -52,17 +53,37 @@ def read_rusage(path):
     return values
 
 
+def process_usage(files):
+    """Usage of one ngspice process from its rusage files, in the order written.
+
+    A circuit's counts and times are totals so far, so the last file written
+    for it holds them. A reset or a new circuit starts them again, which shows
+    as another size of circuit or fewer iterations than before. The elapsed
+    time runs from the start of the process."""
+    usages = [read_rusage(path) for path in files]
+    circuits = [usages[0]]
+    for usage in usages[1:]:
+        last = circuits[-1]
+        if usage["equations"] != last["equations"] or usage["iterations"] < last["iterations"]:
+            circuits.append(usage)
+        else:
+            circuits[-1] = usage
+    total = {name: sum(circuit[name] for circuit in circuits) for _, name in FIELDS}
+    total["elapsed_s"] = usages[-1]["elapsed_s"]
+    total["equations"] = max(circuit["equations"] for circuit in circuits)
+    return total
+
+
 def run_usage(folder):
-    """Usage summed over every ngspice circuit under a run folder, its own deck's
-    and those of nested decks. A circuit's figures are totals so far, so its last
-    rusage file holds them."""
+    """Usage summed over every ngspice process under a run folder, its own
+    deck's and those of nested decks, one folder each."""
     total = {name: 0.0 for _, name in FIELDS}
-    circuits = sorted({path.parent for path in Path(folder).rglob("rusage_*.txt")})
-    for circuit in circuits:
-        last = max(circuit.glob("rusage_*.txt"), key=lambda path: path.stat().st_mtime_ns)
-        for name, value in read_rusage(last).items():
+    folders = sorted({path.parent for path in Path(folder).rglob("rusage_*.txt")})
+    for process in folders:
+        files = sorted(process.glob("rusage_*.txt"), key=lambda path: path.stat().st_mtime_ns)
+        for name, value in process_usage(files).items():
             total[name] += value
-    return total if circuits else None
+    return total if folders else None
 
 
 def run_end(folder):

@@ -16,6 +16,7 @@ USAGE = """Total elapsed time (seconds) = {elapsed}
 Subckt and Param expansion time = 2.0
 Netlist parsing time = 1.0
 Total iterations = {iterations}
+Circuit Equations = {equations}
 Transient timepoints = {points}
 Accepted timepoints = 0
 Rejected timepoints = {rejected}
@@ -26,8 +27,9 @@ Matrix solve time = 0.5
 """
 
 
-def usage(elapsed, iterations, points=0, rejected=0, load=25.0):
-    return USAGE.format(elapsed=elapsed, iterations=iterations, points=points, rejected=rejected, load=load)
+def usage(elapsed, iterations, points=0, rejected=0, load=25.0, equations=4630):
+    return USAGE.format(elapsed=elapsed, iterations=iterations, points=points, rejected=rejected, load=load,
+                        equations=equations)
 
 
 def write(path, text, mtime):
@@ -52,6 +54,19 @@ def test_last_rusage_file_of_a_circuit_holds_its_totals(tmp_path):
     assert total["load_s"] == 31
     assert total["points"] == 1200
     assert total["elapsed_s"] == 40
+
+
+def test_reset_starts_a_new_circuit(tmp_path):
+    run = tmp_path / "spec" / "hold" / "sf_sample_1"
+    # the array's retention point, then the butterfly cells alone after a reset
+    make_run(run, 1100, [usage(2.5, 28, load=0.35, equations=3684), usage(3.0, 544, load=0.04, equations=86)])
+    total = run_times.run_usage(run)
+    assert total["iterations"] == 572
+    assert total["load_s"] == pytest.approx(0.39)
+    assert total["elapsed_s"] == 3.0
+    # fewer iterations than the file before also start a new circuit
+    make_run(tmp_path / "b", 1100, [usage(2.5, 600, equations=86), usage(3.0, 100, equations=86)])
+    assert run_times.run_usage(tmp_path / "b")["iterations"] == 700
 
 
 def test_nested_decks_add_up(tmp_path):
