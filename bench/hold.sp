@@ -2,42 +2,13 @@
 *==============================================================================
 
 .param vdd=1.2
-.include ../spice/array_core.spice
 
-* ------------------------------------------------------------------------------
-* Array in retention
-* ------------------------------------------------------------------------------
-
-* VDDP has collapsed, so the wordlines sit on their clamps and the bitlines
-* are held at 0 V. The write drivers' off pull-downs to VSS are far wider than
-* the eight off access devices that lift each bitline.
-vdd    vdd    0 {vdd}
-vwl    wl_off 0 0
-vbl    bl_off 0 0
-vreq   foot_req 0 0
-xbuf   foot_on foot_req vdd 0 sg13g2_buf_2
-xfoot  foot_on vvss 0 footer
-
-* The array sits one level down, at xdut.xarr, where the pattern switches
-* reach its storage nodes.
-.subckt hold_array wl bl vdd vvss vss
-xarr
-+ wl wl wl wl wl wl wl wl
-+ wl wl wl wl wl wl wl wl
-+ wl wl wl wl wl wl wl wl
-+ wl wl wl wl wl wl wl wl
-+ bl bl bl bl bl bl bl bl
-+ bl bl bl bl bl bl bl bl
-+ bl bl bl bl bl bl bl bl
-+ so0 so1 so2 so3 so4 so5 so6 so7 bl vdd bl vvss vss array_core
-.ends hold_array
-
-xdut wl_off bl_off vdd vvss 0 hold_array
-
-* stored pattern: word 0 = 10100011, word 15 = 01011100,
-* even words 01010101, odd words 10101010
-.include pattern_force.spice
-vpattern pattern_on 0 1
+* The deck holds two circuits. The first (butterfly = 0) is the footer in
+* retention with the whole array, solved once for VVSS. The second
+* (butterfly = 1, after alterparam and reset) is the two butterfly cells alone
+* at that VVSS, so the sweep no longer re-solves the 1024 devices of the
+* array at each of its points.
+.param butterfly=0 bvvss=0.2
 
 * ------------------------------------------------------------------------------
 * Butterfly cells
@@ -47,24 +18,54 @@ vpattern pattern_on 0 1
 * forced by the sweep and gives its right inverter (QB against Q); the other
 * has QB forced and gives its left inverter. The source overrides the
 * inverter that drives the forced node.
-* The sweep runs 50 mV past both rails of the cell, so the curves cross at
-* both stable points. Its 25 mV step keeps a sample near 3 s, and the linear
-* interpolation between points reads the SNM up to about 8 mV low.
-vbias   bvvss 0 0.2
+* They come first in the deck and stand in both circuits, so they draw the
+* same mismatch in both, and the array's cells draw theirs after them.
+vdd     vdd   0 {vdd}
+vbias   bvvss 0 {bvvss}
 vsweep  bin   0 0
 xforceq  0 0 0 0 0 vdd bvvss 0 bitcell
 xforceqb 0 0 0 0 0 vdd bvvss 0 bitcell
 vq      xforceq.q   bin 0
 vqb     xforceqb.qb bin 0
 
+* ------------------------------------------------------------------------------
+* Array in retention
+* ------------------------------------------------------------------------------
+
+.if (butterfly == 0)
+
+* VDDP has collapsed, so the wordlines sit on their clamps and the bitlines
+* are held at 0 V. The write drivers' off pull-downs to VSS are far wider than
+* the eight off access devices that lift each bitline.
+vwl    wl_off 0 0
+vbl    bl_off 0 0
+vreq   foot_req 0 0
+xbuf   foot_on foot_req vdd 0 sg13g2_buf_2
+xfoot  foot_on vvss 0 footer
+
+* The array is 128 schematic bitcells (hold_array.spice), as the
+* specification judges the hold row on schematic transistors; the drawn core's
+* read sense touches neither VDD nor VVSS in retention.
+.include hold_array.spice
+xdut wl_off bl_off vdd vvss 0 hold_array
+
+* stored pattern: word 0 = 10100011, word 15 = 01011100,
+* even words 01010101, odd words 10101010
+.include hold_force.spice
+vpattern pattern_on 0 1
+.nodeset v(vvss)=0.2
+
+.endif
+
 .control
 * retention point
 save vdd vvss
-.include pattern_save.spice
+.include hold_save.spice
 
 * Nodesets alone lost every cell in some samples, when the operating point
 * fell back to gmin stepping. The pattern switches are opened over a DC
-* sweep instead, each point starting from the last.
+* sweep instead, each point starting from the last; the nodesets only save
+* the first point's gmin stepping.
 dc vpattern 1 0 -0.5
 rusage all > rusage_retention.txt
 let last = length(v(vvss)) - 1
@@ -74,19 +75,26 @@ let vdd_v = v(vdd)[last]
 * check every storage node
 let vdd_rail = v(vdd)
 let vvss_rail = v(vvss)
-.include pattern_check.spice
+.include hold_check.spice
 let wrong = pattern_errors
 echo "retention_errors = $&wrong"
 
-* butterfly at the retention point
+* butterfly at the retention point, in the second circuit
+* The sweep runs 50 mV past both rails of the cell, so the curves cross at
+* both stable points. With the array out of the circuit a point costs a few
+* iterations of 16 devices, so the step is 5 mV, and the linear interpolation
+* between points reads the SNM about 0.4 mV low (318.52 against 318.89 mV at
+* a 1 mV step, sf 1.08 V 70 C), where the 25 mV step of old read up to 8 mV low.
 if wrong = 0
   let vvss_mv = vvss_v * 1000
   echo "vvss_mv = $&vvss_mv"
-  alter vbias dc = $&vvss_v
   let sweep_start = vvss_v - 0.05
   let sweep_end = vdd_v + 0.05
+  alterparam bvvss = $&vvss_v
+  alterparam butterfly = 1
+  reset
   save xforceqb.q xforceq.qb
-  dc vsweep $&sweep_start $&sweep_end 0.025
+  dc vsweep $&sweep_start $&sweep_end 0.005
   rusage all > rusage_butterfly.txt
   wrdata butterfly.txt v(xforceqb.q) v(xforceq.qb)
 end

@@ -17,22 +17,25 @@ VVSS = 0.25
 
 
 
-def levels(changes=None):
+HOLD = dict(array=gen_pattern.HOLD_ARRAY, form=gen_pattern.HOLD_NODE)
+
+
+def levels(changes=None, array=gen_pattern.ARRAY, form=gen_pattern.NODE):
     """Storage node voltages of the stored pattern, with some nodes moved."""
     nodes = {}
-    for cell, value in gen_pattern.cells():
-        nodes[gen_pattern.node(cell, "q")] = VDD if value else VVSS
-        nodes[gen_pattern.node(cell, "qb")] = VVSS if value else VDD
+    for cell, value in gen_pattern.cells(array):
+        nodes[gen_pattern.node(cell, "q", form)] = VDD if value else VVSS
+        nodes[gen_pattern.node(cell, "qb", form)] = VVSS if value else VDD
     nodes.update(changes or {})
     return nodes
 
 
-def count_errors(tmp_path, nodes, vdd=VDD, vvss=VVSS):
+def count_errors(tmp_path, nodes, vdd=VDD, vvss=VVSS, **where):
     """Runs the generated check on fixed node voltages and returns pattern_errors.
 
     A two-point DC sweep stands in for the benches' analyses, since ngspice
     cannot index the scalars of an operating point."""
-    (tmp_path / "pattern_check.spice").write_text("\n".join(gen_pattern.check_lines()) + "\n")
+    (tmp_path / "pattern_check.spice").write_text("\n".join(gen_pattern.check_lines(**where)) + "\n")
     deck = ["pattern check test", f"vvdd vdd 0 {vdd}", f"vvvss vvss 0 {vvss}", "vstep step 0 0"]
     deck += [f"v{index} {node} 0 {value}" for index, (node, value) in enumerate(nodes.items())]
     deck += [".control", "dc vstep 0 1 1", "let vdd_rail = v(vdd)", "let vvss_rail = v(vvss)",
@@ -104,3 +107,42 @@ def test_missing_node_fails(tmp_path):
     nodes = levels()
     del nodes["xdut.xarr.xr9c4_qb"]
     assert count_errors(tmp_path, nodes) == 1
+
+
+def test_committed_files_are_the_generated_ones(tmp_path):
+    gen_pattern.main(tmp_path)
+    bench = Path(__file__).resolve().parent.parent / "bench"
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written == ["hold_array.spice", "hold_check.spice", "hold_force.spice", "hold_save.spice",
+                       "pattern_check.spice", "pattern_force.spice", "pattern_save.spice"]
+    for name in written:
+        assert (bench / name).read_text() == (tmp_path / name).read_text(), name
+
+
+def test_hold_array_has_every_cell_once_on_shared_lines():
+    lines = gen_pattern.hold_array_lines()
+    instances = [line.split() for line in lines if line.startswith("x")]
+    assert len(instances) == gen_pattern.WORDS * gen_pattern.BITS
+    assert [words[0] for words in instances] == [cell.split(".")[-1] for cell, _ in gen_pattern.cells()]
+    # WWL RWL WBL WBLB RBL VDD VVSS VSS of the bitcell, on the retention lines
+    assert all(words[1:] == ["wl", "wl", "bl", "bl", "bl", "vdd", "vvss", "vss", "bitcell"] for words in instances)
+    assert lines[4] == ".subckt hold_array wl bl vdd vvss vss" and lines[-1] == ".ends hold_array"
+
+
+def test_hold_switches_and_nodesets_follow_the_pattern():
+    lines = gen_pattern.force_lines(prefix="hold", nodeset=0.2, **HOLD)
+    switches = [line.split() for line in lines if line.startswith("s")]
+    nodesets = [line.split() for line in lines if line.startswith(".nodeset")]
+    assert len(switches) == len(nodesets) == gen_pattern.WORDS * gen_pattern.BITS
+    for (cell, value), switch, nodeset in zip(gen_pattern.cells(HOLD["array"]), switches, nodesets):
+        high, low = ("q", "qb") if value else ("qb", "q")
+        assert switch[1] == f"{cell}.{high}" and switch[2] == "vdd"
+        assert nodeset[1:] == [f"v({cell}.{high})={{vdd}}", f"v({cell}.{low})=0.2"]
+    # word 15 bit 7 stores 0, so its QB is the node pulled up
+    assert switches[-1][1] == "xdut.xr15c7.qb"
+
+
+def test_hold_check_passes_and_catches_a_flipped_cell(tmp_path):
+    assert count_errors(tmp_path, levels(**HOLD), **HOLD) == 0
+    flipped = {"xdut.xr15c7.q": VDD, "xdut.xr15c7.qb": VVSS}
+    assert count_errors(tmp_path, levels(flipped, **HOLD), **HOLD) == 2
