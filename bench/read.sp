@@ -171,11 +171,18 @@ rprobe probe RBL 1e15
 * but its operating point fails with the whole core at full supply. The run
 * starts from the stored data (uic) and settles before CLK rises at 2 ns. The
 * sign-off's reltol of 1e-4 stays, since the margin is judged here.
-.option klu
+* The trapezoidal rule takes about a quarter fewer steps than gear at the same
+* tolerances, and a 1 ns step limit (in place of the 50 ps that the print
+* step set) lets the step grow between edges. Together they cut the
+* transient's iterations by a third (4373 to 2885 at ss 1.08 V 0 C) and moved
+* the access time by 2 ps and the margin by 0.07 mV, against 4.6 ps and
+* 0.04 mV between the figures at reltol 1e-4 and 1e-5 (1.0524 and 1.0478 ns,
+* 473.59 and 473.55 mV).
+.option klu method=trap
 
 .control
 save v(RWL15) v(Q) v(LAT) v(RBL) v(SO) v(xarr.xr15c7.q) v(xarr.xr0c7.qb) v(xarr.xr14c7.qb) v(VDD)
-tran 50p 28n uic
+tran 50p 28n 0 1n uic
 rusage all > rusage_tran.txt
 wrdata read_wave.txt v(RWL15) v(LAT) v(RBL) v(Q)
 
@@ -205,10 +212,15 @@ meas tran qb_first find v(xarr.xr0c7.qb) at=27n > /dev/null
 meas tran qb_last find v(xarr.xr14c7.qb) at=27n > /dev/null
 
 * trip of this very sense inverter, mismatch included
+* The sweep's first point costs about 350 iterations (gmin stepping), and
+* each later one about 2.7, so a 5 mV step in place of 2 mV cuts the sweep
+* from about 1080 to 710 iterations. The output crosses half the supply
+* steeply, so the interpolated trip moved by only 0.03 mV (605.888 against
+* 605.862 mV at ss 1.08 V 0 C).
 alter rprobe resistance=0.01
 let sweep_lo = 0.3*vsup
 let sweep_hi = 0.9*vsup
-dc vprobe $&sweep_lo $&sweep_hi 2m
+dc vprobe $&sweep_lo $&sweep_hi 5m
 rusage all > rusage_trip.txt
 let half = v(VDD)[0]/2
 let trip = -1
