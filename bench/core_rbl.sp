@@ -141,11 +141,14 @@ rprobe probe RBL7 1e15
 
 * The operating point under KLU fails with the whole core at full supply, so
 * the run starts from the stored data (uic) and settles in the first 2 ns.
-.option klu
+* The trapezoidal rule and a 0.5 ns step limit (in place of the 20 ps that
+* the print step set) take 145 steps in place of 520 at tt, and moved the
+* margin by 0.03 mV.
+.option klu method=trap
 
 .control
 save v(RWL15) v(RBL6) v(RBL7) v(SO7) v(xarr.xr15c7.q) v(xarr.xr15c6.q) v(xarr.xr0c7.qb) v(VDD)
-tran 20p 9n uic
+tran 20p 9n 0 0.5n uic
 rusage all > rusage_tran.txt
 
 let vsup = v(VDD)[0]
@@ -167,10 +170,13 @@ meas tran q_zero find v(xarr.xr15c6.q) at=$&t_sense > /dev/null
 meas tran qb_leak find v(xarr.xr0c7.qb) at=$&t_sense > /dev/null
 
 * trip of column 7's sense inverter
+* A 5 mV step in place of 2 mV: the output crosses half the supply steeply,
+* so the interpolated trip moved by 0.007 mV at tt, and the sweep takes about
+* 610 iterations in place of 1060, most of them its first point's.
 alter rprobe resistance=0.01
 let sweep_lo = 0.3*vsup
 let sweep_hi = 0.9*vsup
-dc vprobe $&sweep_lo $&sweep_hi 2m
+dc vprobe $&sweep_lo $&sweep_hi 5m
 rusage all > rusage_trip.txt
 let half = v(VDD)[0]/2
 let trip = -1
