@@ -21,18 +21,29 @@ vqb      xforceqb.qb bin 0
 setplot const
 
 * butterfly at each retention supply, 800 mV down to 10 mV
+* Above 400 mV every cell holds (SNM over 140 mV at 400 mV in ten tt
+* samples), so 50 mV steps of 50 points each check that it does; from 400 mV
+* down the steps are 10 mV of 200 points each, as before, so the figure keeps its 10 mV resolution where
+* the cell fails (70 to 110 mV at tt). 48 butterflies of 8400 points in all
+* in place of 80 of 16,000.
 let supply_mv = 800
 while supply_mv > 5
   let supply_v = supply_mv / 1000
   alter vcell dc = $&supply_v
   let sweep_start = -0.1
   let sweep_end = supply_v + 0.1
-  let sweep_step = (sweep_end - sweep_start) / 200
+  let points = 200
+  let step_mv = 10
+  if supply_mv > 400
+    let points = 50
+    let step_mv = 50
+  end
+  let sweep_step = (sweep_end - sweep_start) / points
   save xforceqb.q xforceq.qb
   dc vsweep $&sweep_start $&sweep_end $&sweep_step
   wrdata drv_{$&supply_mv}.txt v(xforceqb.q) v(xforceq.qb)
   destroy all
-  let supply_mv = supply_mv - 10
+  let supply_mv = supply_mv - step_mv
 end
 rusage all > rusage_butterflies.txt
 .endc
