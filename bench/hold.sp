@@ -11,6 +11,19 @@
 .param butterfly=0 bvvss=0.2
 
 * ------------------------------------------------------------------------------
+* Footer in retention
+* ------------------------------------------------------------------------------
+
+* The footer and its buffer come first in the deck, as they did when the
+* array was the extracted core, so each sample draws the same mismatch for
+* them as before; its diode sets most of the spread of VVSS. They stand in
+* both circuits, and in the second the footer only holds its own node.
+vdd    vdd    0 {vdd}
+vreq   foot_req 0 0
+xbuf   foot_on foot_req vdd 0 sg13g2_buf_2
+xfoot  foot_on vvss 0 footer
+
+* ------------------------------------------------------------------------------
 * Butterfly cells
 * ------------------------------------------------------------------------------
 
@@ -18,9 +31,9 @@
 * forced by the sweep and gives its right inverter (QB against Q); the other
 * has QB forced and gives its left inverter. The source overrides the
 * inverter that drives the forced node.
-* They come first in the deck and stand in both circuits, so they draw the
-* same mismatch in both, and the array's cells draw theirs after them.
-vdd     vdd   0 {vdd}
+* They stand in both circuits, after the footer and before the array, so
+* they draw the same mismatch in both, and the array's cells draw theirs after
+* them.
 vbias   bvvss 0 {bvvss}
 vsweep  bin   0 0
 xforceq  0 0 0 0 0 vdd bvvss 0 bitcell
@@ -39,9 +52,6 @@ vqb     xforceqb.qb bin 0
 * the eight off access devices that lift each bitline.
 vwl    wl_off 0 0
 vbl    bl_off 0 0
-vreq   foot_req 0 0
-xbuf   foot_on foot_req vdd 0 sg13g2_buf_2
-xfoot  foot_on vvss 0 footer
 
 * The array is 128 schematic bitcells (hold_array.spice), as the
 * specification judges the hold row on schematic transistors; the drawn core's
@@ -85,9 +95,13 @@ echo "retention_errors = $&wrong"
 * iterations of 16 devices, so the step is 5 mV, and the linear interpolation
 * between points reads the SNM about 0.4 mV low (318.52 against 318.89 mV at
 * a 1 mV step, sf 1.08 V 70 C), where the 25 mV step of old read up to 8 mV low.
+* The model bench (model/bench.py) takes VVSS alone from this deck and sets
+* vvss_only, so that it skips the butterfly; sign-off never sets it.
 if wrong = 0
   let vvss_mv = vvss_v * 1000
   echo "vvss_mv = $&vvss_mv"
+end
+if (wrong = 0) and ($?vvss_only = 0)
   let sweep_start = vvss_v - 0.05
   let sweep_end = vdd_v + 0.05
   alterparam bvvss = $&vvss_v

@@ -80,7 +80,9 @@ def extracted_margin(corner):
 
 def retention_point(corner, seed=None):
     name = "retention_point" if seed is None else f"retention_point_{seed}"
-    _, log = run(BENCH / "hold.sp", corner, name, mismatch=seed is not None, seed=seed)
+    # the deck's butterfly, which sign-off judges, gives no figure here
+    _, log = run(BENCH / "hold.sp", corner, name, mismatch=seed is not None, seed=seed,
+                 extra=".control\nset vvss_only\n.endc")
     errors, vvss = need(figures(log), "retention_errors", "vvss_mv", where=name)
     if errors != 0:
         raise SimulationError(f"{name}: {errors:g} cells lost their bit")

@@ -52,12 +52,16 @@ xcol18 wwl rwl wbl wblb pre_n lat iso_n q18 VDD VDDP column
 xcol19 wwl rwl wbl wblb pre_n lat iso_n q19 VDD VDDP column
 
 * KLU runs the twenty columns several times faster than the default solver
+* The step is held to 25 ps, not the 10 ps that the print step set: at ff
+* 1.32 V 70 C the steps fell from 447 to 262, the mean access moved by 1.1 ps
+* (419.15 to 418.05 ps), its sigma by 0.15 ps (7.89 to 7.73 ps) and no
+* column by more than 1.6 ps.
 .option klu
 
 .control
 save v(rwl) v(VDD) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
 + v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19)
-tran 10p 4n
+tran 10p 4n 0 25p
 rusage all > rusage_tran.txt
 wrdata access.txt v(rwl) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
 + v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19)

@@ -53,11 +53,14 @@ xarr
 
 * KLU with uic, as in the read bench, since the operating point of the whole
 * core at full supply fails under KLU
+* The step is held to 5 ps, not the 1 ps that the print step set: the pull
+* from VDDP to the trip still gets over 20 samples, and at ff 1.32 V 70 C the
+* capacitance moved from 22.051 to 22.044 fF and the model's margin by 0.001 mV.
 .option klu
 
 .control
 save v(RBL7)
-tran 1p 1.8n uic
+tran 1p 1.8n 0 5p uic
 rusage all > rusage_tran.txt
 wrdata rbl_cap.txt v(RBL7)
 .endc
