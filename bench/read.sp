@@ -212,14 +212,18 @@ meas tran qb_first find v(xarr.xr0c7.qb) at=27n > /dev/null
 meas tran qb_last find v(xarr.xr14c7.qb) at=27n > /dev/null
 
 * trip of this very sense inverter, mismatch included
-* The sweep's first point costs about 350 iterations (gmin stepping), and
-* each later one about 2.7, so a 5 mV step in place of 2 mV cuts the sweep
-* from about 1080 to 710 iterations. The output crosses half the supply
-* steeply, so the interpolated trip moved by only 0.03 mV (605.888 against
-* 605.862 mV at ss 1.08 V 0 C).
+* The sweep's first point costs about 330 iterations (dynamic gmin stepping;
+* true gmin and source stepping took more), and each later one about 2.7. A
+* 5 mV step in place of 2 mV moved the interpolated trip by only 0.03 mV
+* (605.888 against 605.862 mV at ss 1.08 V 0 C), as the output crosses half
+* the supply steeply. The sweep spans 0.45 to 0.75 VDD in place of 0.3 to
+* 0.9: the trip lies at 0.56 VDD at ss, 0.59 at tt and 0.62 at ff, and
+* mismatch moves it by about 10 mV (ff, 50 samples), so it stays over 0.1 VDD
+* inside; outside, no figure is printed. The sweep takes about 510 iterations
+* in place of 1080.
 alter rprobe resistance=0.01
-let sweep_lo = 0.3*vsup
-let sweep_hi = 0.9*vsup
+let sweep_lo = 0.45*vsup
+let sweep_hi = 0.75*vsup
 dc vprobe $&sweep_lo $&sweep_hi 5m
 rusage all > rusage_trip.txt
 let half = v(VDD)[0]/2
