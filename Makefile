@@ -12,7 +12,7 @@ CONFIG    = signoff/davret.toml
 CELLS     = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  = $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells layout layout-rules png stimulus rtl sequencer-tb sequencer-flow macro long-sleep crossings model-sweep devices test signoff check clean
+.PHONY: all cells layout layout-rules png stimulus rtl sequencer-tb sequencer-flow macro long-sleep plain crossings model-sweep devices test signoff check clean
 
 all: cells spice/array_core.spice layout stimulus rtl
 
@@ -80,10 +80,11 @@ layout-rules:
 # ------------------------------------------------------------------------------
 
 stimulus: bench/macro_stimulus.spice bench/macro_long_stimulus.spice bench/wake_stimulus.spice \
-bench/inputs_stimulus.spice bench/pattern_force.spice
+bench/inputs_stimulus.spice bench/plain_stimulus.spice bench/pattern_force.spice
 
 bench/macro_stimulus.spice bench/macro_expect.txt bench/macro_long_stimulus.spice bench/macro_long_expect.txt \
-bench/wake_stimulus.spice bench/wake_expect.txt bench/inputs_stimulus.spice bench/inputs_expect.txt: \
+bench/wake_stimulus.spice bench/wake_expect.txt bench/inputs_stimulus.spice bench/inputs_expect.txt \
+bench/plain_stimulus.spice bench/plain_expect.txt: \
 scripts/gen_macro_stimulus.py scripts/gen_pattern.py
 	$(PYTHON) scripts/gen_macro_stimulus.py bench
 
@@ -129,6 +130,13 @@ LONG_CORNER ?= ss_1p08V_0C
 
 long-sleep: all
 	signoff sim runs/long_sleep.toml macro_long --corner $(LONG_CORNER) --out build/long_sleep
+
+# The core with no step limit and the sign-off's options only. PLAIN_AT adds
+# a crossing such as temp=0.
+PLAIN_AT ?=
+
+plain: all
+	signoff sim runs/plain.toml plain --corner $(CORNER) $(if $(PLAIN_AT),--at $(PLAIN_AT)) -j 1 --out build/plain
 
 # Each short bench once at every crossing, two runs at a time. A run that
 # fails still leaves its log, so every result can be read afterwards.

@@ -18,6 +18,7 @@ SHORT_SLEEP = 2e-6
 LONG_SLEEP = 1e-3
 CAPTURE_SETUP = 1.0e-9  # inputs bench: valid from this long before CLK rise
 CAPTURE_HOLD = 0.3e-9   # until this long after it
+PLAIN_MOVE = 0.3e-9     # plain bench: inputs move this long after CLK rise
 
 MACRO_PINS = ["rst_n", "sleep", "we", "re"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
 SEQUENCER_OUTPUTS = ["acc_en", "iso_n", "pre_en", "foot_on", "ready"]
@@ -39,19 +40,22 @@ class Stimulus:
             points.append((at, points[-1][1]))
             points.append((at + EDGE, value))
 
-    def cycle(self, address=None, write=None, read=False, sleep=None):
-        """One clock cycle: inputs settle in the low half, CLK is high in the second half."""
+    def cycle(self, address=None, write=None, read=False, sleep=None, change=SETUP):
+        """One clock cycle: inputs change at start + change, CLK is high in the second half.
+
+        A negative change moves the inputs in the high half of the cycle before."""
         start = self.time
+        moment = start + change
         if sleep is not None:
-            self.set("sleep", sleep, start + SETUP)
-        self.set("we", float(write is not None), start + SETUP)
-        self.set("re", float(read), start + SETUP)
+            self.set("sleep", sleep, moment)
+        self.set("we", float(write is not None), moment)
+        self.set("re", float(read), moment)
         if address is not None:
             for bit in range(4):
-                self.set(f"a{bit}", float(address >> bit & 1), start + SETUP)
+                self.set(f"a{bit}", float(address >> bit & 1), moment)
         if write is not None:
             for bit in range(BITS):
-                self.set(f"d{bit}", float(write >> bit & 1), start + SETUP)
+                self.set(f"d{bit}", float(write >> bit & 1), moment)
         rise = start + PERIOD / 2
         self.clock += [(rise, 0.0), (rise + EDGE, 1.0), (start + PERIOD, 1.0), (start + PERIOD + EDGE, 0.0)]
         self.time = start + PERIOD
@@ -85,10 +89,10 @@ class Stimulus:
         if write is not None:
             self.words[address] = write
 
-    def read_back(self, words, expected, group="read"):
+    def read_back(self, words, expected, group="read", change=SETUP):
         """Each read is checked just before the next CLK rise, so Q is held across the precharge."""
         for word in words:
-            self.cycle(address=word, read=True)
+            self.cycle(address=word, read=True, change=change)
             self.checks.append((self.time + PERIOD / 2 - 200e-12, word, expected[word], group))
 
     def withdraw(self, name, falls):
@@ -206,6 +210,37 @@ def build_inputs(setup=CAPTURE_SETUP, hold=CAPTURE_HOLD):
     return stimulus
 
 
+# Writes on both rows of each complementary pair, reads of all of them, then
+# reads straight after writes and a write straight after a read of its row.
+PLAIN_WRITES = INPUT_WRITES + [(6, 0x4E), (9, 0xB5)]
+PLAIN_MIXED = [("write", 7, 0x1D), ("read", 7), ("write", 8, 0xE2), ("read", 0),
+               ("read", 8), ("write", 0, 0x5A), ("read", 0), ("read", 9)]
+
+
+def build_plain():
+    """Writes and reads with every input moved 0.3 ns after the CLK rise before its access.
+
+    The input latches are closed when the inputs move and open onto the new
+    values once CLK, WCLK and RCLK are all low. The sequencer's outputs are
+    held in ACTIVE by the deck."""
+    change = PLAIN_MOVE - PERIOD / 2
+    pins = ["we", "re"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
+    stimulus = Stimulus(pins)
+    words = {}
+    accesses = [("write", address, word) for address, word in PLAIN_WRITES]
+    accesses += [("read", address) for address in INPUT_READS + [6, 9]]
+    accesses += PLAIN_MIXED
+
+    for kind, address, *word in accesses:
+        if kind == "write":
+            stimulus.cycle(address=address, write=word[0], change=change)
+            words[address] = word[0]
+        else:
+            stimulus.read_back([address], words, change=change)
+    stimulus.cycle(change=change)
+    return stimulus
+
+
 def pwl(name, points, node):
     body = " ".join(f"{time * 1e9:.4f}n " + ("{vdd}" if value else "0") for time, value in points)
     lines, line = [], f"v{name} {node} 0 pwl("
@@ -242,6 +277,7 @@ def main(folder):
     write(build((SHORT_SLEEP, LONG_SLEEP)), Path(folder), "macro_long")
     write(build_wake(), Path(folder), "wake")
     write(build_inputs(), Path(folder), "inputs")
+    write(build_plain(), Path(folder), "plain")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# inputs_check.py : read errors of the inputs bench
+# inputs_check.py : read errors of the inputs and plain benches
 # =============================================================================
 
 import os
@@ -40,15 +40,15 @@ def judge(trace, checks, vdd):
     return figures
 
 
-def main():
+def main(bench="inputs"):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    checks, _marks, _edges = read_expect(Path(__file__).resolve().parent.parent / "bench" / "inputs_expect.txt",
+    checks, _marks, _edges = read_expect(Path(__file__).resolve().parent.parent / "bench" / f"{bench}_expect.txt",
                                          need_edges=False)
-    figures = judge(Trace(folder / "inputs.dat", COLUMNS), checks, vdd)
+    figures = judge(Trace(folder / f"{bench}.dat", COLUMNS), checks, vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    main()
+    main(*sys.argv[1:2])

@@ -130,3 +130,66 @@ def test_inputs_hold_valid_values_only_inside_the_window():
     assert value(rise - 0.85 * NS) == 0.0
     assert value(rise + 0.25 * NS) == 0.0
     assert value(rise + 0.45 * NS) == 1.0
+
+
+# ------------------------------------------------------------------------------
+# Plain bench: inputs moved just after CLK rise
+# ------------------------------------------------------------------------------
+
+def test_plain_inputs_move_only_after_a_rise():
+    stimulus = gen_macro_stimulus.build_plain()
+    rises = [time for time, value in stimulus.clock[1::2] if value == 0.0]
+    # the first access is presented before the first rise, every later one 0.3 ns after a rise
+    first_rise = rises[0]
+    moves = 0
+    for name, points in stimulus.pins.items():
+        for time, _ in points[1::2]:
+            if time < first_rise:
+                continue
+            assert any(abs(time - rise - 0.3 * NS) < 1e-15 for rise in rises), (name, time)
+            moves += 1
+    assert moves > 0
+
+
+def test_plain_reads_expect_the_last_write():
+    stimulus = gen_macro_stimulus.build_plain()
+    words, expected = {}, []
+    for kind, address, *word in ([("write", a, w) for a, w in gen_macro_stimulus.PLAIN_WRITES]
+                                 + [("read", a) for a in gen_macro_stimulus.INPUT_READS + [6, 9]]
+                                 + gen_macro_stimulus.PLAIN_MIXED):
+        if kind == "write":
+            words[address] = word[0]
+        else:
+            expected.append((address, words[address]))
+    assert [(word, value) for _, word, value, _ in stimulus.checks] == expected
+    # a word read back after it was written again gives the new value
+    assert (0, 0x5A) in expected and (0, 0xA3) in expected
+
+
+def test_plain_checks_sit_before_a_rise():
+    stimulus = gen_macro_stimulus.build_plain()
+    rises = {round(time / NS, 4) for time, value in stimulus.clock[1::2] if value == 0.0}
+    for when, _word, _value, _group in stimulus.checks:
+        assert round(when / NS + 0.2, 4) in rises
+
+
+def test_committed_plain_expectations_match_the_generator():
+    checks, _marks, _edges = inputs_check.read_expect(
+        Path(__file__).resolve().parent.parent / "bench" / "plain_expect.txt", need_edges=False)
+    built = gen_macro_stimulus.build_plain().checks
+    assert [(round(time / NS, 4), word, value) for time, word, value, _ in checks] == \
+        [(round(time / NS, 4), word, value) for time, word, value, _ in built]
+
+
+def test_judge_reads_the_named_bench(tmp_path, monkeypatch, capsys):
+    write_trace(tmp_path / "plain.dat", [(10.8, 0xA3), (21.3, 0x5C)])
+    expect = tmp_path / "bench" / "plain_expect.txt"
+    expect.parent.mkdir()
+    expect.write_text("check 19.8000 0 163 read\ncheck 29.8000 15 92 read\n")
+    scripts = tmp_path / "scripts"
+    scripts.mkdir()
+    monkeypatch.setattr(inputs_check, "__file__", str(scripts / "inputs_check.py"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    inputs_check.main("plain")
+    assert "input_errors = 0" in capsys.readouterr().out
