@@ -70,8 +70,11 @@ cready  ready  0 10f
 * Run
 *==============================================================================
 
-* Logic levels only, as in the macro bench. The step is held to 50 ps: with
-* 100 ps steps the ff corner stops with "timestep too small" in a precharge.
+* Logic levels only, as in the macro bench. The step is held to 50 ps
+* because a Newton iteration that diverges on a longer step is never
+* recovered. The kit's PSP model has no voltage limiting, and ngspice retries
+* its OSDI devices from the diverged solution, so without the limit the run
+* stops with "timestep too small" at ff 1.32 V 0 C.
 .option reltol=1e-3 klu
 .tran 0.1n {t_stop} 0 0.05n
 
