@@ -13,11 +13,19 @@
 vvdd  vdd  0 pwl(0 0 10n {vdd})
 vvddb vddb 0 pwl(0 0 10n {vdd})
 
-* The edges of this source are breakpoints that hold the step to 50 ps for
-* the first 20 ns. With the input latches, the decap and the extracted core,
-* longer steps stopped the power-up with "timestep too small" at ss and fs.
-vramp_steps ramp_steps 0 pulse(0 1 0 10p 10p 15p 50p 400)
-rramp_steps ramp_steps 0 1meg
+* The corners of the stimulus's vsteps source are breakpoints that hold the
+* step. ngspice cuts the step after each one to a tenth of the gap to the
+* next and at most doubles it, so a gap of 90 ps keeps it under 50 ps and a
+* gap of 200 ps under about 110 ps.
+*
+* Corners every 90 ps for the first 20 ns: with the input latches, the decap
+* and the extracted core, longer steps stopped the power-up with "timestep
+* too small" at ss and fs.
+*
+* Corners every 200 ps from 1.0 to 3.4 ns after each CLK fall: at ff, steps
+* of about 150 ps as the phase delay chain switches stopped the run with
+* "timestep too small" 1.6 to 1.7 ns after a CLK fall.
+rsteps steps 0 1meg
 
 *==============================================================================
 * Macro

@@ -19,15 +19,25 @@ LONG_SLEEP = 1e-3
 CAPTURE_SETUP = 1.0e-9  # inputs bench: valid from this long before CLK rise
 CAPTURE_HOLD = 0.3e-9   # until this long after it
 
+# Breakpoints that hold the step of the whole-macro benches
+POWER_UP_GAP = 90e-12   # through the supply ramp and settling, until START
+CHAIN_GAP = 200e-12     # over the phase delay chain after each CLK fall
+CHAIN_FROM = 1.0e-9
+CHAIN_TO = 3.4e-9
+
 MACRO_PINS = ["rst_n", "sleep", "we", "re"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
 SEQUENCER_OUTPUTS = ["acc_en", "iso_n", "pre_en", "foot_on", "ready"]
 
 
 class Stimulus:
-    def __init__(self, pins=MACRO_PINS, high=()):
+    def __init__(self, pins=MACRO_PINS, high=(), hold_steps=False):
         self.time = START
         self.clock = [(0.0, 0.0)]
         self.pins = {name: [(0.0, float(name in high))] for name in pins}
+        self.steps = None   # flat corners (time, 0) of the step source, if held
+        if hold_steps:
+            count = round(START / POWER_UP_GAP)
+            self.steps = [(index * START / count, 0.0) for index in range(count + 1)]
         self.checks = []    # (time, word, expected value, group)
         self.marks = []     # (name, time)
         self.words = {}     # contents written by captured accesses
@@ -39,9 +49,16 @@ class Stimulus:
             points.append((at, points[-1][1]))
             points.append((at + EDGE, value))
 
+    def hold_chain(self, start):
+        """Corners over the window after a CLK fall at the given time."""
+        if self.steps is not None:
+            count = round((CHAIN_TO - CHAIN_FROM) / CHAIN_GAP)
+            self.steps += [(start + CHAIN_FROM + index * CHAIN_GAP, 0.0) for index in range(count + 1)]
+
     def cycle(self, address=None, write=None, read=False, sleep=None):
         """One clock cycle: inputs settle in the low half, CLK is high in the second half."""
         start = self.time
+        self.hold_chain(start)
         if sleep is not None:
             self.set("sleep", sleep, start + SETUP)
         self.set("we", float(write is not None), start + SETUP)
@@ -58,6 +75,7 @@ class Stimulus:
 
     def tick(self):
         """One clock cycle with every pin left as it is."""
+        self.hold_chain(self.time)
         rise = self.time + PERIOD / 2
         self.clock += [(rise, 0.0), (rise + EDGE, 1.0), (self.time + PERIOD, 1.0), (self.time + PERIOD + EDGE, 0.0)]
         self.time += PERIOD
@@ -96,13 +114,14 @@ class Stimulus:
         self.edges.append((name, self.time + SETUP, falls))
 
     def pause(self, seconds):
+        self.hold_chain(self.time)
         self.time += seconds
 
 
 def build(sleeps=(SHORT_SLEEP,)):
     data = pattern()
     complement = [~word & 0xFF for word in data]
-    stimulus = Stimulus()
+    stimulus = Stimulus(hold_steps=True)
 
     # reset, then one cycle in WAKE and one idle cycle in ACTIVE
     stimulus.set("rst_n", 0.0, 0.0)
@@ -226,6 +245,8 @@ def write(stimulus, folder, bench):
     text.append(pwl("clk_src", stimulus.clock, "clk_src"))
     for name, points in stimulus.pins.items():
         text.append(pwl(f"{name}_src", points, f"{name}_src"))
+    if stimulus.steps is not None:
+        text.append(pwl("steps", stimulus.steps, "steps"))
     (folder / f"{bench}_stimulus.spice").write_text("\n".join(text) + "\n")
 
     expect = [f"# {bench}_expect.txt : read checks and event times of the {bench} bench",
