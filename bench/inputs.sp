@@ -70,9 +70,10 @@ cready  ready  0 10f
 * Run
 *==============================================================================
 
-* Logic levels only, as in the macro bench. The step is held to 50 ps: with
-* 100 ps steps the ff corner stops with "timestep too small" in a precharge.
-.option reltol=1e-3 klu
+* Logic levels only, as in the macro bench, so trtol is 20 and the step
+* grows to its limit between edges. The step is held to 50 ps: with 100 ps
+* steps the ff corner stops with "timestep too small" in a precharge.
+.option reltol=1e-3 klu trtol=20
 .tran 0.1n {t_stop} 0 0.05n
 
 .control

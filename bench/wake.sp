@@ -39,9 +39,12 @@ rsleep sleep_src 0 1meg
 * Run
 *==============================================================================
 
-* logic levels only, as in the macro bench
-.option reltol=1e-3 klu
-.tran 0.1n {t_stop}
+* Logic levels only, as in the macro bench, so trtol is 20 and the step
+* grows to its limit between edges. The step is held to 0.1 ns: with 0.3 ns
+* steps at trtol 20, and with 0.3 us steps at trtol 7, the run stopped with
+* "timestep too small" on a storage node at ss, 1 ns after FOOT_ON rose.
+.option reltol=1e-3 klu trtol=20
+.tran 0.1n {t_stop} 0 0.1n
 
 .control
 save v(clk) v(sleep_src) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.foot_on) v(xdut.vvss) v(xdut.vddp)
