@@ -70,12 +70,13 @@ cready  ready  0 10f
 * Run
 *==============================================================================
 
-* Logic levels only, as in the macro bench. The step is held to 50 ps
-* because a Newton iteration that diverges on a longer step is never
-* recovered. The kit's PSP model has no voltage limiting, and ngspice retries
-* its OSDI devices from the diverged solution, so without the limit the run
-* stops with "timestep too small" at ff 1.32 V 0 C.
-.option reltol=1e-3 klu
+* Logic levels only, as in the macro bench, so trtol is 20 and the step
+* grows to its limit between edges. The step is held to 50 ps because a
+* Newton iteration that diverges on a longer step is never recovered. The
+* kit's PSP model has no voltage limiting, and ngspice retries its OSDI
+* devices from the diverged solution, so without the limit the run stops
+* with "timestep too small" at ff 1.32 V 0 C.
+.option reltol=1e-3 klu trtol=20
 .tran 0.1n {t_stop} 0 0.05n
 
 .control
