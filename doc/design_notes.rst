@@ -141,6 +141,27 @@ Each failure met while the first cut was built is listed below with its cause an
 2.27 Macro power-up stopped at ss and fs
    In the first clean-clone run with the input latches, the decap and the extracted core together, the macro bench stopped with "timestep too small" during the supply ramp, at 8.0 ns at ss 1.08 V 0 C and at 6.8 ns at fs 1.08 V 70 C. On a copy of the ss deck run to 40 ns, the trapezoidal rule, a supply ramp of 20 ns and the default solver in place of KLU all stopped at the same point, and reltol 1e-4 or a 50 ps step limit ran through. A source whose edges are breakpoints every 50 ps for the first 20 ns now holds the step there only, and copies of both decks ran through the power-up with it.
 
+2.28 Hold samples moved their footer's mismatch
+   The first hold bench with a schematic array placed the two butterfly cells ahead of the footer in the deck. Mismatch is drawn in instance order, so the footer's diode, which sets most of the spread of VVSS, drew new values in every sample. The ten-sample VVSS mean of the model at ff 1.32 V 70 C fell from 216.2 to 205.6 mV and ``bank_fail_nines`` rose from 352 to 379. The footer and its buffer come first again, as they did with the extracted array, and the mean is 216.7 mV.
+
+2.29 RBL capacitance run at a 10 ps step
+   Letting the capacitance run's step grow to 10 ps left only about 12 samples of RBL between VDDP and the trip, close to the 10 that the model's capacitance fit requires. The step is held to 5 ps, which keeps over 20 samples and moved C_RBL from 22.051 to 22.044 fF at ff 1.32 V 70 C.
+
+2.30 Plain deck ran through where the inputs bench stopped
+   The plain deck of the core (``bench/plain.sp``, inputs moved 0.3 ns after CLK rise, no step limit and no option of its own) ran through at every sign-off corner and at ff 1.32 V 0 C, with the sign-off's options and again at reltol 1e-3 with KLU. The stop depends on the exact sequence of time steps. It was reproduced with the inputs bench without its 50 ps step limit, which stopped at ff 1.32 V 0 C at 71.44 ns, 1.44 ns after a CLK fall in the precharge that follows the fifth write, and ran through at the five sign-off corners.
+
+2.31 Trouble node of a stopped run
+   ngspice names as the trouble node the first node of its node list that failed the convergence test. In the stopped inputs run that is ``xdut.xctl.acc_b``, the first node not held by a source. Moving ``xctl`` to the end of ``davret_core`` in a scratch copy gave the same stop at the same instant, now naming ``xdut.vddp``, and the macro's power-up stop at ss names ``sleep``. The name says nothing about the cause.
+
+2.32 Stop at the precharge start at ff 1.32 V 0 C
+   Every node of the stopped inputs run was saved up to the stop. The input latches opened at about 70.8 ns and had settled by the stop. The last accepted step was 97 ps long, and the failed step covers the start of the precharge, where the enable latches of ``phase`` open and PRE_N falls. With ``set ngdebug`` all 14 retries, from about 0.1 ns down to 1.25e-22 s, met a singular matrix at their first factorization, which a step that short from the last good point cannot give, since the capacitor terms dominate every node. After the stop the devices had last been evaluated with VDDP near -1e7 V and INLAT_N near 2e4 V, and the median terminal voltage was 1.6 MV. The kit's PSP model has no voltage limiting of its Newton steps, ngspice evaluates its OSDI devices at the last iterate, and a rejected step is retried from that iterate rather than from the last accepted point, so once one Newton attempt diverges every retry fails until the step reaches its floor. The default solver in place of KLU and an iteration limit of 100 gave the identical stop. Fixed 100 ps steps stopped earlier at the same precharge event, and fixed 50 ps steps ran through. No node stands out: the smallest capacitance of an internal node of ``phase``, ``inlatch`` and ``inclock`` is 0.28 fF, and in both latch types the input stage and the keeper that take over from each other share one clock, so they never fight. 1 fF added to every node of those cells removed the stop in the normal run, but under fixed 100 ps steps it only moved it to input-latch openings at 80.92, 61.02 and 51.12 ns, so it was not taken. The cause lies in the simulator, and the inputs bench keeps its 50 ps step limit.
+
+2.33 Macro power-up without its breakpoints
+   A copy of the macro bench cut after 90 ns and run without its power-up breakpoints stopped at 8.02 ns at ss 1.08 V 0 C and at 6.79 ns at fs 1.08 V 70 C, with the signature of item 2.32 (11 retries that met a singular matrix and a diverged final state at fs). The breakpoints stay.
+
+2.34 Sleep transient under gear
+   A scratch copy of the sleep bench integrating with gear stopped at 9.79 us at ff 1.32 V 70 C, naming node 1 of the deck, with no singular-matrix warning. The cause is not traced, and the transient keeps the trapezoidal rule of item 2.23.
+
 3. Bench run times
 ==================
 
