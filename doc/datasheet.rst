@@ -29,7 +29,7 @@ Every figure in this datasheet states its source, using the terms given in the t
    * - model
      - The figure comes from the Python model of errors and noise (package ``model``), whose parameters come from block runs at the same corner (section 8).
 
-Each figure also names the run that made it. The sign-off run is the clean-clone run of ``.ci/run`` on commit 2efaba5 (2026-12-25), which ran ``signoff run signoff/davret.toml`` and ``signoff run signoff/array_core.toml`` whole. The datasheet runs are ``signoff sim`` runs of single benches at every corner with no mismatch, made on 2026-12-25 and listed in section 11.3. The model run is ``make model-sweep`` on commit c807f32 (2026-12-25), which ran the model bench at every corner through ``signoff sim``.
+Each figure also names the run that made it. The sign-off run is the clean-clone run of ``.ci/run`` on commit 43bcfe4 (2026-12-26), which ran ``signoff run signoff/davret.toml`` and ``signoff run signoff/array_core.toml`` whole. The datasheet runs are ``signoff sim`` runs of single benches at every corner with no mismatch, made on 2026-12-25 and listed in section 11.3. The model run is ``make model-sweep`` on commit c807f32 (2026-12-25), which ran the model bench at every corner through ``signoff sim``.
 
 2. Block diagram
 ================
@@ -328,7 +328,7 @@ The rows of the specification and the project's own rows are given in the table 
    * - Read access, RWL rise to Q
      - ss 1.08 V, 0 C and 70 C
      - at most 5 ns
-     - 1.052 ns at 0 C, 1.022 ns at 70 C
+     - 1.054 ns at 0 C, 1.021 ns at 70 C
      - extracted core
    * - RBL margin, minimum over mismatch
      - ff 1.32 V 70 C, 50 samples
@@ -338,8 +338,8 @@ The rows of the specification and the project's own rows are given in the table 
    * - Hold SNM at the DC retention point, minimum over mismatch
      - 100 samples at every corner
      - at least 80 mV
-     - 261.7 mV (sf 1.08 V 70 C)
-     - schematic cells, VVSS from the extracted core
+     - 268.3 mV (sf 1.08 V 70 C)
+     - schematic cells
    * - Sleep current at the DC retention point, sequencer cells aside
      - ff 1.32 V 70 C
      - at most 200 nA
@@ -348,7 +348,7 @@ The rows of the specification and the project's own rows are given in the table 
    * - Wake time, whole macro
      - ss 1.08 V 0 C
      - at most 40 ns
-     - 18.3 ns
+     - 18.37 ns
      - extracted core
    * - Read energy per 8-bit access
      - tt 1.2 V 27 C
@@ -383,7 +383,7 @@ The rows of the specification and the project's own rows are given in the table 
    * - Wake time from the DC retention point (own row)
      - every corner
      - at most 40 ns
-     - 18.38 ns (ss 1.08 V 0 C)
+     - 18.39 ns (ss 1.08 V 0 C)
      - extracted core
    * - Reads with inputs valid only from 1.0 ns before to 0.3 ns after CLK rise (own row)
      - every corner
@@ -403,7 +403,7 @@ The rows of the specification and the project's own rows are given in the table 
    * - Retention fail of a 64-word bank at the DC retention point, as -log10 (own row)
      - every corner
      - at least 9
-     - 93.3 (sf 1.08 V 70 C)
+     - 90.3 (sf 1.08 V 70 C)
      - model
    * - Data retention voltage, maximum over mismatch (stretch)
      - tt 1.2 V 27 C, 100 samples
@@ -413,7 +413,7 @@ The rows of the specification and the project's own rows are given in the table 
    * - Wake time (stretch)
      - ss 1.08 V 0 C
      - at most 20 ns
-     - 18.3 ns
+     - 18.37 ns
      - extracted core
 
 The RBL margin is the smaller of two gaps against the sense inverter's own trip point at the sense instant: a read 1 with the 15 unselected stacks of the column conducting, and a read 0. The read energy is the worse of repeated reads of a word that discharges every RBL and alternate reads of two complementary words, each read counted with its precharge.
@@ -554,7 +554,7 @@ The read energy is the worse of the two read patterns of section 6.2, and the VD
 7.1 Retention point
 -------------------
 
-The retention point is the DC operating point of the whole macro in RETAIN with CLK stopped low and the pattern stored, found by the sleep bench with every storage node checked. The sleep current is the current drawn from VDD there, without the sequencer's cells. The figures of the sign-off run are given in the table below (extracted core). VVSS stays between 0.19 V and 0.30 V at every corner, and VDDP collapses to within 0.07 V of VSS.
+The retention point is the DC operating point of the whole macro in RETAIN with CLK stopped low and the pattern stored, found by the sleep bench with every storage node checked. The sleep current is the current drawn from VDD there, without the sequencer's cells. The figures of the sign-off run are given in the table below (extracted core). They are the same to every digit given as those of the sign-off run of commit 2efaba5, before the benches were made faster. VVSS stays between 0.19 V and 0.30 V at every corner, and VDDP collapses to within 0.07 V of VSS.
 
 .. list-table:: Retention point by corner
    :header-rows: 1
@@ -595,34 +595,40 @@ The sleep bench also runs a 10 ms transient from ACTIVE, and at its end VVSS lie
 7.2 Hold margin
 ---------------
 
-The hold bench solves the retention point of the footer and the whole array once, with every wordline and bitline held at 0 V. It then sweeps the butterfly of two more ``bitcell`` instances biased at that VVSS, with Q forced in one and QB in the other. The SNM is the side of the largest square in the smaller lobe. The 25 mV step of the sweep reads the SNM up to about 8 mV low. The butterflies at the corner of the worst sign-off minimum and at typical are shown below.
+The hold bench solves the retention point of the footer and an array of 128 schematic ``bitcell`` instances holding the pattern once, with every wordline and bitline held at 0 V. It then sweeps the butterfly of two more ``bitcell`` instances biased at that VVSS, with Q forced in one and QB in the other, in a second circuit that holds the two cells alone. The SNM is the side of the largest square in the smaller lobe. The 5 mV step of the sweep reads the SNM about 0.4 mV low. The butterflies at the corner of the worst sign-off minimum and at typical are shown below, from a run of the earlier bench, which took VVSS from the extracted array and swept in 25 mV steps.
 
 .. figure:: hold_butterfly.png
 
    Hold butterflies at the retention point of the hold bench, sf 1.08 V 70 C and tt 1.2 V 27 C, no mismatch. Schematic cells biased at the VVSS of the extracted array and the footer in retention, datasheet run 1 (``signoff sim`` on commit 0efc9eb, 2026-12-25, section 11.3).
 
-Because the hold bench leaves out the rest of the macro, its VVSS differs from the retention point of section 7.1. Both are given in the table below (datasheet run 1). A lower VVSS gives a larger cell supply and a larger SNM, so at fs 1.08 V 70 C the hold bench judges the cell at a supply 37 mV above that of the whole macro.
+Because the hold bench leaves out the rest of the macro, its VVSS differs from the retention point of section 7.1. Both are given in the table below, for the earlier hold bench with the extracted array (datasheet run 1) and for the present one with the schematic array (the nominal run of the hold deck inside the model bench of the sign-off run). A lower VVSS gives a larger cell supply and a larger SNM, so at fs 1.08 V 70 C the hold bench judges the cell at a supply 36 mV above that of the whole macro.
 
 .. list-table:: VVSS of the hold bench against the sleep bench, in mV
    :header-rows: 1
 
    * - Corner
-     - Hold bench (array and footer)
+     - Hold bench, extracted array
+     - Hold bench, schematic array
      - Sleep bench (whole macro)
    * - tt 1.2 V 27 C
      - 209.6
+     - 211.6
      - 216.4
    * - ss 1.08 V 0 C
      - 256.5
+     - 260.1
      - 257.2
    * - ff 1.32 V 70 C
      - 214.2
+     - 214.7
      - 226.7
    * - sf 1.08 V 70 C
      - 297.0
+     - 297.2
      - 298.0
    * - fs 1.08 V 70 C
      - 153.7
+     - 154.2
      - 190.3
 
 7.3 Retention voltage
@@ -637,14 +643,14 @@ The model takes the mean and sigma of the hold SNM of 100 mismatched cells at ea
 
 .. figure:: bitfail_vs_supply.png
 
-   Bit-fail probability (solid) and fail probability of a 64-word bank of 512 bits (dashed) against the retention cell supply, at each corner. Model, from the model run (``make model-sweep`` on commit c807f32, 2026-12-25). Probabilities below 1e-30 are drawn on the lower edge of the axis. The retention points of the corners lie between 783 and 1106 mV (section 8.4), where every curve is on that edge.
+   Bit-fail probability (solid) and fail probability of a 64-word bank of 512 bits (dashed) against the retention cell supply, at each corner. Model, from the model run (``make model-sweep`` on commit c807f32, 2026-12-25). Probabilities below 1e-30 are drawn on the lower edge of the axis. The retention points of the corners lie between 783 and 1105 mV (section 8.4), where every curve is on that edge.
 
 At tt 1.2 V 27 C the bank's fail probability passes 1e-9 between 300 and 250 mV of cell supply, a quarter of the cell supply that the retention point leaves. The fail probabilities at each corner's retention point, and the limit that the project sets on the bank's, are given in section 8.4.
 
 8. Model
 ========
 
-The Python package ``model`` reads like the equations below. Its command bench (bench ``model``, ``python3 -m model.bench``) runs at each corner that sign-off gives it, simulates its own block decks and the extracted read bench through the corner's header and netlist, and prints the figures of this section. Nothing passes to it from another bench. Every figure in this section comes from the model bench of the sign-off run. The model run (``make model-sweep`` on commit c807f32, 2026-12-25) printed the same figures to every digit.
+The Python package ``model`` reads like the equations below. Its command bench (bench ``model``, ``python3 -m model.bench``) runs at each corner that sign-off gives it, simulates its own block decks and the extracted read bench through the corner's header and netlist, and prints the figures of this section. Nothing passes to it from another bench. Every figure in this section comes from the model bench of the sign-off run. The model run (``make model-sweep`` on commit c807f32, 2026-12-25) predates the faster decks of design notes section 3 and the schematic array of the hold bench, and its figures differ from these by the amounts recorded there.
 
 8.1 Read-bitline margin
 -----------------------
@@ -683,31 +689,31 @@ The model is compared with the extracted read bench at the same corner, with no 
      - 706.5 mV
      - 493.5 mV
      - 492.0 mV
-     - 0.30%
+     - 0.31%
    * - ss 1.08 V 0 C
      - 22.1 fF
      - 605.9 mV
      - 474.1 mV
-     - 473.6 mV
-     - 0.11%
+     - 473.5 mV
+     - 0.13%
    * - ff 1.32 V 70 C
-     - 22.1 fF
+     - 22.0 fF
      - 822.5 mV
      - 496.4 mV
-     - 495.0 mV
+     - 494.9 mV
      - 0.29%
    * - sf 1.08 V 70 C
      - 22.1 fF
      - 679.6 mV
      - 400.3 mV
-     - 399.5 mV
-     - 0.22%
+     - 399.4 mV
+     - 0.23%
    * - fs 1.08 V 70 C
      - 22.1 fF
      - 602.1 mV
      - 477.6 mV
-     - 476.7 mV
-     - 0.18%
+     - 476.6 mV
+     - 0.21%
 
 The read-1 gap sets the margin at every corner. The keeper holds RBL within 1.1 mV of VDDP through the read phase, and the selected stack takes RBL to within 0.1 mV of VSS before the sense instant, so both levels lie near the rails and the margin follows the trip. The error stays small for that reason.
 
@@ -753,36 +759,36 @@ The access time of a read 0 is taken from 20 columns of 16 ``bitcell``, an ``rse
      - Distance to 5 ns
    * - tt 1.2 V 27 C
      - 0.626 ns
-     - 14.8 ps
-     - 0.593 ns
-     - 295 sigma
+     - 14.3 ps
+     - 0.594 ns
+     - 306 sigma
    * - ss 1.08 V 0 C
-     - 1.113 ns
-     - 38.4 ps
-     - 1.052 ns
-     - 101 sigma
+     - 1.116 ns
+     - 37.8 ps
+     - 1.054 ns
+     - 103 sigma
    * - ff 1.32 V 70 C
-     - 0.419 ns
-     - 7.9 ps
+     - 0.418 ns
+     - 7.7 ps
      - 0.398 ns
-     - 581 sigma
+     - 592 sigma
    * - sf 1.08 V 70 C
-     - 0.840 ns
-     - 24.5 ps
+     - 0.842 ns
+     - 24.0 ps
      - 0.796 ns
-     - 170 sigma
+     - 173 sigma
    * - fs 1.08 V 70 C
-     - 0.787 ns
-     - 19.8 ps
+     - 0.789 ns
+     - 19.1 ps
      - 0.747 ns
-     - 213 sigma
+     - 220 sigma
 
-At 101 sigma or more the miss probability of every array is below 1e-2000, so an access miss is not a yield figure of this macro.
+At 103 sigma or more the miss probability of every array is below 1e-2000, so an access miss is not a yield figure of this macro.
 
 8.4 Retention fail at the retention point
 -----------------------------------------
 
-The model takes VVSS at each corner's DC retention point from the hold bench's retention point (the footer and the extracted array, section 7.2), and its spread from ten mismatch runs of the same point with fixed seeds. Every bit of a bank shares its VVSS, so the bank fails with the mean of 1 - (1 - p_bit)^512 over the VVSS distribution, and p_bit follows the SNM mean and sigma between the supplies of the sweep. The figures are given in the table below, with probabilities as powers of ten.
+The model takes VVSS at each corner's DC retention point from the hold bench's retention point (the footer and the array, extracted in the model run and schematic since, section 7.2), and its spread from ten mismatch runs of the same point with fixed seeds. Every bit of a bank shares its VVSS, so the bank fails with the mean of 1 - (1 - p_bit)^512 over the VVSS distribution, and p_bit follows the SNM mean and sigma between the supplies of the sweep. The figures are given in the table below, with probabilities as powers of ten.
 
 .. list-table:: Retention fail at the DC retention point (model)
    :header-rows: 1
@@ -795,37 +801,37 @@ The model takes VVSS at each corner's DC retention point from the hold bench's r
      - Bank fail, VVSS fixed
      - Bank fail, VVSS spread
    * - tt 1.2 V 27 C
-     - 211 mV, 17.7 mV
-     - 990 mV
-     - 414.1 mV, 7.1 mV
-     - 1e-738
-     - 1e-735
-     - 1e-285
+     - 213 mV, 18.2 mV
+     - 988 mV
+     - 413.5 mV, 7.1 mV
+     - 1e-739
+     - 1e-737
+     - 1e-274
    * - ss 1.08 V 0 C
-     - 258 mV, 19.0 mV
-     - 824 mV
-     - 361.4 mV, 6.5 mV
+     - 262 mV, 19.2 mV
+     - 820 mV
+     - 359.5 mV, 6.4 mV
+     - 1e-677
      - 1e-674
-     - 1e-672
-     - 1e-158
+     - 1e-154
    * - ff 1.32 V 70 C
-     - 216 mV, 17.7 mV
-     - 1106 mV
-     - 407.5 mV, 9.0 mV
+     - 217 mV, 18.3 mV
+     - 1105 mV
+     - 407.4 mV, 9.0 mV
      - 1e-445
      - 1e-442
-     - 1e-352
+     - 1e-337
    * - sf 1.08 V 70 C
-     - 300 mV, 21.2 mV
+     - 300 mV, 21.7 mV
      - 783 mV
-     - 309.8 mV, 7.5 mV
-     - 1e-370
-     - 1e-367
-     - 1e-93
+     - 309.7 mV, 7.5 mV
+     - 1e-369
+     - 1e-366
+     - 1e-90
    * - fs 1.08 V 70 C
-     - 155 mV, 10.8 mV
+     - 156 mV, 11.5 mV
      - 926 mV
-     - 364.4 mV, 8.7 mV
+     - 364.2 mV, 8.7 mV
      - 1e-383
      - 1e-380
      - 1e-378
@@ -837,7 +843,7 @@ The project limits the bank's fail probability with the VVSS spread to 1e-9 at e
 
 - The probabilities far below 1e-9 extrapolate a Gaussian fit of 100 cells, or of 10 VVSS samples, many sigma beyond what those samples show. They say that neither retention nor access fails near the operating point, and the sweep of section 7.4 shows where retention does fail.
 - The margin is nominal. The mismatch minimum of the RBL margin is a row of the specification judged on the extracted core (section 6.2).
-- VVSS comes from the hold bench's retention point, which lies up to 37 mV below that of the whole macro (section 7.2), so the bit-fail figures at the retention point are optimistic by that much supply.
+- VVSS comes from the hold bench's retention point, which lies up to 36 mV below that of the whole macro (section 7.2), so the bit-fail figures at the retention point are optimistic by that much supply.
 - The read noise is an estimate from ``.noise`` with the storage nodes held by sources, not a transient result.
 
 9. Area
@@ -908,7 +914,7 @@ A VVSS strap runs along every row boundary and serves the pull-downs of the two 
 11.1 Sign-off
 -------------
 
-Both configurations ended SIGNOFF PASS in the sign-off run, every row met its limit as given in section 6.2, and every planted fault below was caught. The run took 44 minutes 16 seconds of wall time and 305 CPU-minutes on eight cores. The item that ``signoff/pending`` still lists is a run outside sign-off, given in the table below.
+Both configurations ended SIGNOFF PASS in the sign-off run, every row met its limit as given in section 6.2, and every planted fault below was caught. The run took 23 minutes 14 seconds of wall time and 166 CPU-minutes on eight cores, with no other work on the machine (design notes section 3). The item that ``signoff/pending`` still lists is a run outside sign-off, given in the table below.
 
 .. list-table:: Open items
    :header-rows: 1
@@ -949,7 +955,7 @@ The read, hold, sleep and wake benches were also run once at the crossings of th
 11.3 Datasheet runs
 -------------------
 
-The runs made for this datasheet are listed in the table below. Each ran every named bench once at each of the five corners with no mismatch, three simulations at a time, on the extracted core wherever a bench contains it. The benches are the same at both commits.
+The runs made for this datasheet are listed in the table below. Each ran every named bench once at each of the five corners with no mismatch, three simulations at a time, on the extracted core wherever a bench contains it. The benches are the same at both commits. They were made faster after these runs (design notes section 3), and the sign-off run's figures agree with these within the numerical noise recorded there, except the hold SNM, which the finer butterfly sweep of section 7.2 reads up to about 8 mV higher.
 
 .. list-table:: Datasheet runs
    :header-rows: 1
@@ -978,7 +984,7 @@ Every run printed all of its figures, with no retention, settle, read, bit, inpu
 - After a 1 ms sleep at ss 1.08 V 0 C, VDDP is still far above its DC retention point. The wake from the settled point is covered by the wake bench only, not by the whole macro with the sequencer.
 - Setup and hold of A, D, WE and RE are schematic figures bracketed by scratch runs. Setup and hold of SLEEP around CLK fall were not measured.
 - The sleep current holds only with CLK stopped low in RETAIN, and leaves out the sequencer's cells.
-- The hold SNM is judged at the VVSS of the array and footer alone, which lies below that of the whole macro at every corner, by 37 mV at fs 1.08 V 70 C (section 7.2).
+- The hold SNM is judged at the VVSS of the array and footer alone, which lies below that of the whole macro at every corner but ss 1.08 V 0 C, by 36 mV at fs 1.08 V 70 C (section 7.2).
 - The whole-macro bench runs at reltol 1e-3 and judges logic levels only.
 - The read noise is an estimate from ``.noise`` on RBL, integrated over the read phase, because ngspice's devices make no noise in transient.
 - The model's probabilities far below 1e-9 are Gaussian extrapolations (section 8.5).

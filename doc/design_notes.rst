@@ -162,6 +162,21 @@ Each failure met while the first cut was built is listed below with its cause an
 2.34 Sleep transient under gear
    A scratch copy of the sleep bench integrating with gear stopped at 9.79 us at ff 1.32 V 70 C, naming node 1 of the deck, with no singular-matrix warning. The cause is not traced, and the transient keeps the trapezoidal rule of item 2.23.
 
+2.35 Whole-macro steps held short by d_cosim
+   The macro bench's log reads "Reducing trtol to 1 for xspice 'A' devices". ngspice lowers trtol for the whole circuit once it holds XSPICE devices, although the bridges and ``d_cosim`` hold no analog state. That doubled the time points of a cycle (about 200 against 95) and caused most of its 6,110 rejected steps at tt. The bench now sets ``xtrtol`` back to 7, ngspice's default.
+
+2.36 Macro stopped after a CLK fall at a larger trtol
+   With trtol at 7 and no other change the macro bench stopped with "timestep too small" at ff at 401.7 ns, 1.7 ns after a CLK fall in the read of word 2, and trtol 2 and 3 stopped at 381.7 and 81.6 ns, 1.6 to 1.7 ns after a CLK fall. A run that saved every node showed the delay chain of ``phase`` (``clk_e1`` to ``clk_e3`` and ``clkd2``) switching across steps of 145 to 220 ps, with ``clk_e3`` dipping to -0.12 V before Newton failed at every smaller step. This is the precharge start of item 2.32, which steps of 110 to 118 ps had passed at trtol 1. The bench's step source now has corners every 200 ps from 1.0 to 3.4 ns after each CLK fall, which keeps the steps there at or under about 105 ps, and every corner runs through. trtol 20 stopped at ss at 622.8 ns, 2.8 ns after a CLK fall, reltol 2e-3 stopped at tt at 416 ns, and the trapezoidal rule put the falls of Q about 100 ps late against gear, so none of them was taken.
+
+2.37 Power-up breakpoints too close
+   The power-up source of item 2.27 had corners 10 to 15 ps apart. ngspice cuts the step after a breakpoint to a tenth of the gap to the next one, so the step sat near 1.5 ps and the first 25 ns took 7,200 points and 14,885 iterations at tt, a quarter of the run. Corners 90 ps apart hold the step under 50 ps in 764 points.
+
+2.38 Wake bench with longer steps
+   The wake bench's step limit of 0.1 ns came only from its print step. With a 0.3 us limit at trtol 7, and with 0.3 ns at trtol 20, it stopped at ss 1.08 V 0 C at 31.5 and 31.1 ns, on a storage node about 1 ns after FOOT_ON rose. The 0.1 ns limit is now written out, and the bench runs at trtol 20.
+
+2.39 Energy bench under KLU and with longer steps
+   Under KLU the energy bench took 44,466 iterations against 12,175 and its figure rose from 1.1109 to 1.1204 pJ, so it keeps the default solver. With the trapezoidal rule, and with trtol 20, it stopped during the supply ramp at tt (7.69 and 6.63 ns) on an inner node of the CLK pin's buffer, which passes the same ramp alone. The bench is unchanged.
+
 3. Bench run times
 ==================
 
@@ -298,13 +313,280 @@ The clean-clone run of ``.ci/run`` on commit 2efaba5, with the model bench and t
 
 The model bench adds about 19 CPU-minutes to the run, and its fault about 3.7 minutes of wall time after the rows, since sign-off plants the faults once every row is done. The run's CPU time alone, spread over eight cores, takes 38 minutes, so no order of the benches brings it under the 30 minutes that CI aims at. Summed over the runs of each bench in the same files, the macro bench took 117 minutes, the hold bench's 500 samples 60 and the read bench's 52 runs 47, which is most of the total. The aim is not met, and it was not met before the model joined either.
 
+3.1 Where a run's time goes
+---------------------------
+
+Every bench now writes ngspice's ``rusage all`` after each analysis into ``rusage_*.txt`` beside its log, and ``make run-times`` tabulates a run's folders bench by bench. One run of each bench was measured before any change, with four to eight runs sharing the eight cores (commit 44f182d, ``signoff sim`` at one corner each), and again in the clean-clone run of section 3.3. The split of one run is given in the table below. Time points include the rejected ones, and the matrix time is factoring and solving together. The figures after are the means over the runs of the clean-clone run.
+
+.. list-table:: One run, before and after
+   :header-rows: 1
+   :widths: 14 14 14 14 12 10 10 12
+
+   * - Bench
+     - Run measured
+     - Time points (rejected)
+     - Newton iterations
+     - Device load
+     - Matrix
+     - Setup
+     - Run
+   * - ``macro``
+     - tt, before
+     - 30,049 (6,110)
+     - 100,573
+     - 992 s
+     - 114 s
+     - 6 s
+     - 1,162 s
+   * - ``macro``
+     - 5 corners, after
+     - 14,679 (1,682)
+     - 57,380
+     - 582 s
+     - 66 s
+     - 6 s
+     - 670 s
+   * - ``read``
+     - ss 1.08 V 0 C, before
+     - 1,220 (260)
+     - 5,453
+     - 33.1 s
+     - 2.7 s
+     - 3.6 s
+     - 39.8 s
+   * - ``read``
+     - 52 runs, after
+     - 798 (217)
+     - 3,764
+     - 24.2 s
+     - 2.1 s
+     - 3.8 s
+     - 29.8 s
+   * - ``hold``
+     - sf samples, before
+     - DC only
+     - 611
+     - 3.0 s
+     - 0.5 s
+     - 3.1 s
+     - 6.1 s
+   * - ``hold``
+     - 500 runs, after
+     - DC only
+     - 677
+     - 0.5 s
+     - 0.0 s
+     - 3.4 s
+     - 3.3 s
+   * - ``drv``
+     - tt samples, before
+     - DC only
+     - 49,500
+     - 3.0 s
+     - 0.1 s
+     - 0.0 s
+     - 3.4 s
+   * - ``drv``
+     - 100 runs, after
+     - DC only
+     - 25,073
+     - 1.5 s
+     - 0.0 s
+     - 0.0 s
+     - 1.8 s
+   * - ``sleep``
+     - ff, before
+     - 3,694 (80)
+     - 8,489
+     - 90 s
+     - 43 s
+     - 6 s
+     - 141 s
+   * - ``sleep``
+     - 5 corners, after
+     - 3,680 (75)
+     - 8,258
+     - 85 s
+     - 10 s
+     - 6 s
+     - 105 s
+   * - ``wake``
+     - ss 1.08 V 0 C, before
+     - 3,215 (386)
+     - 12,365
+     - 120 s
+     - 14 s
+     - 5 s
+     - 142 s
+   * - ``wake``
+     - 5 corners, after
+     - 2,639 (73)
+     - 10,121
+     - 106 s
+     - 12 s
+     - 6 s
+     - 124 s
+   * - ``inputs``
+     - ff, before
+     - 3,937 (257)
+     - 13,441
+     - 137 s
+     - 16 s
+     - 5 s
+     - 163 s
+   * - ``inputs``
+     - 5 corners, after
+     - 3,379 (3)
+     - 11,852
+     - 122 s
+     - 14 s
+     - 6 s
+     - 142 s
+   * - ``energy``
+     - tt, before and after
+     - 3,140 (843)
+     - 12,175
+     - 129 to 142 s
+     - 61 to 67 s
+     - 5 s
+     - 198 to 218 s
+   * - ``model``
+     - ff, before, without its SNM deck
+     - 5,268 (292)
+     - 23,067
+     - 116 s
+     - 11 s
+     - 50 s
+     - 169 s
+   * - ``model``
+     - 5 corners, after
+     - 2,998 (217)
+     - 14,197
+     - 68 s
+     - 4 s
+     - 54 s
+     - 113 s
+   * - ``core_rbl``
+     - tt, before
+     - 522 (17)
+     - 2,441
+     - 16.3 s
+     - 1.4 s
+     - 4.0 s
+     - 20.8 s
+   * - ``core_rbl``
+     - 3 corners, after
+     - 149 (24)
+     - 1,168
+     - 7.2 s
+     - 0.6 s
+     - 3.6 s
+     - 10.5 s
+
+Device evaluation sets the cost of every bench, not the matrix. The kit's PSP model costs about 10 ms an iteration for the whole core (about 6,900 equations) and about 6 ms for the read bench's extracted core, against well under 1 ms for factoring and solving under KLU. Setup (parsing and the expansion of the kit's MOS wrapper, about 1.7 ms an instance) is a fixed cost of about 3 s for the array and 6 s for the whole core. Before the changes the macro bench spent a quarter of its points in the first 25 ns (item 2.37) and doubled its points in every cycle at the trtol that ngspice sets under XSPICE (item 2.35). A step limit that the print step set silently (ngspice takes the smaller of TSTEP and the span over 50 when no TMAX is given) held the read bench to 50 ps, the model's capacitance run to 1 ps, its access deck to 10 ps and the core's own bench to 20 ps. The hold bench re-solved the whole array at each of its butterfly points.
+
+3.2 Levers taken
+----------------
+
+The levers taken are listed below with the figures that moved. Every other figure of the benches was the same before and after to the digits printed, and the runs named are ``signoff sim`` runs at one corner, before on commit 44f182d and after on the changed bench.
+
+- ``macro``: trtol back to 7 (item 2.35), power-up breakpoints 90 ps apart in place of 10 to 15 ps (item 2.37), and breakpoints every 200 ps from 1.0 to 3.4 ns after each CLK fall (item 2.36). The bit, entry and edge errors stayed 0 at every corner. ``t_wake_ns`` moved by 0 to 28 ps (18.345 to 18.373 ns at ss 1.08 V 0 C), because the sequencer's input bridge sees CLK only at accepted time points and READY's buffers take longer steps.
+- ``read``: the trapezoidal rule and a 1 ns step limit in the transient at reltol 1e-4, and a trip sweep of 5 mV steps over 0.45 to 0.75 VDD in place of 2 mV over 0.3 to 0.9 VDD. Access moved by 1 to 2 ps (1.0524 to 1.0544 ns at ss 1.08 V 0 C) and the margin by at most 0.11 mV, against 4.6 ps and 0.04 mV between reltol 1e-4 and 1e-5 at the same corner. chgtol 1e-13 (37 ps) and trtol 14 (5 ps) moved access more and were not taken.
+- ``hold``: an array of 128 schematic ``bitcell`` instances, typed out by ``scripts/gen_pattern.py`` with its own pattern switches and checks, in place of the extracted core; nodesets beside the pattern switches; the butterfly in a second circuit after ``alterparam`` and ``reset``, which holds the two cells alone, at a 5 mV step in place of 25 mV. The footer comes first in the deck (item 2.28) and the butterfly cells before the array, so their mismatch is the same in both circuits. VVSS moved by 0.2 to 3.6 mV at nominal corners and 1 to 5 mV a sample. The SNM rose by up to 6.5 mV (312.06 to 318.52 mV at sf nominal, 312.02 mV when read on the old 25 mV grid) because the finer step removes most of the interpolation error. The sign-off minimum moved from 261.7 to 268.3 mV, with the sample values redrawn.
+- ``drv``: butterflies of 50 points in 50 mV steps above 400 mV, where every cell holds with over 140 mV of SNM, and of 200 points in 10 mV steps below as before. The figure was the same in every sample compared (nominal and ten samples at tt).
+- ``model``: the eleven runs of the hold deck that give it VVSS skip the butterfly, the capacitance run holds its step to 5 ps (item 2.29) and the access deck to 25 ps. C_RBL moved from 22.051 to 22.044 fF and the mean access by 1.1 ps at ff 1.32 V 70 C. ``bank_fail_nines`` moved from 93.3 to 90.3 at sf and from 352.4 to 336.8 at ff, since the VVSS spread of ten samples now comes from the schematic array.
+- ``core_rbl``: the trapezoidal rule, a 0.5 ns step limit and a 5 mV trip step. The margins moved by at most 0.03 mV.
+- ``sleep``: KLU, which cuts the factor time of the 10 ms transient from about 42 s to 9 s and the DC point from 291 to 94 iterations. The figures were the same to every digit printed but ``vddp_mv`` and ``vvss_settle_mv`` at ss (67.294 to 67.296 mV, 0.5011 to 0.5012 mV).
+- ``wake`` and ``inputs``: trtol 20, and the wake bench's 0.1 ns step limit written out. The errors stayed 0. ``t_wake_ns`` moved by at most 15 ps, and the inputs bench's latest Q settling by 3 to 16 ps, since the crossing is interpolated across longer steps.
+- ``energy``: unchanged, because KLU, the trapezoidal rule and trtol 20 each failed (item 2.39).
+
+3.3 Clean-clone run of commit 43bcfe4
+-------------------------------------
+
+``.ci/run`` ran on a clean clone of commit 43bcfe4 on 2026-12-26 with an empty HOME and no other work on the machine. It took 23 minutes 14 seconds of wall time and 166 CPU-minutes (user and system time of the run and all its children), and both configurations ended SIGNOFF PASS with every planted fault caught. The time of each bench's runs, summed from ngspice's elapsed time (``make run-times``), is given in the table below against the budget of the plan.
+
+.. list-table:: CPU-minutes by bench
+   :header-rows: 1
+
+   * - Runs
+     - Run of commit 2efaba5
+     - Run of commit 43bcfe4
+     - Budget
+   * - ``macro``, five corners
+     - 117
+     - 56.4
+     - 65
+   * - ``hold``, 500 samples
+     - 60
+     - 29.1
+     - 15
+   * - ``read``, 52 runs
+     - 47
+     - 25.9
+     - 20
+   * - ``model``, five corners
+     - 19
+     - 9.4
+     - 12
+   * - ``sleep``, ``wake``, ``inputs``, ``energy``, ``drv``, ``core_rbl``
+     - 
+     - 38.5
+     - 28, with the rest
+   * - the rest (build, tests, DRC, LVS, extraction, the sequencer's flow, sign-off itself)
+     - 
+     - 6.5
+     - 
+   * - davret and array_core in all
+     - 305
+     - 166
+     - 140
+   * - wall time on 8 cores
+     - 44 min 16 s
+     - 23 min 14 s
+     - 25 min
+
+The wall time meets its budget and the CPU time misses its budget by 26 minutes. The macro and model benches meet theirs. The hold bench misses by 14 minutes because each of its 500 runs spends about 3 s parsing and expanding the kit's MOS wrapper for the 1,046 devices of the array and footer, and the ``reset`` of the butterfly circuit adds about 0.6 s, against a budget of 1.8 s a run. The read bench misses by 6 minutes because each run still takes about 3,800 iterations of the extracted core at 6 ms, with the steps set by truncation error at reltol 1e-4. The inputs and wake benches are held to step limits of 50 and 100 ps by the stops of items 2.32 and 2.38, and the energy bench could take no lever (item 2.39). The levers that remain would change what a bench judges (fewer devices in the hold bench's array, looser tolerances where a figure is judged), so none was taken.
+
+The run's timeline, in minutes from the start of ``.ci/run``, is given in the table below. The whole-macro runs start first, as the locked rows now come first, and their five corners end at 12.5 minutes, before half the run is over.
+
+.. list-table:: Timeline of the run on commit 43bcfe4
+   :header-rows: 1
+
+   * - Runs
+     - Start
+     - End
+   * - build, tests and ``signoff/array_core.toml``
+     - 0
+     - 0.5
+   * - ``macro``, five corners
+     - 0.6
+     - 12.5
+   * - ``sleep``, five corners
+     - 0.6
+     - 4.0
+   * - ``model``, five corners
+     - 2.7
+     - 21.3
+   * - ``read``, 52 runs
+     - 3.9
+     - 12.4
+   * - ``hold``, 500 runs
+     - 12.0
+     - 16.2
+   * - ``energy``, ``drv``, ``wake``, ``inputs`` and the sequencer's flow
+     - 16.1
+     - 21.2
+   * - planted faults, after every row
+     - 21.3
+     - 23.2
+
 4. Open observations
 ====================
 
 The points below were seen in scratch decks that are not part of the project, and no row judges them yet.
 
 - With the decap, the sleep bench's DC retention point at ss 1.08 V 0 C lies at VVSS 137 mV and VDDP 31 mV (0.80 nA), and its 10 ms transient from ACTIVE ends within 0.13 mV of it. Without the decap the same bench gives 261 mV and 91 mV (0.19 nA), and so does the wake bench's operating point with the decap. The decap draws only 25 fA at 90 mV there (scratch DC sweep of its gate at ss 0 C), which suggests that the retention point at ss 0 C is not unique, for example with latches on VDDP that settle in states of different leakage. The cause was not traced further. 137 mV lies below the 0.15 V floor of the plan's VVSS window. The hold SNM rises as VVSS falls, and the ff sleep current does not change, so no row fails. In the merged design, with the extracted core and the input latches as well, the same bench at the same corner lands at VVSS 257 mV and VDDP 67 mV (0.19 nA, ``signoff sim signoff/davret.toml sleep --corner ss_1p08V_0C``), close to the first cut again.
-- The hold bench solves VVSS for the footer and the array alone, with every wordline and bitline at 0 V, and lands below the sleep bench's DC point of the whole macro at every corner: 209.6 against 216.4 mV at tt, 256.5 against 257.2 at ss, 214.2 against 226.7 at ff, 297.0 against 298.0 at sf and 153.7 against 190.3 at fs (nominal ``signoff sim`` runs of both benches on commit 0efc9eb). The hold row and the model's retention figures therefore take the cell at up to 37 mV more supply than the whole macro gives it. At about 0.5 mV of SNM per mV of supply that flatters the SNM by up to about 19 mV, against 180 mV of room above the row's 80 mV at fs. The hold bench was kept as it is, since the whole macro's DC point would need every cell of the macro and the sequencer's co-simulation in each of its 500 samples.
+- The hold bench solves VVSS for the footer and the array alone, with every wordline and bitline at 0 V, and lands below the sleep bench's DC point of the whole macro at every corner: 209.6 against 216.4 mV at tt, 256.5 against 257.2 at ss, 214.2 against 226.7 at ff, 297.0 against 298.0 at sf and 153.7 against 190.3 at fs (nominal ``signoff sim`` runs of both benches on commit 0efc9eb). The hold row and the model's retention figures therefore take the cell at up to 37 mV more supply than the whole macro gives it. At about 0.5 mV of SNM per mV of supply that flatters the SNM by up to about 19 mV, against 180 mV of room above the row's 80 mV at fs. The hold bench was kept as it is, since the whole macro's DC point would need every cell of the macro and the sequencer's co-simulation in each of its 500 samples. The hold bench now solves VVSS on an array of schematic cells (section 3.2), which lands at 211.6, 260.1, 214.7, 297.2 and 154.2 mV at the same corners (the nominal runs of the hold deck inside the model bench of the clean-clone run of commit 43bcfe4), still up to 36 mV below the whole macro's point at fs and 2.9 mV above it at ss.
 - The hold SNM of the hold bench spreads wider under mismatch than the cell alone does, because VVSS moves with the mismatch of the footer and the array. At sf 1.08 V 70 C, 20 samples (``signoff sim signoff/davret.toml hold --corner sf_1p08V_70C --samples 20``, commit 78171c4) gave VVSS from 262 to 348 mV (sigma 22.8 mV) and SNM from 275 to 335 mV (sigma 16 mV), against a sigma of 7.5 mV for the cells alone at a fixed supply in the model. The model therefore takes the VVSS spread from ten mismatch runs of the hold bench's retention point and draws it once for every bit of an array.
 - The header of 10 fingers of 3 um at L = 0.25 um brought VDDP above 0.95 VDD 1.32 ns after FOOT_ON rose at ss 1.08 V 0 C, against the plan's 4 ns, with 300 fF of VDDP and 24 bitlines of 30 fF as load.
 
@@ -783,3 +1065,57 @@ The model's runner first failed the extracted read bench for the line ``Warning:
 ------------------------
 
 The 20-column access deck took 140 s with the default solver and a 2 ps step. With KLU and a 10 ps step it takes 40 s, and the access times moved by less than 2 ps.
+
+9. Simulator workarounds
+========================
+
+The benches keep the workarounds below against stops and failed operating points of ngspice. Each is listed with the cause that was found for it, or with the plain statement that none was. The stops at a precharge start and at power-up come from the simulator (item 2.32): the kit's PSP model has no voltage limiting, ngspice evaluates its OSDI devices at the last Newton iterate, and a rejected step is retried from that iterate, so one diverged attempt ends the run. A shorter step makes the first attempt converge. No cell was changed for them, because no node of the circuit was found to cause them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 42 14
+
+   * - Bench
+     - Workaround
+     - Cause
+     - Items
+   * - ``inputs``
+     - step held to 50 ps
+     - Newton divergence at the precharge start, retried from the diverged iterate (simulator); without the limit the run stops at ff 1.32 V 0 C
+     - 2.20, 2.32
+   * - ``macro``
+     - step-source corners every 90 ps through the first 20 ns
+     - the same signature during the supply ramp at ss and fs (simulator)
+     - 2.27, 2.33, 2.37
+   * - ``macro``
+     - step-source corners every 200 ps from 1.0 to 3.4 ns after each CLK fall
+     - the same divergence as the delay chain of ``phase`` starts the precharge, once trtol is back to 7 (simulator)
+     - 2.36
+   * - ``macro``
+     - step held to 0.3 us in the sleep
+     - the phase logic's delay chain flips as VDDP collapses at fs; not traced further
+     - 2.14
+   * - ``wake``
+     - step held to 0.1 ns
+     - stops on a storage node about 1 ns after FOOT_ON rises at ss with longer steps; not traced further
+     - 2.38
+   * - ``sleep``
+     - trapezoidal rule and a 3 us step limit in the 10 ms transient
+     - stops under gear as VDDP passes VVSS at ff, and with longer steps as the delay chain flips at fs; not traced further
+     - 2.13, 2.23, 2.25, 2.34
+   * - ``sleep``, ``wake``, ``hold``
+     - pattern set by bench switches opened over a DC sweep
+     - gmin stepping releases nodesets, and the cells then settle metastable or on the wrong side
+     - 2.1, 2.2, 2.12
+   * - ``sleep``
+     - 10 ms transient started with ``uic``
+     - its own operating point, found by gmin stepping, stopped the run at 4.4 us at ff; not traced further
+     - 2.3
+   * - ``read``, ``core_rbl``, model's ``rbl_cap``
+     - transient started with ``uic`` from the stored data
+     - the operating point of the extracted core at full supply fails under KLU; not traced further
+     - 2.19
+   * - ``energy``, ``macro``, ``inputs``, ``plain``
+     - supplies ramped from 0 V
+     - an operating point at full supply leaves every cell near 0.57 V and falls back to source stepping at ff and fs
+     - 2.22, 2.24

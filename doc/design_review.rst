@@ -9,7 +9,7 @@ davret plan review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation. A second review of the plan added the cases S1 to S3, which were run on the built design. A review of the first cut added D1 to D5, and a review of the changed plan added C1 to C5. Each finding is listed below with its failing case, its severity, the fix taken and the test or run in this project that would fail if the fault came back.
+The plan was reviewed before design work by reading and hand calculation, with no simulation. A second review of the plan added the cases S1 to S3, which were run on the built design. A review of the first cut added D1 to D5, and a review of the changed plan added C1 to C5. A review of the signed-off macro and of the plan for its retention state, keeper and 64-word bank found the sign-off time budgets open (B4). Each finding is listed below with its failing case, its severity, the fix taken and the test or run in this project that would fail if the fault came back.
 
 .. list-table::
    :header-rows: 1
@@ -145,3 +145,8 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - moderate
      - The ``decap`` cell adds about 1.6 pF. The dip is now 85.7 mV (7.1%) at tt and at most 5.4% at the other corners (design notes, section 7.2).
      - ``energy`` bench (``vddp_dip_mv``); ``wake`` bench (own rows ``settled_wake`` and ``settled_wake_time``) for the slower VDDP ramp.
+   * - B4
+     - 170 CPU-minutes for ``davret`` and 90 for the bank exceed the 240 that eight cores give in 30 minutes, and at the measured packing of 86% even 170 alone take about 25 minutes. A whole-bank run of about 38 cycles on about 6,050 devices costs about 33 minutes a corner at the speed of the signed-off benches.
+     - serious
+     - Every bench writes ngspice's resource use and ``make run-times`` tabulates it. The macro bench restores trtol under ``d_cosim`` and spaces its breakpoints, the hold bench solves VVSS on a schematic array and sweeps its butterfly in a circuit of its own, and the read, model, drv, core, sleep, wake and inputs benches take the step limits, solvers and sweeps of design notes section 3.2. The clean-clone run of commit 43bcfe4 took 23 minutes 14 seconds and 166 CPU-minutes, which meets the 25 minutes but misses the 140 CPU-minutes by 26. The hold bench (29.1 against 15) is held by the fixed setup of its 1,046 devices, and the read bench (25.9 against 20) by device evaluation at reltol 1e-4 (design notes section 3.3). The bank's budget of 60 CPU-minutes and 30 cycles stands for its own work.
+     - clean-clone ``.ci/run`` of commit 43bcfe4 (design notes section 3.3); ``make run-times`` on any sign-off run.

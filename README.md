@@ -52,15 +52,15 @@ The block's figures and checks are given in the table below, from the clean-clon
 
 ## 4. Results
 
-The table below gives each row of the specification, and the project's own rows, with its limit and the value reached in the whole sign-off run that `.ci/run` made on a clean clone of commit 2efaba5 on 2026-12-25 (`signoff run signoff/davret.toml` and `signoff run signoff/array_core.toml`). The drawn core is extracted in every bench that contains it, and the other blocks are simulated from their schematics with estimated wire loads. The source column says whether a figure comes through the extracted core or from schematic cells alone. Both configurations ended SIGNOFF PASS, and every fault below was caught. The item that `signoff/pending` still lists is a run outside CI. The datasheet, `doc/datasheet.rst`, gives the figures at every corner, the model and its limits.
+The table below gives each row of the specification, and the project's own rows, with its limit and the value reached in the whole sign-off run that `.ci/run` made on a clean clone of commit 43bcfe4 on 2026-12-26 (`signoff run signoff/davret.toml` and `signoff run signoff/array_core.toml`). The drawn core is extracted in every bench that contains it, and the other blocks are simulated from their schematics with estimated wire loads. The source column says whether a figure comes through the extracted core or from schematic cells alone. Both configurations ended SIGNOFF PASS, and every fault below was caught. The item that `signoff/pending` still lists is a run outside CI. The datasheet, `doc/datasheet.rst`, gives the figures at every corner, the model and its limits.
 
 | Row | Condition | Limit | Value | Source |
 |---|---|---|---|---|
-| Read access, RWL rise to Q | ss 1.08 V, 0 and 70 C | at most 5 ns | 1.052 ns at 0 C, 1.022 ns at 70 C | extracted core |
+| Read access, RWL rise to Q | ss 1.08 V, 0 and 70 C | at most 5 ns | 1.054 ns at 0 C, 1.021 ns at 70 C | extracted core |
 | RBL margin, mismatch minimum | ff 1.32 V 70 C, 50 samples | at least 200 mV | 473.6 mV | extracted core |
-| Hold SNM, mismatch minimum | 100 samples at each corner | at least 80 mV | 261.7 mV (sf 1.08 V 70 C) | schematic cells, VVSS from the extracted core |
+| Hold SNM, mismatch minimum | 100 samples at each corner | at least 80 mV | 268.3 mV (sf 1.08 V 70 C) | schematic cells |
 | Sleep current | ff 1.32 V 70 C | at most 200 nA | 79.0 nA | extracted core |
-| Wake time, whole macro | ss 1.08 V 0 C | at most 40 ns | 18.3 ns | extracted core |
+| Wake time, whole macro | ss 1.08 V 0 C | at most 40 ns | 18.37 ns | extracted core |
 | Read energy per 8-bit access | tt 1.2 V 27 C | at most 2 pJ | 1.11 pJ | extracted core |
 | Whole-macro pattern, bit errors | tt 1.2 V 27 C | 0 | 0 | extracted core |
 | Whole-macro pattern, bit errors | every corner | 0 | 0 | extracted core |
@@ -68,14 +68,16 @@ The table below gives each row of the specification, and the project's own rows,
 | FOOT_ON low once CLK stops (own row) | every corner | 0 | 0 | extracted core |
 | READY edge against the state left (own row) | every corner | 0 | 0 | extracted core |
 | Reads after a wake from the DC retention point (own row) | every corner | 0 | 0 | extracted core |
-| Wake time from the DC retention point (own row) | every corner | at most 40 ns | 18.38 ns (ss 1.08 V 0 C) | extracted core |
+| Wake time from the DC retention point (own row) | every corner | at most 40 ns | 18.39 ns (ss 1.08 V 0 C) | extracted core |
 | Reads with inputs valid only from 1.0 ns before to 0.3 ns after CLK rise (own row) | every corner | 0 | 0 | extracted core |
 | LU.b and wide-line spacing of the drawn core (own row) | layout | 0 violations | 0 | drawn layout |
 | RBL margin of the core alone (own row of `signoff/array_core.toml`) | tt, ss 1.08 V 0 C, ff 1.32 V 70 C | at least 200 mV | 474.9 mV (ss 1.08 V 0 C) | extracted core |
-| Model against extracted RBL margin | ff 1.32 V 70 C | within 15% | 0.29% (496.4 mV against 495.0 mV) | model against extracted core |
-| Retention fail of a 64-word bank at the DC retention point, -log10 (own row) | every corner | at least 9 | 93.3 (sf 1.08 V 70 C) | model |
+| Model against extracted RBL margin | ff 1.32 V 70 C | within 15% | 0.29% (496.4 mV against 494.9 mV) | model against extracted core |
+| Retention fail of a 64-word bank at the DC retention point, -log10 (own row) | every corner | at least 9 | 90.3 (sf 1.08 V 70 C) | model |
 | Data retention voltage (stretch) | tt, 100 samples | at most 0.55 V | 120 mV | schematic cells |
-| Wake time (stretch) | ss 1.08 V 0 C | at most 20 ns | 18.3 ns | extracted core |
+| Wake time (stretch) | ss 1.08 V 0 C | at most 20 ns | 18.37 ns | extracted core |
+
+The run took 23 minutes 14 seconds of wall time and 166 CPU-minutes on eight cores with no other work on the machine, within the 25 minutes that CI allows but over the budget of 140 CPU-minutes. Design notes section 3 gives where the time goes, bench by bench, and why the rest is out of reach with the present benches.
 
 The sequencer's self-checking bench and reset test in Icarus report no failure and no unknown output. The kit's OpenROAD flow routes it with no violation, with 1.909 ns of setup slack and 0.173 ns of hold slack over its slow and fast corners with a 5% derate.
 
@@ -160,6 +162,7 @@ The make targets are listed in the table below. `make check` is the test command
 | `make macro` | runs the whole-macro bench at typical |
 | `make long-sleep` | runs the whole-macro sequence with a second sleep of 1 ms (outside CI, design notes section 7.4) |
 | `make crossings` | runs the short benches at the crossings of the ranges (outside CI, design notes section 7.5) |
+| `make plain` | runs the core with inputs moved 0.3 ns after CLK rise and no step limit or option of its own (`CORNER`, and `PLAIN_AT` for a crossing such as `temp=0`; outside CI, design notes items 2.30 and 2.32) |
 | `make png` | renders `doc/array_core.png` from the drawn core |
 | `make model-sweep` | runs the model bench at every corner and draws bit-fail against retention cell supply into `build/model_sweep` (outside CI) |
 | `make datasheet-plots` | draws the datasheet's plots into `doc/` from a run's `spec` folder (`RUN`, `HOLD_RUN`) and the model sweep's table (`BITFAIL`) |
