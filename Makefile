@@ -80,7 +80,7 @@ layout-rules:
 # ------------------------------------------------------------------------------
 
 stimulus: bench/macro_stimulus.spice bench/macro_long_stimulus.spice bench/wake_stimulus.spice \
-bench/inputs_stimulus.spice bench/plain_stimulus.spice bench/pattern_force.spice
+bench/inputs_stimulus.spice bench/plain_stimulus.spice bench/pattern_force.spice bench/hold_array.spice
 
 bench/macro_stimulus.spice bench/macro_expect.txt bench/macro_long_stimulus.spice bench/macro_long_expect.txt \
 bench/wake_stimulus.spice bench/wake_expect.txt bench/inputs_stimulus.spice bench/inputs_expect.txt \
@@ -88,7 +88,8 @@ bench/plain_stimulus.spice bench/plain_expect.txt: \
 scripts/gen_macro_stimulus.py scripts/gen_pattern.py
 	$(PYTHON) scripts/gen_macro_stimulus.py bench
 
-bench/pattern_force.spice bench/pattern_check.spice bench/pattern_save.spice: scripts/gen_pattern.py
+bench/pattern_force.spice bench/pattern_check.spice bench/pattern_save.spice \
+bench/hold_array.spice bench/hold_force.spice bench/hold_check.spice bench/hold_save.spice: scripts/gen_pattern.py
 	$(PYTHON) scripts/gen_pattern.py bench
 
 # ------------------------------------------------------------------------------
