@@ -78,6 +78,12 @@ def extracted_margin(corner):
     return margin * 1e-3, access_time * 1e-9
 
 
+def extracted_keeper(corner):
+    _, log = run(BENCH / "keeper.sp", corner, "keeper_extracted")
+    (margin,) = need(figures(log), "hold_margin_mv", where="keeper_extracted")
+    return margin * 1e-3
+
+
 def retention_point(corner, seed=None):
     name = "retention_point" if seed is None else f"retention_point_{seed}"
     # the deck's butterfly, which sign-off judges, gives no figure here
@@ -158,7 +164,15 @@ def main():
     say("rbl_margin_read0_mv", read0 * 1e3)
     say("rbl_margin_mv", margin * 1e3)
     say("rbl_margin_extracted_mv", extracted * 1e3)
-    say("rbl_margin_error_pct", abs(margin - extracted) / abs(extracted) * 100)
+    say("rbl_margin_error_pct", bitline.error_pct(margin, extracted))
+
+    # keeper at DC: hold point of fifteen leaking stacks against the trip
+    keeper = column.hold_level() - column.v_trip
+    keeper_extracted = extracted_keeper(corner)
+    say("keeper_level_mv", column.hold_level() * 1e3)
+    say("keeper_margin_mv", keeper * 1e3)
+    say("keeper_margin_extracted_mv", keeper_extracted * 1e3)
+    say("keeper_error_pct", bitline.error_pct(keeper, keeper_extracted))
 
     # read noise, an estimate from .noise
     noise = read_noise(corner, wire, column.t_read1)

@@ -37,12 +37,36 @@ class Bitline:
         return (ROWS - 1) * self.current(self.i_off, v) + self.current(self.i_held, v)
 
     def hold_level(self):
-        """Highest RBL below VDDP at which the keeper carries the read-1 leakage."""
-        grid = self.rbl[self.rbl <= self.vddp][::-1]
-        for v in grid:
-            if self.i_keep(v) >= self.i_leak(v):
-                return float(v)
-        return float(grid[-1])
+        """Highest RBL at or below VDDP at which the keeper carries the read-1 leakage.
+
+        I_keep(V) = I_leak(V) is solved by linear interpolation between the
+        grid points that bracket it, so the answer is not held to the grid's
+        step. With no such point RBL falls to the foot of the grid.
+        """
+        self.check_tables()
+        below = self.rbl[self.rbl < self.vddp][::-1]
+        levels = np.concatenate([[self.vddp], below])
+        surplus = np.array([self.i_keep(v) - self.i_leak(v) for v in levels])
+        held = np.flatnonzero(surplus >= 0)
+        if held.size == 0:
+            return float(levels[-1])
+        k = held[0]
+        if k == 0:
+            return float(self.vddp)
+        upper, lower = levels[k - 1], levels[k]
+        return float(upper + (lower - upper) * surplus[k - 1] / (surplus[k - 1] - surplus[k]))
+
+    def check_tables(self):
+        """The current tables must be finite, on one rising grid that spans VDDP."""
+        tables = (self.i_on, self.i_held, self.i_off, self.i_sense)
+        if any(np.shape(table) != np.shape(self.rbl) for table in tables):
+            raise ValueError("current tables and RBL grid differ in length")
+        if not all(np.all(np.isfinite(table)) for table in (self.rbl,) + tables):
+            raise ValueError("current table holds a value that is not a number")
+        if self.rbl.size < 2 or np.any(np.diff(self.rbl) <= 0):
+            raise ValueError("RBL grid does not rise")
+        if not self.rbl[0] <= self.vddp <= self.rbl[-1]:
+            raise ValueError(f"RBL grid {self.rbl[0]:g} to {self.rbl[-1]:g} V does not span VDDP")
 
     def read1_level(self):
         """VDDP - (I_leak - I_keep) t_s / C_RBL, clamped at the keeper's hold point."""
@@ -75,6 +99,13 @@ def worst(values):
         if value is None or not np.isfinite(value):
             raise ValueError(f"margin {value} is not a number")
     return min(values)
+
+
+def error_pct(model, extracted):
+    """Error of a model margin against the transistors' margin, in percent."""
+    if not (np.isfinite(model) and np.isfinite(extracted)) or extracted == 0:
+        raise ValueError(f"no error of {model} against {extracted}")
+    return float(abs(model - extracted) / abs(extracted) * 100)
 
 
 def trip_point(rbl, so, vddp):

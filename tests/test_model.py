@@ -117,6 +117,78 @@ def test_read1_clamped_at_hold_point():
     assert model.read1_level() == pytest.approx(model.hold_level())
 
 
+def keeper_column(keeper_per_volt, i_off):
+    grid = np.linspace(0.0, 1.4, 281)
+    model = column(i_off=i_off)
+    model.i_sense = -np.clip(1.2 - grid, 0.0, None) * keeper_per_volt
+    return model
+
+
+def test_hold_level_between_grid_points():
+    # 15 x 10.13 nA against 1 uA per volt: 151.95 mV below VDDP, off the 5 mV grid
+    model = keeper_column(1e-6, 10.13e-9)
+    assert model.hold_level() == pytest.approx(1.2 - 0.15195, abs=1e-6)
+
+
+def test_hold_level_close_to_vddp():
+    # 4.8 nA against 20 uA per volt: 0.24 mV below VDDP, inside the top grid step
+    model = keeper_column(20e-6, 0.32e-9)
+    assert model.hold_level() == pytest.approx(1.2 - 0.24e-3, abs=1e-7)
+
+
+def test_hold_level_at_vddp_when_the_keeper_wins_there():
+    model = keeper_column(1e-6, 0.0)
+    model.i_sense = model.i_sense - 1e-9
+    assert model.hold_level() == 1.2
+
+
+def test_hold_level_without_keeper_falls_to_the_grid_foot():
+    model = keeper_column(0.0, 10e-9)
+    assert model.hold_level() == 0.0
+
+
+@pytest.mark.parametrize("upper, lower", [(5e-9, 200e-9), (200e-9, 5e-9)])
+def test_hold_level_takes_the_highest_crossing(upper, lower):
+    # the keeper carries the leakage from 1.0 to 1.1 V and from 0.3 to 0.5 V,
+    # with surpluses of either size, and RBL stops at the upper band's top,
+    # within the grid step above it
+    grid = np.linspace(0.0, 1.4, 281)
+    model = column(i_off=10e-9)
+    keep = np.full_like(grid, 100e-9)
+    keep[(grid >= 1.0) & (grid <= 1.1)] = 150e-9 + upper
+    keep[(grid >= 0.3) & (grid <= 0.5)] = 150e-9 + lower
+    model.i_sense = -keep
+    level = model.hold_level()
+    assert 1.1 <= level < 1.105
+
+
+@pytest.mark.parametrize("garble", ["nan", "short_grid", "falling_grid", "lengths"])
+def test_hold_level_refuses_garbled_tables(garble):
+    model = keeper_column(1e-6, 10e-9)
+    if garble == "nan":
+        model.i_sense = model.i_sense.copy()
+        model.i_sense[100] = np.nan
+    elif garble == "short_grid":
+        model.rbl = np.linspace(0.0, 1.0, 281)
+    elif garble == "falling_grid":
+        model.rbl = model.rbl[::-1].copy()
+    else:
+        model.i_off = model.i_off[:-1]
+    with pytest.raises(ValueError):
+        model.hold_level()
+
+
+@pytest.mark.parametrize("model, extracted", [(0.45, 0.5), (0.55, 0.5), (-0.45, -0.5), (-0.55, -0.5)])
+def test_error_pct_in_both_directions(model, extracted):
+    assert bitline.error_pct(model, extracted) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("model, extracted", [(0.5, 0.0), (float("nan"), 0.5), (0.5, float("inf"))])
+def test_error_pct_of_nonsense_fails(model, extracted):
+    with pytest.raises(ValueError):
+        bitline.error_pct(model, extracted)
+
+
 def test_read0_linear_discharge():
     # 50 uA for 0.2 ns on 20 fF is 0.5 V
     model = column(t0=0.2e-9)
