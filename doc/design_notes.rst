@@ -1119,3 +1119,58 @@ The benches keep the workarounds below against stops and failed operating points
      - supplies ramped from 0 V
      - an operating point at full supply leaves every cell near 0.57 V and falls back to source stepping at ff and fs
      - 2.22, 2.24
+
+12. Keeper at DC
+================
+
+At 100 MHz a read 1 is sensed while RBL still sits within a few mV of VDDP, so the RBL margin row and the model's agreement on it do not depend on the keeper. The keeper sets the read-1 level only once the high phase is long, and is therefore shown at DC. The keeper bench (``bench/keeper.sp``, bench ``keeper``) holds the read column of the drawn core in the high phase of a read of row 15 with CLK stopped high, so sign-off simulates the extracted core. Kit buffers drive PRE_N and RWL15 high and every other wordline low. The phase logic is left out, because its enable latches are closed while CLK is high and have no defined state at DC. Every column stores 1 in row 15 and 0 in rows 0 to 14, so RBL7 carries the leakage of fifteen conducting stacks with RA off and of the selected stack with RD off.
+
+Bench switches set the stored data and hold the RBLs at VDDP, and a DC sweep of their control opens them in turn, so each point starts from the last. The bench checks the 32 storage nodes of column 7 at the last point, and finds the sense trip in a second sweep that forces RBL7 through a 10 mohm probe while the cells and the other RBLs stay held. ngspice's fallback to a transient operating point is deselected (``optran`` with a zero step), so an operating point that fails ends the run with an error instead of a drifting transient end state. The bench prints ``hold_level_mv``, ``trip_mv`` and ``hold_margin_mv``, the hold level less the trip.
+
+The figures at every corner are listed below (extracted core, ``signoff sim signoff/davret.toml keeper --corner NAME`` on commit 7aaa002). The own row ``keeper_hold`` asks for at least 200 mV at ff 1.32 V 70 C.
+
+.. list-table:: RBL7 held by the keeper at DC, in mV
+   :header-rows: 1
+
+   * - Corner
+     - Hold level
+     - Sense trip
+     - Hold margin
+   * - tt 1.2 V 27 C
+     - 1199.99
+     - 706.51
+     - 493.49
+   * - ss 1.08 V 0 C
+     - 1080.00
+     - 605.86
+     - 474.14
+   * - ff 1.32 V 70 C
+     - 1319.68
+     - 822.54
+     - 497.14
+   * - sf 1.08 V 70 C
+     - 1079.99
+     - 679.63
+     - 400.35
+   * - fs 1.08 V 70 C
+     - 1079.85
+     - 602.05
+     - 477.80
+
+The keeper holds RBL7 within 0.32 mV of VDDP at ff, so the margin is set by the trip alone, and a read needs no lowest clock frequency at these corners. Mismatch was not run.
+
+The model solves I_keep(V) = I_leak(V) on the currents of the schematic blocks (``bench/model/rbl_dc.sp``) and interpolates between the two grid points that bracket the solution. Its command bench runs the keeper deck on the extracted core itself and prints ``keeper_margin_mv``, ``keeper_margin_extracted_mv`` and ``keeper_error_pct``, which the own row ``model_keeper`` holds to at most 15% at ff 1.32 V 70 C. At that corner the model gives 497.136 mV against 497.142 mV extracted, an error of 0.001% (``signoff sim signoff/davret.toml model --corner ff_1p32V_70C`` on commit 544fc6b). The read-1 level of the model is clamped at the same hold point, which now lies above the level that the initial droop would reach at the sense instant (1319.68 against 1318.92 mV). The model's RBL margin therefore moved from 496.38 to 497.14 mV, and its error against the extracted read bench (494.93 mV) from 0.29 to 0.45%.
+
+The planted fault ``keeper_removed`` (``tests/faults/keeper_removed.patch``) removes the keeper from the layout script and from the ``rsense`` schematic, so the copy still passes LVS. In a scratch copy of commit 7aaa002 with the patch applied, the keeper bench at ff 1.32 V 70 C gave a hold level of 277.6 mV and a hold margin of -544.9 mV, so ``keeper_hold`` fails. The model follows the same schematic, and gave -542.4 mV against the transistors' -544.9 mV (0.45%), so ``model_keeper`` still passes under the fault. The RBL margin rose to 515.3 mV in the same copy, as finding V1 of the design review describes, and the model's error on it to 3.7%.
+
+One run of the keeper bench took 6.7 to 9.7 s of ngspice time (ff to tt), of which about 5 s is reading and expanding the extracted netlist. At ff the hold sweep took 63 Newton iterations and the trip sweep 319, most of them at its first point. The keeper run inside the model bench took 6.6 s of the 3.0 CPU-minutes that the model bench took in that run.
+
+12.1 Trip sweep with the other bitlines free
+--------------------------------------------
+
+The first version of the bench opened every RBL switch before the trip sweep. At ss 1.08 V 0 C the sweep's first point then found no operating point (dynamic and true gmin stepping and source stepping failed), and with the fallback deselected the run ended with an error and no figure. With the switches of RBL0 to RBL6 kept closed during the trip sweep, the first point converges by dynamic gmin stepping at every corner. The trip at ss, 605.86 mV, agrees with the read bench's 605.89 mV.
+
+12.2 Model hold point on the current grid
+-----------------------------------------
+
+The model first took as its hold point the highest grid point of the block currents (5 mV steps) at which the keeper carried the leakage. At ff 1.32 V 70 C that was 1315 mV, against 1319.68 mV between the grid points, and the model's keeper margin would have been 492.46 mV, 0.94% below the extracted 497.14 mV. The hold point is now interpolated between the bracketing grid points, and tests hold the solution to 1e-7 V where the keeper's current is linear.
