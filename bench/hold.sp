@@ -16,7 +16,7 @@
 
 * The footer and its buffer come first in the deck, as they did when the
 * array was the extracted core, so each sample draws the same mismatch for
-* them as before; its diode sets most of the spread of VVSS. They stand in
+* them as before; its clamp sets most of the spread of VVSS. They stand in
 * both circuits, and in the second the footer only holds its own node.
 vdd    vdd    0 {vdd}
 vreq   foot_req 0 0
@@ -27,7 +27,7 @@ xfoot  foot_on vvss 0 footer
 * Butterfly cells
 * ------------------------------------------------------------------------------
 
-* Two more bitcells, wordlines and bitlines at 0 V as in the array. One has Q
+* Two more bitcells, biased as in the array. One has Q
 * forced by the sweep and gives its right inverter (QB against Q); the other
 * has QB forced and gives its left inverter. The source overrides the
 * inverter that drives the forced node.
@@ -36,8 +36,8 @@ xfoot  foot_on vvss 0 footer
 * them.
 vbias   bvvss 0 {bvvss}
 vsweep  bin   0 0
-xforceq  0 0 0 0 0 vdd bvvss 0 bitcell
-xforceqb 0 0 0 0 0 vdd bvvss 0 bitcell
+xforceq  0 0 vdd vdd 0 vdd bvvss 0 bitcell
+xforceqb 0 0 vdd vdd 0 vdd bvvss 0 bitcell
 vq      xforceq.q   bin 0
 vqb     xforceqb.qb bin 0
 
@@ -47,23 +47,30 @@ vqb     xforceqb.qb bin 0
 
 .if (butterfly == 0)
 
-* VDDP has collapsed, so the wordlines sit on their clamps and the bitlines
-* are held at 0 V. The write drivers' off pull-downs to VSS are far wider than
-* the eight off access devices that lift each bitline.
-vwl    wl_off 0 0
-vbl    bl_off 0 0
+* VDDP has collapsed, so the wordlines sit on their clamps and the read
+* bitlines discharge through the unselected stacks. The write bitlines are
+* held at VDD, as the write precharge holds them in RETAIN.
+vwl    wl_off  0 0
+vrbl   rbl_off 0 0
 
 * The array is 128 schematic bitcells (hold_array.spice), as the
 * specification judges the hold row on schematic transistors; the drawn core's
 * read sense touches neither VDD nor VVSS in retention.
 .include hold_array.spice
-xdut wl_off bl_off vdd vvss 0 hold_array
+xdut wl_off rbl_off vdd vvss 0 hold_array
 
 * stored pattern: word 0 = 10100011, word 15 = 01011100,
 * even words 01010101, odd words 10101010
 .include hold_force.spice
 vpattern pattern_on 0 1
-.nodeset v(vvss)=0.2
+* The clamp string's inner nodes get nodesets too, each well below VVSS,
+* as the drop sits mostly across its top devices. From 0 V the first point
+* fell to source stepping at ss 0 C, which ended at a false point with VVSS
+* at 136 mV in two of five samples.
+.nodeset v(vvss)=0.42
+.nodeset v(xfoot.d1)=0.098 v(xfoot.d2)=0.092 v(xfoot.d3)=0.085 v(xfoot.d4)=0.079 v(xfoot.d5)=0.072
+.nodeset v(xfoot.d6)=0.066 v(xfoot.d7)=0.059 v(xfoot.d8)=0.052 v(xfoot.d9)=0.046 v(xfoot.d10)=0.039
+.nodeset v(xfoot.d11)=0.033 v(xfoot.d12)=0.026 v(xfoot.d13)=0.020 v(xfoot.d14)=0.013 v(xfoot.d15)=0.007
 
 .endif
 

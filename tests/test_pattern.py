@@ -124,9 +124,9 @@ def test_hold_array_has_every_cell_once_on_shared_lines():
     instances = [line.split() for line in lines if line.startswith("x")]
     assert len(instances) == gen_pattern.WORDS * gen_pattern.BITS
     assert [words[0] for words in instances] == [cell.split(".")[-1] for cell, _ in gen_pattern.cells()]
-    # WWL RWL WBL WBLB RBL VDD VVSS VSS of the bitcell, on the retention lines
-    assert all(words[1:] == ["wl", "wl", "bl", "bl", "bl", "vdd", "vvss", "vss", "bitcell"] for words in instances)
-    assert lines[4] == ".subckt hold_array wl bl vdd vvss vss" and lines[-1] == ".ends hold_array"
+    # WWL RWL WBL WBLB RBL VDD VVSS VSS of the bitcell, write bitlines held at VDD
+    assert all(words[1:] == ["wl", "wl", "vdd", "vdd", "rbl", "vdd", "vvss", "vss", "bitcell"] for words in instances)
+    assert lines[4] == ".subckt hold_array wl rbl vdd vvss vss" and lines[-1] == ".ends hold_array"
 
 
 def test_hold_switches_and_nodesets_follow_the_pattern():

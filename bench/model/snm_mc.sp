@@ -7,12 +7,13 @@
 * Half-cell pair
 *==============================================================================
 
-* Two bitcells, wordlines and bitlines at 0 V as in retention. One has Q
-* forced by the sweep and gives its right inverter, the other has QB forced
-* and gives its left inverter. Each pair draws its own mismatch.
+* Two bitcells, wordlines and read bitline at 0 V and write bitlines at VDD
+* as in retention. One has Q forced by the sweep and gives its right
+* inverter, the other has QB forced and gives its left inverter. Each pair
+* draws its own mismatch.
 .subckt pair bin vdd vvss
-xfq  0 0 0 0 0 vdd vvss 0 bitcell
-xfqb 0 0 0 0 0 vdd vvss 0 bitcell
+xfq  0 0 vdd vdd 0 vdd vvss 0 bitcell
+xfqb 0 0 vdd vdd 0 vdd vvss 0 bitcell
 vq   xfq.q  bin 0
 vqb  xfqb.qb bin 0
 .ends pair
