@@ -12,7 +12,7 @@ CONFIG    = signoff/davret.toml
 CELLS     = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  = $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells layout layout-rules png stimulus rtl sequencer-tb sequencer-flow macro long-sleep plain crossings model-sweep devices run-times test signoff check clean
+.PHONY: all cells layout layout-rules png stimulus rtl sequencer-tb sequencer-flow macro long-sleep sleep-split plain crossings model-sweep devices run-times test signoff check clean
 
 all: cells spice/array_core.spice layout stimulus rtl
 
@@ -131,6 +131,19 @@ LONG_CORNER ?= ss_1p08V_0C
 
 long-sleep: all
 	signoff sim runs/long_sleep.toml macro_long --corner $(LONG_CORNER) --out build/long_sleep
+
+# Retention current by block at the DC retention point, on the sign-off's
+# netlists. The deck is the sleep bench's circuit with device probes; each
+# corner runs even when another fails.
+SPLIT_CORNERS ?= ff_1p32V_70C tt_1p20V_27C
+
+sleep-split: all
+	$(PYTHON) scripts/sleep_split.py deck build/sleep_split/sleep_split.sp
+	status=0; \
+	for corner in $(SPLIT_CORNERS); do \
+	  signoff sim runs/sleep_split.toml sleep_split --corner $$corner -j 1 --out build/sleep_split/$$corner || status=1; \
+	done; \
+	exit $$status
 
 # The core with no step limit and the sign-off's options only. PLAIN_AT adds
 # a crossing such as temp=0.
