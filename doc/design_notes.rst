@@ -1119,3 +1119,283 @@ The benches keep the workarounds below against stops and failed operating points
      - supplies ramped from 0 V
      - an operating point at full supply leaves every cell near 0.57 V and falls back to source stepping at ff and fs
      - 2.22, 2.24
+
+11. Retention clamp
+===================
+
+In retention the footer's switch MSW opens and VVSS rises until the clamp carries the array's leakage. The clamp is a string of 16 NMOS devices of 0.15/0.13 um in series, with every gate on VVSS, in place of the single diode-connected device of the same size. The string acts as one long, weak device. A single longer device would be stronger, since the NMOS threshold falls with length on this process (section 1). The string has 16 times the gate area of the old diode. MSW is unchanged (8 um in 4 fingers). The hold bench and the model's butterflies now hold the write bitlines at VDD, as the write precharge will hold them in RETAIN, with the read bitlines and wordlines at 0 V.
+
+11.1 Array current against VVSS
+-------------------------------
+
+The levers were measured in a scratch deck of the footer and 128 schematic bitcells, storing the macro's pattern, with the write bitlines at VDD and VVSS set by a swept source. A nested sweep (``dc vpattern 1 0 -1 vvss 0 0.6 0.01``) opens the pattern switches at each VVSS, and every device's terminal currents are saved (``@n.xr0c0.xmpdl.nsg13_lv_nmos[ide]``). The clamp candidates stand beside the array, each on a copy of VVSS, so one run gives every curve. The deck was written from the hold bench's array and run with ``signoff sim`` from a scratch configuration at each corner (schematic, not committed). The table below gives the split at ff 1.32 V 70 C, in nA. The off pull-down is the device whose drain is the high node, the off pull-up feeds the low node, and the low-side access device feeds the low node from its write bitline. The rest, mostly gate current, was not split further. The switch is MSW with FOOT_ON low.
+
+.. list-table:: Array current into VVSS and footer currents at ff 1.32 V 70 C, nA (block run, schematic)
+   :header-rows: 1
+
+   * - VVSS (mV)
+     - Into VVSS
+     - Off pull-down
+     - Off pull-up
+     - Low-side access
+     - Rest
+     - Switch
+     - Old diode
+     - 16-device string
+   * - 200
+     - 41.44
+     - 15.83
+     - 22.84
+     - 0.35
+     - 2.43
+     - 3.13
+     - 16.07
+     - 0.91
+   * - 250
+     - 37.63
+     - 12.85
+     - 22.71
+     - 0.27
+     - 1.79
+     - 3.46
+     - 55.77
+     - 2.97
+   * - 300
+     - 34.61
+     - 10.47
+     - 22.58
+     - 0.25
+     - 1.30
+     - 3.79
+     - 182.3
+     - 9.30
+   * - 350
+     - 32.19
+     - 8.56
+     - 22.45
+     - 0.25
+     - 0.92
+     - 4.12
+     - 526.6
+     - 26.14
+   * - 400
+     - 30.22
+     - 7.02
+     - 22.33
+     - 0.25
+     - 0.63
+     - 4.44
+     - 1291
+     - 63.39
+   * - 500
+     - 27.28
+     - 4.73
+     - 22.07
+     - 0.25
+     - 0.23
+     - 5.10
+     - 4926
+     - 244.4
+
+The off pull-ups, not the off pull-downs, carry most of the array's current at ff. Their 22.3 to 22.8 nA barely moves with VVSS, so the clamp voltage acts only on the off pull-downs and the rest, about 7 nA per 100 mV near 300 mV. The old diode held VVSS at 231.6 mV with 38.9 nA into VVSS, of which the switch carried 3.3 nA. The read stacks draw a further 3.05 nA of gate current from their high storage nodes into VSS, which bypasses VVSS. At tt 1.2 V 27 C the same deck gives 0.74 nA into VVSS at 250 mV (0.22 off pull-down, 0.29 off pull-up) and 0.55 nA at 350 mV, with 0.34 nA of read-stack gate current beside it.
+
+11.2 Clamp sizing
+-----------------
+
+VVSS is set where the clamp and the switch together carry the array's current. The table below gives that point for some clamp groups of 0.15/0.13 um devices, from the curves of section 11.1 at each corner, in mV. A tied string has every gate on VVSS, and in a diode stack each device has its gate on its own drain.
+
+.. list-table:: VVSS of the clamp candidates, mV (block run, schematic, no mismatch)
+   :header-rows: 1
+
+   * - Clamp
+     - Gate area
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Into VVSS at ff (nA)
+   * - one device (old)
+     - 1
+     - 220.7
+     - 260.9
+     - 231.6
+     - 299.6
+     - 195.3
+     - 38.92
+   * - tied string of 4
+     - 4
+     - 267.5
+     - 301.0
+     - 291.0
+     - 360.2
+     - 243.4
+     - 35.10
+   * - tied string of 8
+     - 8
+     - 289.9
+     - 319.4
+     - 321.2
+     - 388.4
+     - 266.3
+     - 33.52
+   * - tied string of 16
+     - 16
+     - 311.7
+     - 337.3
+     - 353.2
+     - 417.2
+     - 289.1
+     - 32.05
+   * - 4 parallel stacks of 2 diodes
+     - 8
+     - 340.8
+     - 417.8
+     - 361.1
+     - 527.4
+     - 269.3
+     - 31.71
+   * - 2 parallel stacks of 2 diodes
+     - 4
+     - 380.6
+     - 449.4
+     - 412.2
+     - 580.7
+     - 305.5
+     - 29.80
+
+A diode stack raises VVSS most at ff, but it raises it far more at sf, where the slow NMOS clamp must carry the fast PMOS leakage of the pull-ups, and the hold SNM falls by about 0.55 mV per mV of VVSS there. Its VVSS is also the sum of two gate voltages, so its mismatch spread falls only with the square root of the area over the number of levels. The tied string of 16 gives nearly the same current at ff as the stack of 2 diodes in 4 strings, with VVSS 110 mV lower at sf, and it averages the mismatch of all 16 devices. More devices in series add only about 30 mV per doubling.
+
+11.3 Results
+------------
+
+The figures below are schematic, from ``signoff sim signoff/davret.toml BENCH --corner NAME -j 1`` on commit 54fba9b, with the old clamp's figures from the same runs on commit 02deeb7. The hold figures use 20 mismatch samples (seeds 1 to 20) unless marked nominal.
+
+.. list-table:: Hold bench, VVSS and SNM in mV (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - VVSS nominal
+     - VVSS mean, 20 samples
+     - VVSS range, 20 samples
+     - VVSS sigma
+     - SNM nominal
+     - SNM minimum, 20 samples
+     - Old clamp, VVSS range and SNM minimum
+   * - tt 1.2 V 27 C
+     - 311.9
+     - 324.2
+     - 310.3 to 342.6
+     - 9.35
+     - 386.5
+     - 361.1
+     - not run
+   * - ss 1.08 V 0 C
+     - 337.5
+     - 348.9
+     - 336.3 to 367.9
+     - 9.19
+     - 327.9
+     - 303.3
+     - not run
+   * - ff 1.32 V 70 C
+     - 353.4
+     - 365.3
+     - 352.1 to 383.6
+     - 9.47
+     - 381.3
+     - 355.4
+     - not run
+   * - sf 1.08 V 70 C
+     - 417.4
+     - 429.3
+     - 415.1 to 449.4
+     - 10.29
+     - 252.8
+     - 228.3
+     - 261.2 to 348.5 (sigma 23.12), 283.7
+   * - fs 1.08 V 70 C
+     - 289.2
+     - 302.4
+     - 287.2 to 318.1
+     - 8.41
+     - 330.6
+     - 304.6
+     - 131.7 to 180.1 (sigma 13.34), 345.0
+
+The mismatch sigma of VVSS fell to 0.45 of the old clamp's at sf and to 0.63 at fs, where the off pull-downs of the array, not the clamp, set more of the spread. The lowest SNM, 228.3 mV at sf, leaves 148 mV above the hold row's 80 mV.
+
+The sleep bench still has the write bitlines floating, as the holders are not in this design yet. It gives 72.08 nA at ff 1.32 V 70 C with VVSS at 344.1 mV (78.99 nA and 226.7 mV with the old clamp) and 2.466 nA at tt 1.2 V 27 C with VVSS at 305.3 mV (2.663 nA and 216.4 mV). At ss 1.08 V 0 C it gives VVSS at 126.7 mV and 0.798 nA, with ``vvss_settle_mv`` at 0.23 mV. There the floating write bitlines sit near 0 V, so the 128 low-side access devices drain VVSS into them and hold it below the clamp's level, as the plan describes for the first design. The model bench gives ``bank_fail_nines`` of 489.1 at ff 1.32 V 70 C (VVSS mean 366.4 mV and sigma 8.61 mV over its ten seeds) and 116.7 at sf 1.08 V 70 C (430.6 mV, 9.53 mV), against the row's 9. The drv bench has no footer and was not rerun. MSW is unchanged, so the wake bench was not rerun.
+
+The hold bench's time per run did not rise. ``python3 scripts/run_times.py`` over the 20-sample runs of each clamp, run two at a time on the same shared machine, gives 1.6 CPU-minutes per 20 runs and a median of 4.8 s at fs and 4.7 s at sf for both, with 12653 against 13329 Newton iterations at fs and 10776 against 11941 at sf. The retention solve takes 20 to 26 iterations at every corner, where the old clamp fell back to gmin stepping in some samples at sf (up to 270 iterations).
+
+11.4 Retention current by block
+-------------------------------
+
+``make sleep-split`` writes a deck from the sleep bench's circuit (``scripts/sleep_split.py deck``), solves its DC retention point as the sleep bench does, and prints the current that each block draws from VDD, at ff 1.32 V 70 C and tt 1.2 V 27 C (``SPLIT_CORNERS``). The probes are the kit PSP devices' terminal currents (``@n.xdut.xhdr.xmh.nsg13_lv_pmos[ise]``), found by walking the netlists from ``davret_core``. Schematic cells keep their device names in a sign-off run, and only the drawn core's extraction is renumbered, so the array is taken as what VDD feeds beyond the other blocks. With ``--schematic`` and ``scripts/sleep_split.py deck --schematic`` the array is probed too. That run at ff on commit 02deeb7 left 0.17 pA unassigned, and its total (79.43 nA) lies 0.45 nA above the extracted core's. The footer figure is the current into the footer from VVSS, which is the array's current through the footer. The write-bitline holders are the write-column devices on VDD, and until they exist the run prints the other figures and fails with "no figure i_holders_na". The VDD-side control is the control buffers (``ctlbuf``, whose WL_HOLD driver feeds the wordline clamps' gates) and the output stages of ``rout`` on VDD.
+
+The split is given in the table below, in nA, on the extracted core with the write bitlines still floating.
+
+.. list-table:: Retention current by block at the DC retention point, nA (make sleep-split)
+   :header-rows: 1
+
+   * - Block
+     - ff 1.32 V 70 C, old clamp
+     - ff 1.32 V 70 C, new clamp
+     - tt 1.2 V 27 C, old clamp
+     - tt 1.2 V 27 C, new clamp
+   * - Footer (array through VVSS)
+     - 34.69
+     - 27.41
+     - 0.725
+     - 0.524
+   * - Array straight to VSS
+     - 17.09
+     - 17.46
+     - 0.559
+     - 0.564
+   * - Header
+     - 8.93
+     - 8.93
+     - 0.225
+     - 0.225
+   * - VDD-side control
+     - 18.28
+     - 18.28
+     - 1.153
+     - 1.153
+   * - Write-bitline holders
+     - none yet
+     - none yet
+     - none yet
+     - none yet
+   * - Total
+     - 78.99
+     - 72.08
+     - 2.663
+     - 2.466
+
+The array's current straight to VSS flows from the high storage nodes through the access devices into the floating write bitlines and through the read stacks' gates. Holding the write bitlines at VDD removes the first part.
+
+11.5 Targets
+------------
+
+The clamp alone cannot bring the sleep current to 60 nA at ff 1.32 V 70 C or to 1.6 nA at tt 1.2 V 27 C. With the holders the plan's emulation gave 74.2 nA at ff with the old clamp. The new clamp takes 6.9 nA off the array's current at ff in the block run (38.92 to 32.05 nA) and the same in the sleep bench (78.99 to 72.08 nA), which gives an estimate of about 67 nA with both. Another 7 nA would need VVSS above 600 mV at ff, since the off pull-ups' 22 nA stays, and the clamp would then leave the cells at sf too little supply. At tt the footer carries only 0.52 nA of 2.47 nA, while the VDD-side control draws 1.15 nA. The levers that remain are outside the footer: the off pull-ups (22.5 nA at ff, a longer pull-up in the bitcell), the VDD-side control (18.3 nA at ff), and the header (8.9 nA). The off pull-downs carry only 8.6 nA at 350 mV, so a narrower pull-down would save at most about 4 nA at ff. The bitcell was not changed, since it is drawn.
+
+11.6 Failures met
+-----------------
+
+11.6.1 Retention solve in gmin stepping at sf
+   With the clamp string and a VVSS nodeset of 0.35 V, the hold bench's first point fell to gmin stepping in most samples at sf 1.08 V 70 C (144 Newton iterations on average over 20 samples, against 38 with the old diode). A nodeset of 0.42 V brought it to 34 iterations at sf, 30 at ff and 33 at fs (five samples each, scratch copy of the deck).
+
+11.6.2 False retention point at ss 0 C
+   With the 0.42 V nodeset alone, the first point at ss 1.08 V 0 C went through gmin stepping into source stepping in two of five samples, which ended at VVSS 136 mV with every cell passing its check (1814 iterations), against 343 to 352 mV in the others. Linear nodesets on the string's inner nodes did the same. Nodesets at a quarter of the linear level, since the drop sits across the string's top devices, gave 336 to 352 mV in 21 to 22 iterations in all five. The hold bench carries them.
+
+11.6.3 Terminal currents of a PMOS
+   The kit's PSP model reports a PMOS's terminal currents (``ide``, ``ise``, ``ige``, ``ibe``) with the opposite sign to the current entering the terminal (an off PMOS at ff gave ``ise`` = -2.54 nA where its source drew +2.54 nA). The split turns each PMOS probe's sign.
+
+11.6.4 Split deck lost its storage nodes
+   The first split deck saved only its probes, so the pattern check found no storage node and counted 256 errors. Under ``--schematic`` the pattern switches, named for the extraction (``xdut.xarr.xr0c0_q``), also missed the schematic core's nodes. The deck now includes the save file, and under ``--schematic`` writes its own force, check and save files with the dotted names.
+
+11.6.5 Holders emulated with sources
+   Holding every write bitline at VDD with a source in a scratch copy of the split deck drew 684 nA at ff through the write precharge PMOS, whose drain junction powered VDDP, as the plan warns. The figures with holders are therefore estimates from the block run, not from the macro.

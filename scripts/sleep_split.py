@@ -126,6 +126,7 @@ save v(vdd) v(xdut.vvss) i(vvdd)
 .include {save}
 {saves}
 dc vpattern 1 0 -0.5
+rusage all > rusage_split.txt
 let vdd_rail = v(vdd)
 let vvss_rail = v(xdut.vvss)
 .include {check}
