@@ -1325,7 +1325,7 @@ The figures below are schematic, from ``signoff sim signoff/davret.toml BENCH --
 
 The mismatch sigma of VVSS fell to 0.45 of the old clamp's at sf and to 0.63 at fs, where the off pull-downs of the array, not the clamp, set more of the spread. The lowest SNM, 228.3 mV at sf, leaves 148 mV above the hold row's 80 mV.
 
-The sleep bench still has the write bitlines floating, as the holders are not in this design yet. It gives 72.08 nA at ff 1.32 V 70 C with VVSS at 344.1 mV (78.99 nA and 226.7 mV with the old clamp) and 2.466 nA at tt 1.2 V 27 C with VVSS at 305.3 mV (2.663 nA and 216.4 mV). At ss 1.08 V 0 C it gives VVSS at 126.7 mV and 0.798 nA, with ``vvss_settle_mv`` at 0.23 mV. There the floating write bitlines sit near 0 V, so the 128 low-side access devices drain VVSS into them and hold it below the clamp's level, as the plan describes for the first design. The model bench gives ``bank_fail_nines`` of 489.1 at ff 1.32 V 70 C (VVSS mean 366.4 mV and sigma 8.61 mV over its ten seeds) and 116.7 at sf 1.08 V 70 C (430.6 mV, 9.53 mV), against the row's 9. The drv bench has no footer and was not rerun. MSW is unchanged, so the wake bench was not rerun.
+The sleep bench still has the write bitlines floating, as the holders are not in this design yet. It gives 72.08 nA at ff 1.32 V 70 C with VVSS at 344.1 mV (78.99 nA and 226.7 mV with the old clamp) and 2.466 nA at tt 1.2 V 27 C with VVSS at 305.3 mV (2.663 nA and 216.4 mV). At ss 1.08 V 0 C it gives VVSS at 126.7 mV and 0.798 nA, with ``vvss_settle_mv`` at 0.23 mV. There the floating write bitlines sit near 0 V, so the 128 low-side access devices drain VVSS into them and hold it below the clamp's level, as the plan describes for the first design. The model bench gives ``bank_fail_nines`` of 489.1 at ff 1.32 V 70 C (VVSS mean 366.4 mV and sigma 8.61 mV over its ten seeds) and 116.7 at sf 1.08 V 70 C (430.6 mV, 9.53 mV), against the row's 9. The drv bench has no footer and was not rerun. MSW is unchanged. The wake bench, which starts from its own DC retention point, read every word with no error and gave ``t_wake_ns`` of 18.39 ns at ss 1.08 V 0 C (VVSS 333.0 mV at the start) and 18.34 ns at sf 1.08 V 70 C (415.3 mV). Its VVSS at ss differs from the sleep bench's 126.7 mV, another case of the retention point that the floating write bitlines leave open.
 
 The hold bench's time per run did not rise. ``python3 scripts/run_times.py`` over the 20-sample runs of each clamp, run two at a time on the same shared machine, gives 1.6 CPU-minutes per 20 runs and a median of 4.8 s at fs and 4.7 s at sf for both, with 12653 against 13329 Newton iterations at fs and 10776 against 11941 at sf. The retention solve takes 20 to 26 iterations at every corner, where the old clamp fell back to gmin stepping in some samples at sf (up to 270 iterations).
 
