@@ -183,6 +183,8 @@ The access time is timed on the falling Q of a read 0 that follows a read 1 in t
 
    RWL15, LAT, RBL and Q of the read bench: read 1 at the CLK rise at 2 ns, write 0 at 12 ns and read 0 at 22 ns (dotted lines). Extracted core, ss 1.08 V 0 C, no mismatch, datasheet run 1 (``signoff sim`` on commit 0efc9eb, 2026-12-25, section 11.3). The run starts from the stored data and settles before the first CLK rise.
 
+The macro has no lowest clock frequency. CLK may stay high for any time, because the keeper holds a read 1 on RBL at DC with the 15 other stacks of the column conducting (section 8.5), and it may stop low in ACTIVE or in RETAIN.
+
 4.2 Sleep entry and wake
 ------------------------
 
@@ -205,6 +207,8 @@ When SLEEP is sampled low again, the edge at which READY rises depends on the st
      - the second falling edge, through WAKE
 
 The wake time from RETAIN is therefore set by two falling edges of the 100 MHz clock. Its limit and its values are given in sections 6.2 and 6.3.
+
+Q is not restored by a wake. The output latches sit on VDDP, which collapses in RETAIN, and from the end of isolation until the first read Q shows whatever each latch holds. After a short sleep that can still be the last word read, but after a settled RETAIN it is the state that each latch took as VDDP came back. A host must therefore not use Q after a wake until the access time of the first read.
 
 5. Power modes
 ==============
@@ -838,7 +842,48 @@ The model takes VVSS at each corner's DC retention point from the hold bench's r
 
 The project limits the bank's fail probability with the VVSS spread to 1e-9 at every corner (own row ``retention_bank_fail``, printed as -log10 and at least 9). At that limit a 64 kbit memory built of 128 such banks loses at most 1.3e-7 of its parts to retention at the same point. The cell supply at the nominal retention point is the corner's VDD less the hold bench's VVSS, and the SNM mean and sigma there are those of the sweep point at that supply.
 
-8.5 Limits of the model
+8.5 Keeper hold point
+---------------------
+
+At 100 MHz a read 1 is sensed while RBL still lies within about 1 mV of VDDP, so the margin of section 8.1 does not depend on the keeper. The keeper sets the read-1 level once the high phase is long. The keeper bench holds the read column of the extracted core with RWL15 and CLK high, the selected cell storing 1 and the 15 other cells of column 7 conducting, and prints RBL less the sense trip at DC. The model solves I_keep(V) = I_leak(V) on its block currents for the same point. The figures are given in the table below, extracted core and model, no mismatch (``signoff sim signoff/davret.toml keeper --corner NAME`` on commit 7aaa002, and ``signoff sim signoff/davret.toml model --corner ff_1p32V_70C`` on commit 544fc6b for the model, which was run at ff only).
+
+.. list-table:: RBL7 held by the keeper at DC
+   :header-rows: 1
+
+   * - Corner
+     - Hold level
+     - Sense trip
+     - Hold margin, extracted core
+     - Hold margin, model
+   * - tt 1.2 V 27 C
+     - 1199.99 mV
+     - 706.5 mV
+     - 493.5 mV
+     - 
+   * - ss 1.08 V 0 C
+     - 1080.00 mV
+     - 605.9 mV
+     - 474.1 mV
+     - 
+   * - ff 1.32 V 70 C
+     - 1319.68 mV
+     - 822.5 mV
+     - 497.1 mV
+     - 497.1 mV
+   * - sf 1.08 V 70 C
+     - 1079.99 mV
+     - 679.6 mV
+     - 400.4 mV
+     - 
+   * - fs 1.08 V 70 C
+     - 1079.85 mV
+     - 602.1 mV
+     - 477.8 mV
+     - 
+
+The keeper holds RBL within 0.32 mV of VDDP at every corner, so a read 1 holds for any length of the high phase and the macro has no lowest clock frequency. The own row ``keeper_hold`` asks for at least 200 mV at ff 1.32 V 70 C, where the stacks leak most, and the own row ``model_keeper`` holds the model's hold margin within 15% of the transistors' there. Mismatch was not run on this bench.
+
+8.6 Limits of the model
 -----------------------
 
 - The probabilities far below 1e-9 extrapolate a Gaussian fit of 100 cells, or of 10 VVSS samples, many sigma beyond what those samples show. They say that neither retention nor access fails near the operating point, and the sweep of section 7.4 shows where retention does fail.
@@ -941,11 +986,14 @@ Sign-off plants each fault below in a copy of the project and requires the named
    * - ``keeper_swapped``
      - the read sense's keeper is netlisted with its width and length swapped, so it fights the selected stack in a read 0
      - row ``model_rbl_margin``
+   * - ``keeper_removed``
+     - the read sense's keeper is left out of the drawn core and of the ``rsense`` schematic alike, so LVS still matches
+     - own row ``keeper_hold``
    * - ``vvss_strap_gap``
      - the lower VVSS strap of every bitcell is cut at the column boundaries
      - LVS of ``array_core``
 
-The keeper fault moves the model's read-0 level from 0 to 1145 mV at ff 1.32 V 70 C and its margin to -323 mV, 165% from the extracted core, which keeps its drawn keeper and still reads correctly (``signoff sim`` of the model bench on a patched copy of commit 7fe4c78). The row fails because the model no longer agrees with the transistors.
+The keeper fault moves the model's read-0 level from 0 to 1145 mV at ff 1.32 V 70 C and its margin to -323 mV, 165% from the extracted core, which keeps its drawn keeper and still reads correctly (``signoff sim`` of the model bench on a patched copy of commit 7fe4c78). The row fails because the model no longer agrees with the transistors. The fault ``keeper_removed`` takes the keeper hold level at ff 1.32 V 70 C from 1319.7 to 277.6 mV, a hold margin of -544.9 mV against the row's 200 mV (``signoff sim`` of the keeper bench on a patched copy of commit 7aaa002). The model reads the same patched schematic and follows it within 0.45%, so ``model_keeper`` does not catch this fault, and the RBL margin at 100 MHz rises to 515.3 mV without the keeper.
 
 11.2 Runs outside sign-off
 --------------------------
@@ -987,5 +1035,5 @@ Every run printed all of its figures, with no retention, settle, read, bit, inpu
 - The hold SNM is judged at the VVSS of the array and footer alone, which lies below that of the whole macro at every corner but ss 1.08 V 0 C, by 36 mV at fs 1.08 V 70 C (section 7.2).
 - The whole-macro bench runs at reltol 1e-3 and judges logic levels only.
 - The read noise is an estimate from ``.noise`` on RBL, integrated over the read phase, because ngspice's devices make no noise in transient.
-- The model's probabilities far below 1e-9 are Gaussian extrapolations (section 8.5).
+- The model's probabilities far below 1e-9 are Gaussian extrapolations (section 8.6).
 - The macro has no Liberty view and no column multiplexer.
