@@ -80,7 +80,8 @@ layout-rules:
 # ------------------------------------------------------------------------------
 
 stimulus: bench/macro_stimulus.spice bench/macro_long_stimulus.spice bench/wake_stimulus.spice \
-bench/inputs_stimulus.spice bench/plain_stimulus.spice bench/pattern_force.spice bench/hold_array.spice
+bench/inputs_stimulus.spice bench/plain_stimulus.spice bench/pattern_force.spice bench/hold_array.spice \
+bench/latch_force.spice
 
 bench/macro_stimulus.spice bench/macro_expect.txt bench/macro_long_stimulus.spice bench/macro_long_expect.txt \
 bench/wake_stimulus.spice bench/wake_expect.txt bench/inputs_stimulus.spice bench/inputs_expect.txt \
@@ -91,6 +92,9 @@ scripts/gen_macro_stimulus.py scripts/gen_pattern.py
 bench/pattern_force.spice bench/pattern_check.spice bench/pattern_save.spice \
 bench/hold_array.spice bench/hold_force.spice bench/hold_check.spice bench/hold_save.spice: scripts/gen_pattern.py
 	$(PYTHON) scripts/gen_pattern.py bench
+
+bench/latch_force.spice: scripts/gen_latch_force.py
+	$(PYTHON) scripts/gen_latch_force.py bench
 
 # ------------------------------------------------------------------------------
 # Sequencer

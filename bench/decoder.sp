@@ -24,6 +24,7 @@ vwe   we_s  0 pwl(0 {vdd} 27.5n {vdd} 27.6n 0 47.5n 0 47.6n {vdd} 67.5n {vdd} 67
 vre   re_s  0 pwl(0 0 27.5n 0 27.6n {vdd} 47.5n {vdd} 47.6n 0 77.5n 0 77.6n {vdd})
 vacc  acc_s  0 pwl(0 {vdd} 55.25n {vdd} 55.35n 0 65.25n 0 65.35n {vdd})
 vpre  pre_s 0 {vdd}
+vfoot foot_s 0 {vdd}
 vhold hold_s 0 pwl(0 0 55.25n 0 55.35n {vdd} 65.25n {vdd} 65.35n 0)
 
 *------------------------------------------------------------------------------
@@ -39,6 +40,7 @@ xbre   re     re_s   vdd 0 sg13g2_buf_2
 xbacc  acc_en acc_s  vdd 0 sg13g2_buf_2
 xbpre  pre_en pre_s  vdd 0 sg13g2_buf_2
 xbhold hold   hold_s vdd 0 sg13g2_buf_2
+xbfoot foot_on foot_s vdd 0 sg13g2_buf_2
 
 *------------------------------------------------------------------------------
 * Decoder
@@ -50,13 +52,18 @@ xdec a0 a1 a2 a3 clk we re acc_en pre_en hold
 + rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wclk lat pre_n inlat inlat_n vddp 0 decoder
 
+* write precharge gate on VDD, as in the periphery, with FOOT_ON high
+xwpre pre_n foot_on wpre_n vdd 0 wpre
+
 *------------------------------------------------------------------------------
 * Array and column loads
 *------------------------------------------------------------------------------
 * WWL: 16 access gates of 0.2 um (5 fF) and 8 cells of wire (5 fF), plus margin.
 * RWL: 8 read gates of 0.3 um (4 fF) and the same wire.
-* Columns: 8 write-driver gates on WCLK, 8 latches on LAT, 24 precharge PMOS
-* gates of about 1 um on PRE_N.
+* Columns: 8 write-driver gates on WCLK, 8 latches on LAT, 8 read precharge
+* PMOS gates of 1 um on PRE_N (with the write precharge gate's input in xwpre),
+* and 16 write precharge PMOS gates of 0.6 um with 8 column pitches of wire
+* on WPRE_N, at about 1.7 fF per um of gate.
 cwwl0  wwl0  0 12f
 cwwl1  wwl1  0 12f
 cwwl2  wwl2  0 12f
@@ -91,13 +98,14 @@ crwl14 rwl14 0 9f
 crwl15 rwl15 0 9f
 cwclk  wclk  0 12f
 clat   lat   0 10f
-cpre   pre_n 0 36f
+cpre   pre_n 0 14f
+cwpre  wpre_n 0 21f
 * 8 data latches on INLAT and INLAT_N, with their column wire
 cinl   inlat   0 10f
 cinln  inlat_n 0 13f
 
 .control
-save v(vdd) v(clk) v(lat) v(pre_n)
+save v(vdd) v(clk) v(lat) v(pre_n) v(wpre_n) v(wclk)
 + v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7)
 + v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 + v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7)
@@ -123,6 +131,10 @@ let t_rwl  = unset
 let t_fall = 1e30
 let t_rise = 1e30
 let t_lat  = 1e30
+let t_wfall = 1e30
+let t_wrise = 1e30
+let t_wclk_end = 1e30
+let t_wclk_start = 1e30
 let missing = 0
 let k = 0
 while k < ncycle
@@ -142,11 +154,17 @@ while k < ncycle
       meas tran tup trig v(clk) val=$&vhalf rise=1 td=$&tstart targ v($line$&row) val=$&vhalf rise=1 td=$&tstart > /dev/null
       meas tran gapdown trig v($line$&row) val=$&vlow fall=1 td=$&tfall targ v(pre_n) val=$&vhigh fall=1 td=$&tfall > /dev/null
       meas tran gapup trig v(pre_n) val=$&vhigh rise=1 td=$&tstart targ v($line$&row) val=$&vlow rise=1 td=$&tstart > /dev/null
-      if tup = unset | gapdown = unset | gapup = unset
+      let wgapdown = unset
+      let wgapup = unset
+      meas tran wgapdown trig v($line$&row) val=$&vlow fall=1 td=$&tfall targ v(wpre_n) val=$&vhigh fall=1 td=$&tfall > /dev/null
+      meas tran wgapup trig v(wpre_n) val=$&vhigh rise=1 td=$&tstart targ v($line$&row) val=$&vlow rise=1 td=$&tstart > /dev/null
+      if tup = unset | gapdown = unset | gapup = unset | wgapdown = unset | wgapup = unset
         let missing = missing + 1
       end
       let t_fall = min(t_fall, gapdown)
       let t_rise = min(t_rise, gapup)
+      let t_wfall = min(t_wfall, wgapdown)
+      let t_wrise = min(t_wrise, wgapup)
       if isread
         let t_rwl = max(t_rwl, tup)
         let latgap = unset
@@ -157,6 +175,16 @@ while k < ncycle
         let t_lat = min(t_lat, latgap)
       else
         let t_wwl = max(t_wwl, tup)
+* the write stacks' gate WCLK against the write precharge
+        let wclkup = unset
+        let wclkdown = unset
+        meas tran wclkup trig v(wpre_n) val=$&vhigh rise=1 td=$&tstart targ v(wclk) val=$&vlow rise=1 td=$&tstart > /dev/null
+        meas tran wclkdown trig v(wclk) val=$&vlow fall=1 td=$&tfall targ v(wpre_n) val=$&vhigh fall=1 td=$&tfall > /dev/null
+        if wclkup = unset | wclkdown = unset
+          let missing = missing + 1
+        end
+        let t_wclk_end = min(t_wclk_end, wclkup)
+        let t_wclk_start = min(t_wclk_start, wclkdown)
       end
     end
     let isread = 1
@@ -214,11 +242,19 @@ else
   let t_nonoverlap_fall_ns = t_fall*1e9
   let t_nonoverlap_rise_ns = t_rise*1e9
   let t_lat_before_rwl_ns = t_lat*1e9
+  let t_wpre_nonoverlap_fall_ns = t_wfall*1e9
+  let t_wpre_nonoverlap_rise_ns = t_wrise*1e9
+  let t_wpre_end_before_wclk_ns = t_wclk_end*1e9
+  let t_wclk_fall_before_wpre_ns = t_wclk_start*1e9
   echo "t_rwl_ns = $&t_rwl_ns"
   echo "t_wwl_ns = $&t_wwl_ns"
   echo "t_nonoverlap_fall_ns = $&t_nonoverlap_fall_ns"
   echo "t_nonoverlap_rise_ns = $&t_nonoverlap_rise_ns"
   echo "t_lat_before_rwl_ns = $&t_lat_before_rwl_ns"
+  echo "t_wpre_nonoverlap_fall_ns = $&t_wpre_nonoverlap_fall_ns"
+  echo "t_wpre_nonoverlap_rise_ns = $&t_wpre_nonoverlap_rise_ns"
+  echo "t_wpre_end_before_wclk_ns = $&t_wpre_end_before_wclk_ns"
+  echo "t_wclk_fall_before_wpre_ns = $&t_wclk_fall_before_wpre_ns"
   echo "wrong_wordlines = $&wrong"
 end
 .endc

@@ -43,20 +43,21 @@ xphase CLK WE RE ACC_EN PRE_EN WCLK RCLK LAT PRE_N VDDP 0 phase
 xrow   PA PB WCLK RCLK WL_HOLD WWL15 RWL15 VDDP 0 rowdriver
 
 * Gate load of the parts left out, about 1.7 fF per um of gate: seven more
-* write columns on PRE_N and WCLK, seven more output latches on LAT, fifteen
+* write columns on WPRE_N and WCLK, seven more output latches on LAT, fifteen
 * more row drivers on WCLK and RCLK. The read sense of every column is in the
 * core.
-cglat  LAT   0 11f
-cgpre  PRE_N 0 14f
-cgwclk WCLK  0 62f
-cgrclk RCLK  0 38f
+cglat  LAT    0 11f
+cgwpre WPRE_N 0 14f
+cgwclk WCLK   0 62f
+cgrclk RCLK   0 38f
 
 * estimated wire load from the decoder to the columns: 0.6 fF a column pitch,
 * 0.4 fF a row pitch
-cwlat  LAT   0 4.8f
-cwpre  PRE_N 0 4.8f
-cwwclk WCLK  0 11.2f
-cwrclk RCLK  0 6.4f
+cwlat  LAT    0 4.8f
+cwpre  PRE_N  0 4.8f
+cwwpre WPRE_N 0 4.8f
+cwwclk WCLK   0 11.2f
+cwrclk RCLK   0 6.4f
 
 * the other fifteen rows held low by kit buffers
 xbw0  WWL0  lo_in VDD 0 sg13g2_buf_2
@@ -109,7 +110,10 @@ xarr
 * Critical column's write and output
 *==============================================================================
 
-xwcol D WCLK PRE_N WBL WBLB VDDP 0 wcol
+* the write precharge gate on VDD, with FOOT_ON high as in every state but
+* RETAIN, and the critical column's write
+xwpre PRE_N VDD WPRE_N VDD 0 wpre
+xwcol D WCLK WPRE_N WBL WBLB VDDP VDD 0 wcol
 xrout SO LAT ISO_N Q VDDP VDD 0 rout
 
 xqload qload Q VDD 0 sg13g2_buf_2

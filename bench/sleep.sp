@@ -5,6 +5,7 @@
 
 .include ../spice/davret.spice
 .include pattern_force.spice
+.include latch_force.spice
 
 *==============================================================================
 * Supplies
@@ -46,6 +47,14 @@ vd7_src  d7_src  0 0
 * pattern switches, closed for the first point of each analysis
 vpattern pattern_on 0 dc 1 pwl(0 1 1n 1 1.1n 0)
 
+* Switches of the VDDP-domain storage (latches, keeper loops): set a closes
+* with the pattern's switches while latch_a_sel is 1 and latch_b_sel is 0,
+* set b while latch_b_sel is 1. Both selectors are 0 in the transient.
+vlatch_a_sel latch_a_sel 0 0
+vlatch_b_sel latch_b_sel 0 0
+blatch_a latch_a_on 0 v=v(pattern_on)*v(latch_a_sel)*(1-v(latch_b_sel))
+blatch_b latch_b_on 0 v=v(pattern_on)*v(latch_b_sel)
+
 vacc_en_src  acc_en_src  0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 viso_n_src   iso_n_src   0 dc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 vpre_en_src  pre_en_src  0 dc 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
@@ -64,22 +73,54 @@ xseq acc_en_src pre_en_src iso_n_src foot_on_src ready_src
 
 .control
 * DC retention point: the sweep opens the pattern switches, and each point
-* starts from the last, so the final point holds the pattern unforced.
+* starts from the last, so the final point holds the pattern unforced. The
+* VDDP-domain storage is forced to set a with the pattern.
+alter vlatch_a_sel dc = 1
 dc vpattern 1 0 -0.5
 rusage all > rusage_retention.txt
 let vdd_rail = v(vdd)
 let vvss_rail = v(xdut.vvss)
 .include pattern_check.spice
-let retention_errors = pattern_errors
+let errors_a = pattern_errors
 let i_sleep = -i(vvdd)[last]*1e9
 let vvss_op = v(xdut.vvss)[last]*1000
 let vddp_op = v(xdut.vddp)[last]*1000
 set vvss_reference = $&vvss_op
+set vddp_reference = $&vddp_op
+set i_sleep_reference = $&i_sleep
+set errors_reference = $&errors_a
+
+* The same point from the opposite set b. A new analysis forced to set b from
+* scratch found no operating point at ss 1.08 V 0 C, so the outer sweep of
+* latch_b_sel repeats the point from set a and then, starting from it, forces
+* set b and opens the switches again. Its last point is the point from set b.
+dc vpattern 1 0 -0.5 vlatch_b_sel 0 1 1
+rusage all > rusage_retention_b.txt
+let vdd_rail = v(vdd)
+let vvss_rail = v(xdut.vvss)
+.include pattern_check.spice
+let retention_errors = $errors_reference + pattern_errors
+* a sweep cut short would check a point that is not set b's
+if length(v(xdut.vvss)) <> 6
+  let retention_errors = retention_errors + 1
+end
+* the gaps are taken within this analysis, whose third point is that of set a
+let vvss_alt = v(xdut.vvss)[last]*1000
+let vddp_alt = v(xdut.vddp)[last]*1000
+let point_a = length(v(xdut.vvss))/2 - 1
+let vvss_gap = abs(v(xdut.vvss)[last] - v(xdut.vvss)[point_a])*1000
+let vddp_gap = abs(v(xdut.vddp)[last] - v(xdut.vddp)[point_a])*1000
+let spread = max(vvss_gap, vddp_gap)
+alter vlatch_a_sel dc = 0
+alter vlatch_b_sel dc = 0
 echo "retention_errors = $&retention_errors"
 if retention_errors = 0
-  echo "i_sleep_na = $&i_sleep"
-  echo "vvss_mv = $&vvss_op"
-  echo "vddp_mv = $&vddp_op"
+  echo "i_sleep_na = $i_sleep_reference"
+  echo "vvss_mv = $vvss_reference"
+  echo "vddp_mv = $vddp_reference"
+  echo "vvss_alt_mv = $&vvss_alt"
+  echo "vddp_alt_mv = $&vddp_alt"
+  echo "retention_spread_mv = $&spread"
 end
 
 * Start-up of the clamp: from ACTIVE into RETAIN for 10 ms. The run starts

@@ -6,10 +6,11 @@ S {}
 E {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=D}
 C {ipin.sym} -400 -380 0 0 {name=p2 lab=WCLK}
-C {ipin.sym} -400 -360 0 0 {name=p3 lab=PRE_N}
+C {ipin.sym} -400 -360 0 0 {name=p3 lab=WPRE_N}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=WBL}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=WBLB}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=VDDP}
+C {iopin.sym} -400 -290 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIDP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
@@ -36,17 +37,17 @@ C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
 T {true data} 1240 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MPL w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l17 lab=VDDP}
-C {lab_pin.sym} -20 300 0 0 {name=l18 lab=PRE_N}
+C {lab_pin.sym} 20 270 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} -20 300 0 0 {name=l18 lab=WPRE_N}
 C {lab_pin.sym} 20 330 0 1 {name=l19 lab=WBL}
-C {lab_pin.sym} 20 300 0 1 {name=l20 lab=VDDP}
-T {WBL precharge: 16 access drains and wire in the low phase} 40 230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 300 0 1 {name=l20 lab=VDD}
+T {WBL precharge: 16 access drains and wire in the low phase; on VDD, source and NWell, and held on in retention, so it holds WBL at VDD and never feeds VDDP} 40 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MPR w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 270 0 1 {name=l21 lab=VDDP}
-C {lab_pin.sym} 380 300 0 0 {name=l22 lab=PRE_N}
+C {lab_pin.sym} 420 270 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 380 300 0 0 {name=l22 lab=WPRE_N}
 C {lab_pin.sym} 420 330 0 1 {name=l23 lab=WBLB}
-C {lab_pin.sym} 420 300 0 1 {name=l24 lab=VDDP}
-T {WBLB precharge} 440 230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 300 0 1 {name=l24 lab=VDD}
+T {WBLB precharge, on VDD as MPL} 440 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MWL w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l25 lab=WBL}
 C {lab_pin.sym} 780 300 0 0 {name=l26 lab=WCLK}

@@ -12,10 +12,10 @@
 .subckt davret_core CLK A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 WE RE Q0 Q1 Q2
 + Q3 Q4 Q5 Q6 Q7 ACC_EN_I PRE_EN_I ISO_N_I FOOT_ON_I READY_I READY VDD VSS
 
-* control buffers and VDDP header, on VDD
+* control buffers, and the VDDP header with its clamp to VSS in retention, on VDD
 xctl ACC_EN_I PRE_EN_I ISO_N_I FOOT_ON_I READY_I ACC_EN WL_HOLD PRE_EN ISO_N
 + FOOT_ON HDR_N READY VDD VSS ctlbuf
-xhdr HDR_N VDDP VDD header
+xhdr HDR_N VDDP VDD VSS header
 
 * decoder and phase, on VDDP
 xdec A0 A1 A2 A3 CLK WE RE ACC_EN PRE_EN WL_HOLD WWL0 WWL1 WWL2 WWL3 WWL4
@@ -32,11 +32,11 @@ xarr WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12
 + array_core
 xfoot FOOT_ON VVSS VSS footer
 
-* write columns and output latches
+* write columns with their precharge gate on VDD, and output latches
 xper D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 WBL0 WBL1 WBL2 WBL3
 + WBL4 WBL5 WBL6 WBL7 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 SO0
 + SO1 SO2 SO3 SO4 SO5 SO6 SO7 WCLK PRE_N LAT ISO_N VDDP VDD VSS INLAT
-+ INLAT_N periphery
++ INLAT_N FOOT_ON periphery
 
 * VDDP rail along decoder and columns (estimated wire load)
 cvddp VDDP VSS 60f

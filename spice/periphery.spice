@@ -4,7 +4,7 @@
 .subckt periphery D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 WBL0 WBL1
 + WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6
 + WBLB7 SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7 WCLK PRE_N LAT ISO_N VDDP VDD VSS
-+ INLAT INLAT_N
++ INLAT INLAT_N FOOT_ON
 
 * data latches, open while CLK, WCLK and RCLK are all low
 xld0 D0 INLAT INLAT_N d0_q VDDP VSS inlatch
@@ -16,15 +16,20 @@ xld5 D5 INLAT INLAT_N d5_q VDDP VSS inlatch
 xld6 D6 INLAT INLAT_N d6_q VDDP VSS inlatch
 xld7 D7 INLAT INLAT_N d7_q VDDP VSS inlatch
 
-* write columns
-xw0 d0_q WCLK PRE_N WBL0 WBLB0 VDDP VSS wcol
-xw1 d1_q WCLK PRE_N WBL1 WBLB1 VDDP VSS wcol
-xw2 d2_q WCLK PRE_N WBL2 WBLB2 VDDP VSS wcol
-xw3 d3_q WCLK PRE_N WBL3 WBLB3 VDDP VSS wcol
-xw4 d4_q WCLK PRE_N WBL4 WBLB4 VDDP VSS wcol
-xw5 d5_q WCLK PRE_N WBL5 WBLB5 VDDP VSS wcol
-xw6 d6_q WCLK PRE_N WBL6 WBLB6 VDDP VSS wcol
-xw7 d7_q WCLK PRE_N WBL7 WBLB7 VDDP VSS wcol
+* write precharge gate on VDD, one for the eight columns: WPRE_N follows PRE_N
+* while FOOT_ON is high and holds the precharge on in retention, so that WBL
+* and WBLB sit at VDD while VDDP is collapsed
+xwpre PRE_N FOOT_ON WPRE_N VDD VSS wpre
+
+* write columns, precharge on VDD
+xw0 d0_q WCLK WPRE_N WBL0 WBLB0 VDDP VDD VSS wcol
+xw1 d1_q WCLK WPRE_N WBL1 WBLB1 VDDP VDD VSS wcol
+xw2 d2_q WCLK WPRE_N WBL2 WBLB2 VDDP VDD VSS wcol
+xw3 d3_q WCLK WPRE_N WBL3 WBLB3 VDDP VDD VSS wcol
+xw4 d4_q WCLK WPRE_N WBL4 WBLB4 VDDP VDD VSS wcol
+xw5 d5_q WCLK WPRE_N WBL5 WBLB5 VDDP VDD VSS wcol
+xw6 d6_q WCLK WPRE_N WBL6 WBLB6 VDDP VDD VSS wcol
+xw7 d7_q WCLK WPRE_N WBL7 WBLB7 VDDP VDD VSS wcol
 
 * output latches and drivers
 xr0 SO0 LAT ISO_N Q0 VDDP VDD VSS rout
@@ -39,6 +44,7 @@ xr7 SO7 LAT ISO_N Q7 VDDP VDD VSS rout
 * estimated wire load: control lines across eight column pitches, 0.6 fF each
 cwclk  WCLK   VSS 4.8f
 cpren  PRE_N  VSS 4.8f
+cwpren WPRE_N VSS 4.8f
 clat   LAT    VSS 4.8f
 cison  ISO_N  VSS 4.8f
 cinl   INLAT   VSS 4.8f

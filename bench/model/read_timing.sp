@@ -48,7 +48,8 @@ xc7 WWL RWL VDDP VDDP VDDP VDD 0 0 bitcell
 cwrwl RWL   0 {c_rwl_wire}
 cwwwl WWL   0 {c_wwl_wire}
 
-* eight read senses and one write column on PRE_N, and its drawn wire
+* eight read senses and the write precharge gate on PRE_N, one write column
+* on WPRE_N, and the drawn wire of PRE_N
 xs0 sb0 PRE_N so0 VDDP 0 rsense
 xs1 sb1 PRE_N so1 VDDP 0 rsense
 xs2 sb2 PRE_N so2 VDDP 0 rsense
@@ -57,7 +58,8 @@ xs4 sb4 PRE_N so4 VDDP 0 rsense
 xs5 sb5 PRE_N so5 VDDP 0 rsense
 xs6 sb6 PRE_N so6 VDDP 0 rsense
 xs7 sb7 PRE_N so7 VDDP 0 rsense
-xwcol lo_in WCLK PRE_N wbl wblb VDDP 0 wcol
+xwpre PRE_N VDD WPRE_N VDD 0 wpre
+xwcol lo_in WCLK WPRE_N wbl wblb VDDP VDD 0 wcol
 cwpre_core PRE_N 0 {c_pre_wire}
 
 * one output latch on LAT
@@ -65,17 +67,18 @@ xrout so7 LAT ISO_N Q VDDP VDD 0 rout
 xqload qload Q VDD 0 sg13g2_buf_2
 cwq    Q     0 10f
 
-* the rest, as in the read bench: seven more write columns on PRE_N and WCLK,
+* the rest, as in the read bench: seven more write columns on WPRE_N and WCLK,
 * seven more output latches on LAT, fifteen more row drivers on WCLK and RCLK,
 * and the wires from the decoder to the columns
-cglat  LAT   0 11f
-cgpre  PRE_N 0 14f
-cgwclk WCLK  0 62f
-cgrclk RCLK  0 38f
-cwlat  LAT   0 4.8f
-cwpre  PRE_N 0 4.8f
-cwwclk WCLK  0 11.2f
-cwrclk RCLK  0 6.4f
+cglat  LAT    0 11f
+cgwpre WPRE_N 0 14f
+cgwclk WCLK   0 62f
+cgrclk RCLK   0 38f
+cwlat  LAT    0 4.8f
+cwpre  PRE_N  0 4.8f
+cwwpre WPRE_N 0 4.8f
+cwwclk WCLK   0 11.2f
+cwrclk RCLK   0 6.4f
 
 .control
 save v(CLK) v(PRE_N) v(RWL) v(LAT) v(VDD)
