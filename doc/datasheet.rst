@@ -55,8 +55,9 @@ The blocks of the macro and their main nets are shown below.
         | WBL, WBLB       | SO
      +--v-----------+  +--v-------------------------------------+
      | wcol x 8     |  | rout x 8: latch (VDDP), isolation and  |
-     | (VDDP)       |  | Q driver (VDD)                         |--> Q[7:0]
-     +--^-----------+  +-----------------------------------------+
+     | (VDDP, pre-  |  | Q driver (VDD)                         |--> Q[7:0]
+     | charge VDD)  |  +-----------------------------------------+
+     +--^-----------+
         D[7:0] through inlatch x 8
 
 The blocks are listed in the table below with their supply and the form in which they are simulated.
@@ -80,9 +81,9 @@ The blocks are listed in the table below with their supply and the form in which
      - 128 bitcells and one read sense (``rsense``) for each column: RBL precharge, weak PMOS keeper and skewed inverter
      - VDD and VVSS (cells), VDDP (sense)
      - extracted core
-   * - ``wcol`` (8)
-     - write bitline precharge and write drivers
-     - VDDP
+   * - ``wcol`` (8), ``wpre``
+     - write bitline precharge, held on in RETAIN by its gate ``wpre`` so that WBL and WBLB stay at VDD, and write drivers
+     - VDDP (drivers), VDD (precharge and ``wpre``)
      - schematic
    * - ``rout`` (8)
      - output latch, isolation and Q driver
@@ -93,7 +94,7 @@ The blocks are listed in the table below with their supply and the form in which
      - gate from VDD
      - schematic
    * - ``ctlbuf``, ``header``, ``decap``
-     - buffers of the sequencer's outputs, the VDDP header PMOS, about 1.6 pF of MOS capacitance on VDDP
+     - buffers of the sequencer's outputs, the VDDP header PMOS with a clamp that holds VDDP at VSS in RETAIN, about 1.6 pF of MOS capacitance on VDDP
      - VDD (decap on VDDP)
      - schematic
    * - sequencer
@@ -209,7 +210,7 @@ The wake time from RETAIN is therefore set by two falling edges of the 100 MHz c
 5. Power modes
 ==============
 
-The macro has two modes. In ACTIVE the footer switch and the VDDP header are on, and the macro accepts reads and writes. In RETAIN both are off, VVSS rises to the clamp of the footer's diode, VDDP collapses towards VSS, the wordlines are held low by their clamps from VDD and Q is held at 0 by the isolation. The sleep current is specified with CLK stopped low.
+The macro has two modes. In ACTIVE the footer switch and the VDDP header are on, and the macro accepts reads and writes. In RETAIN both are off, VVSS rises to the clamp of the footer's diode, VDDP is clamped to VSS, the write bitlines are held at VDD by their precharge, the wordlines are held low by their clamps from VDD and Q is held at 0 by the isolation. The sleep current is specified with CLK stopped low.
 
 The sequencer steps on the falling edge of CLK, so each mode output changes during the precharge phase and never cuts a wordline pulse. Its states and outputs are given in the table below. WL_HOLD is the complement of ACC_EN, and the VDDP header is on whenever FOOT_ON is high.
 
@@ -914,15 +915,7 @@ A VVSS strap runs along every row boundary and serves the pull-downs of the two 
 11.1 Sign-off
 -------------
 
-Both configurations ended SIGNOFF PASS in the sign-off run, every row met its limit as given in section 6.2, and every planted fault below was caught. The run took 23 minutes 14 seconds of wall time and 166 CPU-minutes on eight cores, with no other work on the machine (design notes section 3). The item that ``signoff/pending`` still lists is a run outside sign-off, given in the table below.
-
-.. list-table:: Open items
-   :header-rows: 1
-
-   * - Item
-     - State
-   * - Crossing ss 1.32 V 0 C
-     - the sleep and wake benches find no operating point, so neither gives a figure there (``make crossings``, outside sign-off)
+Both configurations ended SIGNOFF PASS in the sign-off run, every row met its limit as given in section 6.2, and every planted fault below was caught. The run took 23 minutes 14 seconds of wall time and 166 CPU-minutes on eight cores, with no other work on the machine (design notes section 3). The one item that ``signoff/pending`` listed then, the crossing ss 1.32 V 0 C, where the sleep and wake benches found no operating point, is closed since: with the retention state defined both benches meet their rows there (design notes section 10.6), and the list is now empty.
 
 Sign-off plants each fault below in a copy of the project and requires the named check to fail there.
 
@@ -979,8 +972,7 @@ Every run printed all of its figures, with no retention, settle, read, bit, inpu
 ===============
 
 - The periphery, footer, header, decoder and output stage are simulated from their schematics with estimated wire loads. Only ``array_core`` is drawn, and its extraction holds capacitance only.
-- At ss 1.32 V 0 C the sleep and wake benches find no DC operating point, so the retention point and the wake from it are not verified at that crossing.
-- At ss 1.08 V 0 C the retention point may not be unique. Earlier scratch runs of the sleep bench landed at VVSS 137 mV and VDDP 31 mV (0.80 nA) as well as at 257 mV and 67 mV, and the cause was not traced.
+- The figures of this datasheet come from the design before the retention state was defined (write bitlines held at VDD, VDDP clamped). The change, its timing and its retention points at every corner and at ss 1.32 V 0 C, where the sleep and wake benches now find their operating point, are given in design notes section 10, and the datasheet runs are not yet repeated on it.
 - After a 1 ms sleep at ss 1.08 V 0 C, VDDP is still far above its DC retention point. The wake from the settled point is covered by the wake bench only, not by the whole macro with the sequencer.
 - Setup and hold of A, D, WE and RE are schematic figures bracketed by scratch runs. Setup and hold of SLEEP around CLK fall were not measured.
 - The sleep current holds only with CLK stopped low in RETAIN, and leaves out the sequencer's cells.

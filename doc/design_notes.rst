@@ -136,7 +136,7 @@ Each failure met while the first cut was built is listed below with its cause an
    With the decap on VDDP, the 10 ms transient of the sleep bench stopped with "timestep too small" on a storage node at ff (9.9 us) and fs (51 us), as the collapsing VDDP and the floating bitlines passed VVSS. A 1 us step limit stopped at 10.8 us at ff, and a 0.1 us limit passed that point, at a cost far beyond the bench's budget over 10 ms. At reltol 1e-3 with the 3 us limit the schematic core passed at ff and fs in about 2 minutes, but the extracted core did not (item 2.23). The DC retention point keeps reltol 1e-4 and gave the same figures as before to five digits at ff (79.352 nA, 227.1 mV).
 
 2.26 No operating point at ss 1.32 V 0 C
-   At the crossing of the slow corner with the highest supply, the sleep and wake benches find no operating point with the pattern switches closed. Dynamic and true gmin stepping and source stepping all fail, with KLU and with Sparse, and ngspice falls back to a transient operating point. That stopped with "timestep too small" in the wake bench, with KLU and again with Sparse in a scratch copy, and in the sleep bench it ran for 27 CPU-minutes and was stopped. The cause is not found yet, and the case stands in ``signoff/pending``. A later scratch copy of the sleep bench stepped VDD up from 1.08 V in an outer loop of the same DC sweep, with the buffers' supply tied to VDD, so that each supply would start from the last. Its first point, at 1.08 V, failed in the same way, but the sequencer drivers' bridges take their levels from the corner's ``vdd`` parameter (1.32 V there), so the run does not separate the two causes, and the attempt was not taken further.
+   At the crossing of the slow corner with the highest supply, the sleep and wake benches find no operating point with the pattern switches closed. Dynamic and true gmin stepping and source stepping all fail, with KLU and with Sparse, and ngspice falls back to a transient operating point. That stopped with "timestep too small" in the wake bench, with KLU and again with Sparse in a scratch copy, and in the sleep bench it ran for 27 CPU-minutes and was stopped. The cause is not found yet, and the case stands in ``signoff/pending``. A later scratch copy of the sleep bench stepped VDD up from 1.08 V in an outer loop of the same DC sweep, with the buffers' supply tied to VDD, so that each supply would start from the last. Its first point, at 1.08 V, failed in the same way, but the sequencer drivers' bridges take their levels from the corner's ``vdd`` parameter (1.32 V there), so the run does not separate the two causes, and the attempt was not taken further. With the retention state defined and VDDP clamped both benches find their operating point there (section 10.6).
 
 2.27 Macro power-up stopped at ss and fs
    In the first clean-clone run with the input latches, the decap and the extracted core together, the macro bench stopped with "timestep too small" during the supply ramp, at 8.0 ns at ss 1.08 V 0 C and at 6.8 ns at fs 1.08 V 70 C. On a copy of the ss deck run to 40 ns, the trapezoidal rule, a supply ramp of 20 ns and the default solver in place of KLU all stopped at the same point, and reltol 1e-4 or a 50 ps step limit ran through. A source whose edges are breakpoints every 50 ps for the first 20 ns now holds the step there only, and copies of both decks ran through the power-up with it.
@@ -585,7 +585,7 @@ The run's timeline, in minutes from the start of ``.ci/run``, is given in the ta
 
 The points below were seen in scratch decks that are not part of the project, and no row judges them yet.
 
-- With the decap, the sleep bench's DC retention point at ss 1.08 V 0 C lies at VVSS 137 mV and VDDP 31 mV (0.80 nA), and its 10 ms transient from ACTIVE ends within 0.13 mV of it. Without the decap the same bench gives 261 mV and 91 mV (0.19 nA), and so does the wake bench's operating point with the decap. The decap draws only 25 fA at 90 mV there (scratch DC sweep of its gate at ss 0 C), which suggests that the retention point at ss 0 C is not unique, for example with latches on VDDP that settle in states of different leakage. The cause was not traced further. 137 mV lies below the 0.15 V floor of the plan's VVSS window. The hold SNM rises as VVSS falls, and the ff sleep current does not change, so no row fails. In the merged design, with the extracted core and the input latches as well, the same bench at the same corner lands at VVSS 257 mV and VDDP 67 mV (0.19 nA, ``signoff sim signoff/davret.toml sleep --corner ss_1p08V_0C``), close to the first cut again.
+- With the decap, the sleep bench's DC retention point at ss 1.08 V 0 C lies at VVSS 137 mV and VDDP 31 mV (0.80 nA), and its 10 ms transient from ACTIVE ends within 0.13 mV of it. Without the decap the same bench gives 261 mV and 91 mV (0.19 nA), and so does the wake bench's operating point with the decap. The decap draws only 25 fA at 90 mV there (scratch DC sweep of its gate at ss 0 C), which suggests that the retention point at ss 0 C is not unique, for example with latches on VDDP that settle in states of different leakage. The cause was not traced further. 137 mV lies below the 0.15 V floor of the plan's VVSS window. The hold SNM rises as VVSS falls, and the ff sleep current does not change, so no row fails. In the merged design, with the extracted core and the input latches as well, the same bench at the same corner lands at VVSS 257 mV and VDDP 67 mV (0.19 nA, ``signoff sim signoff/davret.toml sleep --corner ss_1p08V_0C``), close to the first cut again. With the write bitlines held at VDD and VDDP clamped, the point is the same from opposite states of every VDDP-domain latch, at 257.5 mV (section 10.3).
 - The hold bench solves VVSS for the footer and the array alone, with every wordline and bitline at 0 V, and lands below the sleep bench's DC point of the whole macro at every corner: 209.6 against 216.4 mV at tt, 256.5 against 257.2 at ss, 214.2 against 226.7 at ff, 297.0 against 298.0 at sf and 153.7 against 190.3 at fs (nominal ``signoff sim`` runs of both benches on commit 0efc9eb). The hold row and the model's retention figures therefore take the cell at up to 37 mV more supply than the whole macro gives it. At about 0.5 mV of SNM per mV of supply that flatters the SNM by up to about 19 mV, against 180 mV of room above the row's 80 mV at fs. The hold bench was kept as it is, since the whole macro's DC point would need every cell of the macro and the sequencer's co-simulation in each of its 500 samples. The hold bench now solves VVSS on an array of schematic cells (section 3.2), which lands at 211.6, 260.1, 214.7, 297.2 and 154.2 mV at the same corners (the nominal runs of the hold deck inside the model bench of the clean-clone run of commit 43bcfe4), still up to 36 mV below the whole macro's point at fs and 2.9 mV above it at ss.
 - The hold SNM of the hold bench spreads wider under mismatch than the cell alone does, because VVSS moves with the mismatch of the footer and the array. At sf 1.08 V 70 C, 20 samples (``signoff sim signoff/davret.toml hold --corner sf_1p08V_70C --samples 20``, commit 78171c4) gave VVSS from 262 to 348 mV (sigma 22.8 mV) and SNM from 275 to 335 mV (sigma 16 mV), against a sigma of 7.5 mV for the cells alone at a fixed supply in the model. The model therefore takes the VVSS spread from ten mismatch runs of the hold bench's retention point and draws it once for every bit of an array.
 - The header of 10 fingers of 3 um at L = 0.25 um brought VDDP above 0.95 VDD 1.32 ns after FOOT_ON rose at ss 1.08 V 0 C, against the plan's 4 ns, with 300 fF of VDDP and 24 bitlines of 30 fF as load.
@@ -906,7 +906,7 @@ After 1 ms VDDP is still far above its DC retention point, so this run does not 
 
 Every row met its limit wherever a figure was printed. The wire-load corners give the same figures as ff 1.32 V 70 C and ss 1.08 V 0 C to every printed digit, because the schematic's wire loads are plain capacitors and no kit resistor or capacitor is used, so the res and cap corners change nothing until a drawn block brings kit passives.
 
-At ss 1.32 V 0 C the sleep and wake benches gave no figure, because neither found its operating point (item 2.26). The case stands in ``signoff/pending``. The whole ``make crossings`` took 31 minutes of wall time and 54 CPU-minutes, 27 of them in the stopped sleep run.
+At ss 1.32 V 0 C the sleep and wake benches gave no figure, because neither found its operating point (item 2.26). The case stood in ``signoff/pending`` until the retention state was defined (section 10.6). The whole ``make crossings`` took 31 minutes of wall time and 54 CPU-minutes, 27 of them in the stopped sleep run.
 
 The run above used the design from before the drawn core and the input latches joined the benches. ``make crossings CROSS_JOBS=1`` was started once more on commit 3effb6b, with the extracted core, the latches and the decap, and stopped by hand after its first six benches so that it would not slow the clean-clone sign-off run beside it. Its results are given in the table below. The sleep bench at ss 1.32 V 0 C again found no DC point (gmin and source stepping failed, and all 256 storage nodes were wrong), and its transient was stopped after 18 minutes. The wake bench at that corner and the wire-load corners were not run again.
 
@@ -1119,3 +1119,216 @@ The benches keep the workarounds below against stops and failed operating points
      - supplies ramped from 0 V
      - an operating point at full supply leaves every cell near 0.57 V and falls back to source stepping at ff and fs
      - 2.22, 2.24
+
+10. Retention state
+===================
+
+In the first design the write bitlines floated in RETAIN behind the collapsed VDDP, and the DC retention point depended on states that the solver picked (design review V2; section 4). This section records the change that defines that state (architecture section 10.1), its timing, the sleep bench's second retention point, the crossing at ss 1.32 V 0 C, and the failures met on the way. Every figure is a schematic figure from a ``signoff sim`` run of the bench named (extracted core), unless it is called a scratch run; scratch runs are copies of a sign-off run deck with only their ``.control`` block or the line named changed.
+
+10.1 Write precharge on VDD
+---------------------------
+
+The write precharge PMOS of ``wcol`` (MPL, MPR, 0.6 um) moved to VDD, source and NWell, so a precharge that is held on holds WBL and WBLB at VDD and never feeds VDDP (design review B1). Their gate WPRE_N comes from one new leaf cell, ``wpre``, on VDD in the periphery beside the eight columns: a NAND of PRE_N and FOOT_ON and an inverter, so WPRE_N = PRE_N AND FOOT_ON. It follows PRE_N while FOOT_ON is high and holds the precharge on while FOOT_ON is low, which is RETAIN alone. Its sizes and their reasons stand beside each device in ``cells/wpre.sch``:
+
+- MIP, the WPRE_N pull-up, 3 um at L = 0.18 um: it ends the precharge of 16 gates of 0.6 um and eight column pitches of wire (about 21 fF) before WCLK rises, and it is the cell's one single device that is off in retention.
+- MIN, the pull-down, 1 um: it starts the precharge within the low phase and holds it on in retention.
+- MNPN and MNFN, the NAND's series NMOS, 1 um each at the minimum length: PRE_N's device sits at the output, as it switches; both are off in retention, in series.
+- MNPP 0.6 um and MNFP 0.3 um, the NAND's pull-ups: on in retention; the precharge start that MNPP drives has the whole low phase, and FOOT_ON moves only at mode changes.
+
+``wcol`` gained the port VDD and its precharge gate is now WPRE_N; ``periphery`` gained FOOT_ON and holds ``wpre``; the header gained VSS for its clamp (section 10.4). The read bench and the model's read-timing deck hold ``wpre`` as well, with the seven other columns' precharge gates moved from PRE_N to WPRE_N, and the decoder bench holds it with its loads (16 gates and wire on WPRE_N; eight read precharge gates and the NAND input on PRE_N). The planted fault ``write_data_phase`` patches ``cells/wcol.sch`` one line lower than before, and its patch was rebased. The read precharge in ``rsense`` is unchanged: the read bitlines sit on VDDP and discharge through the unselected stacks.
+
+10.2 Write precharge against the wordlines
+------------------------------------------
+
+The gate delays both edges of the write precharge. The decoder bench measures them at every corner (``signoff sim signoff/davret.toml decoder``), each gap from 10% of the wordline or WCLK to 90% of WPRE_N, the least over every selected line of every cycle. The end of the precharge is timed against WCLK in the write cycles, since WCLK is the gate of the write stacks and rises before any write wordline. The figures are given in the table below, in ns, with the PRE_N gaps of the datasheet run before the change in brackets; the PRE_N gaps grew because PRE_N no longer drives the 16 write precharge gates.
+
+.. list-table:: Write precharge against the wordlines and WCLK (decoder bench), ns
+   :header-rows: 1
+
+   * - Figure
+     - tt 1.2 V 27 C
+     - ss 1.08 V 0 C
+     - ff 1.32 V 70 C
+     - sf 1.08 V 70 C
+     - fs 1.08 V 70 C
+   * - WPRE_N end before WCLK rise (``t_wpre_end_before_wclk_ns``)
+     - 0.174
+     - 0.201
+     - 0.169
+     - 0.230
+     - 0.214
+   * - WPRE_N end before WWL or RWL rise (``t_wpre_nonoverlap_rise_ns``)
+     - 0.305
+     - 0.414
+     - 0.261
+     - 0.393
+     - 0.385
+   * - PRE_N end before WWL or RWL rise (``t_nonoverlap_rise_ns``)
+     - 0.446 (0.421)
+     - 0.618 (0.582)
+     - 0.369 (0.352)
+     - 0.568 (0.541)
+     - 0.567 (0.533)
+   * - WWL or RWL low before WPRE_N start (``t_wpre_nonoverlap_fall_ns``)
+     - 1.249
+     - 1.610
+     - 1.127
+     - 1.602
+     - 1.699
+   * - WCLK low before WPRE_N start (``t_wclk_fall_before_wpre_ns``)
+     - 1.359
+     - 1.801
+     - 1.194
+     - 1.730
+     - 1.846
+   * - PRE_N start after WWL or RWL low (``t_nonoverlap_fall_ns``)
+     - 1.108 (1.113)
+     - 1.389 (1.396)
+     - 1.027 (1.031)
+     - 1.432 (1.438)
+     - 1.516 (1.522)
+
+At every corner the write precharge ends at least 0.169 ns (ff) before WCLK rises and 0.261 ns before any wordline rises, and starts at least 1.127 ns after the wordlines and 1.194 ns after WCLK are low. ``wrong_wordlines`` stayed 0 at every corner.
+
+10.3 One retention point
+------------------------
+
+``scripts/gen_latch_force.py`` types out ``bench/latch_force.spice``: two sets of bench switches on every storage loop of the VDDP domain, 32 loops in all (the 14 input latches, the two enable latches of ``phase``, the eight output latches of ``rout`` and the eight keeper loops of ``rsense``, RBL against SO). Set a takes the first node of each loop to VDDP and the second to VSS, and set b the opposite. Its tests check that each loop is forced both ways and that every forced node names a net of the netlist, since a misspelt node would force a new floating net and leave the latch alone (item 2.18).
+
+The sleep bench solves the DC retention point twice. The first sweep opens the pattern switches with set a closed beside them, as before. The second is a nested sweep whose outer step repeats that point and then, starting from it, closes set b with the pattern switches and opens them again; its last point is the point from set b. The bench checks every storage node of the pattern at both points and prints ``retention_spread_mv``, the larger of the gaps in VVSS and in VDDP between the last point and the point of set a within the nested sweep, for the own row ``retention_unique`` (at most 1 mV), and ``vddp_mv`` serves the own row ``retention_vddp`` (at most 100 mV). A scratch copy that wrote every node at both points found no node of the 6,918 saved that differed by 1 uV or more between them, at ss 1.08 V 0 C, ff 1.32 V 70 C and ss 1.32 V 0 C. The second analysis adds 6 to 10 s of ngspice's elapsed time to a sleep run, which took 160 to 200 s at the five corners against 174 to 181 s before (other runs shared the machine).
+
+The retention points before and after the change are given in the table below (``signoff sim signoff/davret.toml sleep --corner NAME -j 1``; before: the same run on commit 02deeb7).
+
+.. list-table:: DC retention point before and after the change
+   :header-rows: 1
+
+   * - Corner
+     - Sleep current (nA), before, after
+     - VVSS (mV), before, after
+     - VDDP (mV), before, after
+     - ``retention_spread_mv`` (mV)
+   * - tt 1.2 V 27 C
+     - 2.663, 2.892
+     - 216.4, 219.3
+     - 13.42, 0.0010
+     - 1.4e-6
+   * - ss 1.08 V 0 C
+     - 0.1885, 0.2309
+     - 257.3, 257.5
+     - 67.30, 0.0001
+     - 3.8e-5
+   * - ff 1.32 V 70 C
+     - 78.99, 76.15
+     - 226.7, 231.5
+     - 11.88, 0.028
+     - 2.8e-9
+   * - sf 1.08 V 70 C
+     - 15.70, 16.40
+     - 298.0, 299.5
+     - 9.94, 0.017
+     - 9.2e-8
+   * - fs 1.08 V 70 C
+     - 12.32, 12.63
+     - 190.3, 195.3
+     - 15.70, 0.0036
+     - 2.1e-7
+   * - ss 1.32 V 0 C (crossing)
+     - no DC point, 0.7187
+     - no DC point, 290.9
+     - no DC point, 0.0001
+     - 1.4e-5
+
+``vvss_settle_mv`` stayed under 0.003 mV at every corner (0.50 mV at ss 1.08 V 0 C before). Scratch copies of the ff and tt decks with 0 V sources in the supply of the array, the header, the write precharge and ``wpre`` split the sleep current as in the table below, in nA. The holders' share is the write precharge's current into the bitlines and the gate's own leakage; against it the array draws less, as the access device on each cell's high side now has no drain-source voltage (architecture section 10.1), where before it leaked into bitlines that floated at 40 mV, below VVSS (scratch DC point at ff).
+
+.. list-table:: Sleep current by supply branch, nA (scratch)
+   :header-rows: 1
+
+   * - Branch
+     - ff 1.32 V 70 C, before
+     - ff 1.32 V 70 C, after
+     - tt 1.2 V 27 C, before
+     - tt 1.2 V 27 C, after
+   * - array (VDD of ``array_core``)
+     - 51.77
+     - 41.73
+     - 1.284
+     - 1.131
+   * - header (VDD to VDDP)
+     - 8.93
+     - 8.96
+     - 0.225
+     - 0.226
+   * - write precharge into WBL and WBLB (16 PMOS)
+     - none
+     - 4.89
+     - none
+     - 0.287
+   * - ``wpre``
+     - none
+     - 2.32
+     - none
+     - 0.091
+   * - the rest (control buffers and Q drivers on VDD)
+     - 18.28
+     - 18.25
+     - 1.154
+     - 1.157
+   * - total
+     - 78.99
+     - 76.15
+     - 2.663
+     - 2.892
+
+At ff the holders draw 7.2 nA and the array 10.0 nA less, 2.8 nA less in all; at tt the holders draw 0.38 nA and the array 0.15 nA less, 0.23 nA more in all. Of the gate's 2.3 nA at ff almost all is MIP's off current (0.73 nA/um at L = 0.18 um, section 1); L = 0.25 um would halve it and slow the end of the precharge, whose least gap to WCLK is 0.169 ns at ff.
+
+Every node of the retention point was also read for floating ones. WBL and WBLB sit at VDD, WWL and RWL at VSS, WPRE_N within 2 uV of VSS. The write stacks' inner nodes (between the WCLK device and the data device) sit at 58 mV at ff and at 78 to 99 mV at ss, held by the two off devices under the bitline. WCLK rises to 49 mV (ss 1.08 V) and 70 mV (ss 1.32 V) through the gate leakage of the stacks' upper device, whose drain is at VDD, and PRE_N (31 to 48 mV) and the ``rout`` latch's data node (up to 98 mV at ss) through the gates of the VDD-side devices that they drive. The input latches' outputs, RBL and SO, LAT and INLAT lie within 1.5 mV of VSS. Each of these is the same at both retention points to within 1 uV.
+
+10.4 VDDP clamp
+---------------
+
+The header cell gained MCL, an NMOS of 0.15 um at L = 0.13 um from VDDP to VSS gated by HDR_N, so it is on exactly while the header is off (RETAIN) and holds VDDP within 0.04 mV of VSS against the header's off current. It was added for the crossing below, where the VDDP-domain storage made the DC point ill-conditioned. The header's off current flows whatever VDDP does, and nothing feeds VDDP in RETAIN now that the write precharge is on VDD, so no crowbar forms (design review B1); the sleep current even fell a little, from 76.50 to 76.15 nA at ff 1.32 V 70 C and from 2.907 to 2.892 nA at tt against the same design without the clamp. While off in ACTIVE it leaks about 0.16 nA at ff 1.32 V 70 C (1.08 nA/um, section 1). The wake bench reads every word correctly at all five corners with it, ``t_wake_ns`` 18.30, 18.39, 18.24, 18.34 and 18.34 ns at tt, ss, ff, sf and fs (18.25 to 18.38 ns before).
+
+10.5 Benches run on the change
+------------------------------
+
+Every bench that the change touches was run again at the corners below, each with ``signoff sim`` on the changed design, and every row that it serves was met.
+
+.. list-table:: Benches run on the change
+   :header-rows: 1
+
+   * - Bench and corners
+     - Figures
+   * - ``sleep``, five sign-off corners; ss 1.32 V 0 C, ff 1.08 V 70 C and the two wire-load crossings (``runs/crossings.toml``)
+     - section 10.3; ``retention_errors`` and ``settle_errors`` 0 everywhere; 62.29 nA, VVSS 226.7 mV at ff 1.08 V 70 C (65.7 nA and 221.1 mV before); the wire-load crossings equal their transistor corners to every digit printed
+   * - ``wake``, the same eight corners
+     - every word read, ``t_wake_ns`` 18.24 to 18.39 ns (18.295 ns at ss 1.32 V 0 C)
+   * - ``decoder``, five corners
+     - section 10.2; ``wrong_wordlines`` 0
+   * - ``inputs``, five corners
+     - ``input_errors`` 0; ``q_settle_ns`` 1.347, 2.117, 0.995, 1.728 and 1.698 at tt, ss, ff, sf and fs (1.339, 2.113, 0.979, 1.726 and 1.694 before)
+   * - ``macro``, five corners
+     - ``bit_errors``, ``ignored_write_errors``, ``retain_entry_errors`` and ``ready_edge_errors`` 0; ``t_wake_ns`` 18.296, 18.373, 18.235, 18.320 and 18.331 at tt, ss, ff, sf and fs. The clamp now takes VDDP to within 0.03 mV of VSS during the bench's 2 us sleep at every corner, where before the wake came with VDDP at 1.075 V at ss (design review V4).
+   * - ``read``, ss 1.08 V and ff 1.32 V at 0 and 70 C, no mismatch
+     - ``t_access_ns`` 1.048 and 1.022 at ss (1.054 and 1.021 in the sign-off run), ``margin_mv`` 494.96 at ff 70 C (494.9 before)
+   * - ``model``, ff 1.32 V 70 C
+     - ``rbl_margin_error_pct`` 0.29, ``bank_fail_nines`` 336.8
+
+The planted fault ``write_data_phase``, applied with its rebased patch to a copy of the project, still leaves the read bench without a falling Q at ss 1.08 V 0 C, so ``read_access`` fails there as it must.
+
+10.6 Failures met
+-----------------
+
+10.6.1 Second retention point solved from scratch
+   A second DC sweep forced to set b from the start found no operating point at ss 1.08 V 0 C: dynamic and true gmin stepping and source stepping failed and the transient operating point did not end. Set a passed there and at tt and ff. The second sweep is now nested, so it starts set b from the point of set a (section 10.3), and it passes at every corner and at ss 1.32 V 0 C.
+
+10.6.2 Crossing ss 1.32 V 0 C, attempt 1: the write bitlines held
+   With the write precharge on VDD and nothing else changed, the sleep and wake benches still found no operating point at ss 1.32 V 0 C (``signoff sim runs/crossings.toml sleep --corner ss_1p32V_0C -j 1`` and the same for wake). Gmin and source stepping failed, the wake bench's transient operating point stopped with "timestep too small", and the sleep bench's ran for about five minutes and was stopped. The singular-matrix warnings named SO0. At the five sign-off corners the same design met both new rows, with VDDP from 5.1 mV (ff 1.32 V 70 C) to 81.9 mV (ss 1.08 V 0 C) and the two points within 0.007 mV.
+
+10.6.3 Crossing ss 1.32 V 0 C, attempt 2: where the solve fails
+   Scratch copies of the sleep deck at that corner showed where the solve fails. The forced first point (pattern and set a closed) converged with the default solver in place of KLU, and with KLU at gmin 1e-15, but the next point, with the switches open, failed in both. rshunt of 1e13 and 1e15 and gmin 1e-10 failed at the first point; rshunt 1e14 ended through the transient operating point with all 128 cells lost. A DC sweep of VDD from 1.08 V, forced throughout, with the bench buffers' supply following, failed at 1.165 V with 5 mV steps. A transient of the same forced circuit with VDD ramped from 1.08 to 1.32 V over 180 us ran through in 2.5 minutes, and no node jumped: VDDP moved smoothly from 33 to 55 mV and VVSS from 257 to 327 mV. So the circuit moves continuously and the DC solve itself fails. VDDP sat at 33 to 82 mV at ss 0 C, where kT/q is 23.5 mV. That points to the VDDP-domain latches and keeper loops, whose loop gain is near one at such a supply, so that their Jacobian is near singular; at the other corners VDDP lay well below (5 to 16 mV at 70 C and 27 C) or well above (82 mV at ss 1.08 V). Attempt 3 tested that.
+
+10.6.4 Crossing ss 1.32 V 0 C, attempt 3: VDDP clamped
+   A scratch NMOS of 0.3 um from VDDP to VSS gated by HDR_N, added to the same deck under KLU, found both retention points at once (VVSS 290.92 mV at both, VDDP 0.1 uV, 0.720 nA, no cell lost). The clamp went into the header (section 10.4, at 0.15 um), and the sleep and wake benches met every row there: ``i_sleep_na`` 0.7187, ``vvss_mv`` 290.92, ``vddp_mv`` 0.0001, ``retention_spread_mv`` 1.4e-5, ``vvss_settle_mv`` 0.0011, ``bit_errors`` 0 and ``t_wake_ns`` 18.295. The crossing's row left ``signoff/pending``.
+
+10.6.5 Current split with 0 V sources under KLU
+   The scratch decks of the current split in section 10.3, with 0 V sources added in four supply branches, found no operating point under KLU at ff after the change and at tt before it (gmin and source stepping failed), where the unchanged decks converge. Under the default solver both converged, and their totals equal the bench's to every digit printed. The whole macro's DC point still depends on the matrix order that the solver meets, and a change of the netlist can lose it.

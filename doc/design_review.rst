@@ -9,7 +9,7 @@ davret plan review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation. A second review of the plan added the cases S1 to S3, which were run on the built design. A review of the first cut added D1 to D5, and a review of the changed plan added C1 to C5. A review of the signed-off macro and of the plan for its retention state, keeper and 64-word bank found the sign-off time budgets open (B4). Each finding is listed below with its failing case, its severity, the fix taken and the test or run in this project that would fail if the fault came back.
+The plan was reviewed before design work by reading and hand calculation, with no simulation. A second review of the plan added the cases S1 to S3, which were run on the built design. A review of the first cut added D1 to D5, and a review of the changed plan added C1 to C5. A review of the signed-off macro and of the plan for its retention state, keeper and 64-word bank found the sign-off time budgets open (B4), the retention point not unique (V2) and bitline holders that would power VDDP (B1). Each finding is listed below with its failing case, its severity, the fix taken and the test or run in this project that would fail if the fault came back.
 
 .. list-table::
    :header-rows: 1
@@ -150,3 +150,13 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - serious
      - Every bench writes ngspice's resource use and ``make run-times`` tabulates it. The macro bench restores trtol under ``d_cosim`` and spaces its breakpoints, the hold bench solves VVSS on a schematic array and sweeps its butterfly in a circuit of its own, and the read, model, drv, core, sleep, wake and inputs benches take the step limits, solvers and sweeps of design notes section 3.2. The clean-clone run of commit 43bcfe4 took 23 minutes 14 seconds and 166 CPU-minutes, which meets the 25 minutes but misses the 140 CPU-minutes by 26. The hold bench (29.1 against 15) is held by the fixed setup of its 1,046 devices, and the read bench (25.9 against 20) by device evaluation at reltol 1e-4 (design notes section 3.3). The bank's budget of 60 CPU-minutes and 30 cycles stands for its own work.
      - clean-clone ``.ci/run`` of commit 43bcfe4 (design notes section 3.3); ``make run-times`` on any sign-off run.
+   * - V2
+     - In RETAIN the write bitlines and VDDP float, and the latches on a collapsed VDDP settle in states that the solver picks: at ss 1.08 V 0 C the DC point lands at VVSS 137 or 257 mV, and at ss 1.32 V 0 C no operating point is found.
+     - moderate
+     - The write precharge moved to VDD and is held on in RETAIN by its gate ``wpre`` (PRE_N AND FOOT_ON), so WBL and WBLB sit at VDD; a clamp in the header holds VDDP at VSS. The sleep bench solves the retention point from two opposite forced states of every VDDP-domain latch and keeper loop (design notes section 10).
+     - ``sleep`` bench, own rows ``retention_unique`` (the two points within 1 mV) and ``retention_vddp`` at every corner; ``make crossings`` at ss 1.32 V 0 C.
+   * - B1
+     - Bitline holders beside a precharge PMOS on VDDP power VDDP back up through that PMOS (VDDP 1.16 V and 757 nA at ff 1.32 V 70 C in a scratch run).
+     - serious
+     - The precharge device itself is the holder: MPL and MPR of ``wcol`` sit on VDD, source and NWell, with their gate from the VDD domain, and nothing feeds VDDP in RETAIN.
+     - ``sleep`` bench, own row ``retention_vddp`` (VDDP at most 100 mV at every corner); ``decoder`` bench for the precharge's edges against WCLK and the wordlines (design notes section 10.2).

@@ -52,7 +52,7 @@ The block's figures and checks are given in the table below, from the clean-clon
 
 ## 4. Results
 
-The table below gives each row of the specification, and the project's own rows, with its limit and the value reached in the whole sign-off run that `.ci/run` made on a clean clone of commit 43bcfe4 on 2026-12-26 (`signoff run signoff/davret.toml` and `signoff run signoff/array_core.toml`). The drawn core is extracted in every bench that contains it, and the other blocks are simulated from their schematics with estimated wire loads. The source column says whether a figure comes through the extracted core or from schematic cells alone. Both configurations ended SIGNOFF PASS, and every fault below was caught. The item that `signoff/pending` still lists is a run outside CI. The datasheet, `doc/datasheet.rst`, gives the figures at every corner, the model and its limits.
+The table below gives each row of the specification, and the project's own rows, with its limit and the value reached in the whole sign-off run that `.ci/run` made on a clean clone of commit 43bcfe4 on 2026-12-26 (`signoff run signoff/davret.toml` and `signoff run signoff/array_core.toml`). The drawn core is extracted in every bench that contains it, and the other blocks are simulated from their schematics with estimated wire loads. The source column says whether a figure comes through the extracted core or from schematic cells alone. Both configurations ended SIGNOFF PASS, and every fault below was caught. The one item that `signoff/pending` listed then, a run outside CI, is closed since (below). The datasheet, `doc/datasheet.rst`, gives the figures at every corner, the model and its limits.
 
 | Row | Condition | Limit | Value | Source |
 |---|---|---|---|---|
@@ -91,7 +91,9 @@ The retention point itself, from the sleep bench's DC analysis in the same run, 
 | sf 1.08 V 70 C | 15.7 nA | 298 mV | 10 mV |
 | fs 1.08 V 70 C | 12.3 nA | 190 mV | 16 mV |
 
-Beside the sign-off corners, the read, hold, sleep and wake benches were run at the crossings of the specification's ranges (`make crossings`, design notes section 7.5), once on the schematic design from before the drawn core and the input latches joined the benches, and again in part on the present design. Every figure that was printed met its row. At ss 1.32 V 0 C the sleep and wake benches find no operating point, so that case stands in `signoff/pending`.
+Beside the sign-off corners, the read, hold, sleep and wake benches were run at the crossings of the specification's ranges (`make crossings`, design notes section 7.5), once on the schematic design from before the drawn core and the input latches joined the benches, and again in part on the present design. Every figure that was printed met its row. At ss 1.32 V 0 C the sleep and wake benches found no operating point, and that case stood in `signoff/pending`.
+
+The retention state has since been defined (architecture section 10.1, design notes section 10): the write precharge moved to VDD and is held on in RETAIN by its gate `wpre`, so the write bitlines sit at VDD, and a clamp in the header holds VDDP at VSS. The sleep bench now solves its DC retention point from two opposite forced states of every VDDP-domain latch and keeper loop, and two own rows judge it at every corner: VDDP at the retention point (`retention_vddp`, at most 100 mV; at most 0.03 mV) and the larger gap of VVSS and VDDP between the two points (`retention_unique`, at most 1 mV; at most 0.00004 mV). The sleep current at ff 1.32 V 70 C is now 76.2 nA and 2.89 nA at tt. At ss 1.32 V 0 C the sleep and wake benches meet their rows (0.72 nA, VVSS 291 mV, every word read after the wake in 18.30 ns), and `signoff/pending` is empty. These figures come from `signoff sim` runs of the benches named, not yet from a whole sign-off run.
 
 Sign-off plants each of the faults below in a copy of the project and requires the named check to fail there. `keeper_swapped` is the circuit fault that moves a figure of the model.
 
