@@ -9,7 +9,7 @@ davret plan review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation. A second review of the plan added the cases S1 to S3, which were run on the built design. A review of the first cut added D1 to D5, and a review of the changed plan added C1 to C5. A review of the signed-off macro and of the plan for its retention state, keeper and 64-word bank found the sign-off time budgets open (B4), the retention point not unique (V2) and bitline holders that would power VDDP (B1). Each finding is listed below with its failing case, its severity, the fix taken and the test or run in this project that would fail if the fault came back.
+The plan was reviewed before design work by reading and hand calculation, with no simulation. A second review of the plan added the cases S1 to S3, which were run on the built design. A review of the first cut added D1 to D5, and a review of the changed plan added C1 to C5. A review of the signed-off macro and of the plan for its retention state, keeper and 64-word bank found the sign-off time budgets open (B4), a keeper that no row could see (V1), a retention point that was not unique (V2), a clamp of one minimum device (V3), a wake row that never wakes from retention at its own corner (V4), a coupling from WBLB to RBL (V5), bitline holders that would power VDDP (B1), a saving from the holders far below the plan's (B2), a VVSS window that fails at fs (B5) and a keeper test that could not fail (B6). Each finding is listed below with its failing case, its severity, the fix taken and the test or run in this project that would fail if the fault came back.
 
 .. list-table::
    :header-rows: 1
@@ -150,13 +150,48 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - serious
      - Every bench writes ngspice's resource use and ``make run-times`` tabulates it. The macro bench restores trtol under ``d_cosim`` and spaces its breakpoints, the hold bench solves VVSS on a schematic array and sweeps its butterfly in a circuit of its own, and the read, model, drv, core, sleep, wake and inputs benches take the step limits, solvers and sweeps of design notes section 3.2. The clean-clone run of commit 43bcfe4 took 23 minutes 14 seconds and 166 CPU-minutes, which meets the 25 minutes but misses the 140 CPU-minutes by 26. The hold bench (29.1 against 15) is held by the fixed setup of its 1,046 devices, and the read bench (25.9 against 20) by device evaluation at reltol 1e-4 (design notes section 3.3). The bank's budget of 60 CPU-minutes and 30 cycles stands for its own work.
      - clean-clone ``.ci/run`` of commit 43bcfe4 (design notes section 3.3); ``make run-times`` on any sign-off run.
+   * - V1
+     - At 100 MHz a read 1 still sits within about 1 mV of VDDP at the sense instant, so the RBL margin is VDDP less the trip whatever the keeper does. A scratch read at ff 1.32 V 70 C with column 7's keeper deleted from the extracted core gave a larger margin (515.4 against 495.0 mV), and the model agreed within 0.1 to 0.3% by construction.
+     - serious
+     - The keeper is shown at DC. The ``keeper`` bench holds RWL15 and CLK high on the extracted core with the selected cell storing 1 and the 15 others conducting, and prints RBL less the sense trip. The model computes the keeper's hold point at the same condition from its block currents.
+     - ``keeper`` bench, own row ``keeper_hold`` at ff 1.32 V 70 C; ``model`` bench, own row ``model_keeper``; planted fault ``keeper_removed``, which must fail ``keeper_hold``.
    * - V2
      - In RETAIN the write bitlines and VDDP float, and the latches on a collapsed VDDP settle in states that the solver picks: at ss 1.08 V 0 C the DC point lands at VVSS 137 or 257 mV, and at ss 1.32 V 0 C no operating point is found.
      - moderate
      - The write precharge moved to VDD and is held on in RETAIN by its gate ``wpre`` (PRE_N AND FOOT_ON), so WBL and WBLB sit at VDD; a clamp in the header holds VDDP at VSS. The sleep bench solves the retention point from two opposite forced states of every VDDP-domain latch and keeper loop (design notes section 10).
      - ``sleep`` bench, own rows ``retention_unique`` (the two points within 1 mV) and ``retention_vddp`` at every corner; ``make crossings`` at ss 1.32 V 0 C.
+   * - V3
+     - VVSS was set by one diode of 0.15 by 0.13 um, whose sigma(Vt) of about 28 mV spread VVSS from 97 to 362 mV over the hold runs.
+     - moderate
+     - The clamp is a string of 16 devices of 0.15 by 0.13 um in series with every gate on VVSS, 16 times the old gate area, which also raises VVSS by about 120 mV. Over 20 mismatch samples of the hold bench the sigma of VVSS fell from 23.1 to 10.3 mV at sf 1.08 V 70 C and from 13.3 to 8.4 mV at fs 1.08 V 70 C (design notes section 11.3).
+     - ``hold`` bench (row ``hold_snm``, 100 samples at every corner); ``model`` bench (VVSS spread of ten samples, own row ``retention_bank_fail``); design notes section 11.
+   * - V4
+     - After the macro bench's 2 us sleep at ss 1.08 V 0 C, VVSS is at -12 mV and VDDP at 1.075 V when the wake request comes, so the binding wake row never wakes from retention at its own corner.
+     - moderate
+     - None to the row, which the specification defines on the 2 us sleep. The settled case is covered from the DC retention point, as recorded for M5.
+     - ``wake`` bench, own rows ``settled_wake`` and ``settled_wake_time`` at every corner; ``make long-sleep``.
+   * - V5
+     - In the extracted core RBL7 has 6.6 fF of its 16.5 fF to WBLB6 on Metal2 at 0.21 um, so a write of 1 in the neighbouring column kicks RBL down by about 0.3 VDD. No read is sensed in a write cycle, so no data error follows.
+     - minor
+     - None now. A later drawing of the core mirrors alternate columns so that RBL sits beside a supply line.
+     - none. No bench writes column 6 while RBL7 is sensed, since no read is sensed in a write cycle.
    * - B1
      - Bitline holders beside a precharge PMOS on VDDP power VDDP back up through that PMOS (VDDP 1.16 V and 757 nA at ff 1.32 V 70 C in a scratch run).
      - serious
      - The precharge device itself is the holder: MPL and MPR of ``wcol`` sit on VDD, source and NWell, with their gate from the VDD domain, and nothing feeds VDDP in RETAIN.
      - ``sleep`` bench, own row ``retention_vddp`` (VDDP at most 100 mV at every corner); ``decoder`` bench for the precharge's edges against WCLK and the wordlines (design notes section 10.2).
+   * - B2
+     - With the holders emulated at ff 1.32 V 70 C the sleep current fell only from 79.0 to 74.2 nA, because the current through the off pull-downs into VVSS is untouched by the holders.
+     - serious
+     - The clamp string raises VVSS to about 350 mV at ff, which cuts the current into VVSS by about 7 nA. With the held bitlines and the clamp together the sleep current at ff 1.32 V 70 C fell from 79.0 to 69.4 nA, against a target of 60 nA, and at tt 1.2 V 27 C it rose from 2.66 to 2.70 nA, against 1.6 nA, because the held write bitlines leak through the write stacks. Neither target is met. The off pull-ups of the bitcell carry 22.5 nA at ff, which VVSS barely moves, and the VDD-side control 18.3 nA (design notes section 11.5).
+     - ``sleep`` bench (row ``sleep_current``) at ff; ``make sleep-split`` (design notes section 11).
+   * - B5
+     - A VVSS window of 0.15 to 0.35 V fails at fs even with the spread halved: the mean there was 151.8 mV with 45 of 100 samples below 150 mV.
+     - moderate
+     - No window is imposed as a row. VVSS's mean and range are given at every corner in the datasheet, and the hold SNM and the sleep current judge the clamp.
+     - ``hold`` bench (row ``hold_snm``); ``sleep`` bench (row ``sleep_current``).
+   * - B6
+     - With I_leak 4.80 nA, C_RBL 22.05 fF and the trip at 822.5 mV at ff 70 C, RBL with no keeper falls only 218 mV in 1 us, so a 1 us keeper test cannot fail.
+     - minor
+     - The keeper is tested at DC, with a planted fault that removes it.
+     - ``keeper`` bench (own row ``keeper_hold``); planted fault ``keeper_removed``.
