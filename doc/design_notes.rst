@@ -1315,7 +1315,7 @@ Every bench that the change touches was run again at the corners below, each wit
 
 The planted fault ``write_data_phase``, applied with its rebased patch to a copy of the project, still leaves the read bench without a falling Q at ss 1.08 V 0 C, so ``read_access`` fails there as it must.
 
-``make check`` then ran on a clean clone of commit 0edf752, with other runs sharing the machine: the tests passed, ``signoff/array_core.toml`` and ``signoff/davret.toml`` both ended SIGNOFF PASS, every one of davret's 24 rows met its limit (``retention_vddp`` at most 0.028 mV and ``retention_unique`` at most 3.8e-5 mV at the five corners) and all three planted faults were caught. Against the clean-clone run of commit 43bcfe4 the read energy at tt rose from 1.11 to 1.147 pJ, as ``wpre`` now switches 16 gates from VDD in every cycle, the RBL margin stayed at 473.5 mV and the hold SNM at 268.3 mV. It took 35 minutes 54 seconds and 251 CPU-minutes, which are not comparable with section 3.3, since the machine was shared.
+``make check`` then ran on a clean clone of commit 0edf752, with other runs sharing the machine: the tests passed, ``signoff/array_core.toml`` and ``signoff/davret.toml`` both ended SIGNOFF PASS, every one of davret's 24 rows met its limit (``retention_vddp`` at most 0.028 mV and ``retention_unique`` at most 3.8e-5 mV at the five corners) and all three planted faults were caught. Against the clean-clone run of commit 43bcfe4 the read energy at tt rose from 1.11 to 1.147 pJ with the added gate, which switches in every cycle, while the RBL margin stayed at 473.5 mV and the hold SNM at 268.3 mV. It took 35 minutes 54 seconds and 251 CPU-minutes, which are not comparable with section 3.3, since the machine was shared.
 
 10.6 Failures met
 -----------------
