@@ -29,7 +29,7 @@ Every figure in this datasheet states its source, using the terms given in the t
    * - model
      - The figure comes from the Python model of errors and noise (package ``model``), whose parameters come from block runs at the same corner (section 8).
 
-Each figure also names the run that made it. The sign-off run is the clean-clone run of ``.ci/run`` on commit 43bcfe4 (2026-12-26), which ran ``signoff run signoff/davret.toml`` and ``signoff run signoff/array_core.toml`` whole. The datasheet runs are ``signoff sim`` runs of single benches at every corner with no mismatch, made on 2026-12-25 and listed in section 11.3. The model run is ``make model-sweep`` on commit c807f32 (2026-12-25), which ran the model bench at every corner through ``signoff sim``.
+Each figure also names the run that made it. The sign-off run is the clean-clone run of ``.ci/run`` on commit c5f5c1c (2026-12-26), which ran ``signoff run signoff/davret.toml`` and ``signoff run signoff/array_core.toml`` whole. The datasheet runs are ``signoff sim`` runs of single benches at every corner with no mismatch, listed in section 11.3.
 
 2. Block diagram
 ================
@@ -333,22 +333,22 @@ The rows of the specification and the project's own rows are given in the table 
    * - Read access, RWL rise to Q
      - ss 1.08 V, 0 C and 70 C
      - at most 5 ns
-     - 1.054 ns at 0 C, 1.021 ns at 70 C
+     - 1.048 ns at 0 C, 1.022 ns at 70 C
      - extracted core
    * - RBL margin, minimum over mismatch
      - ff 1.32 V 70 C, 50 samples
      - at least 200 mV
-     - 473.6 mV
+     - 473.5 mV
      - extracted core
    * - Hold SNM at the DC retention point, minimum over mismatch
      - 100 samples at every corner
      - at least 80 mV
-     - 268.3 mV (sf 1.08 V 70 C)
+     - 222.7 mV (sf 1.08 V 70 C)
      - schematic cells
    * - Sleep current at the DC retention point, sequencer cells aside
      - ff 1.32 V 70 C
      - at most 200 nA
-     - 79.0 nA
+     - 69.4 nA
      - extracted core
    * - Wake time, whole macro
      - ss 1.08 V 0 C
@@ -358,7 +358,7 @@ The rows of the specification and the project's own rows are given in the table 
    * - Read energy per 8-bit access
      - tt 1.2 V 27 C
      - at most 2 pJ
-     - 1.11 pJ
+     - 1.15 pJ
      - extracted core
    * - Whole-macro pattern, bit errors
      - tt 1.2 V 27 C, then every corner
@@ -368,7 +368,7 @@ The rows of the specification and the project's own rows are given in the table 
    * - VVSS 10 ms after ACTIVE, against the DC retention point
      - every corner
      - within 20 mV
-     - within 0.50 mV
+     - within 0.033 mV
      - extracted core
    * - FOOT_ON low once CLK stops (own row)
      - every corner
@@ -395,6 +395,21 @@ The rows of the specification and the project's own rows are given in the table 
      - 0
      - 0
      - extracted core
+   * - VDDP at the DC retention point (own row)
+     - every corner
+     - at most 100 mV
+     - 0.028 mV (ff 1.32 V 70 C)
+     - extracted core
+   * - Retention point solved from opposite states of the VDDP latches, larger gap of VVSS and VDDP (own row)
+     - every corner
+     - at most 1 mV
+     - 0.00004 mV (ss 1.08 V 0 C)
+     - extracted core
+   * - RBL held by the keeper at DC less the sense trip, RWL and CLK high, 15 stacks conducting (own row)
+     - ff 1.32 V 70 C
+     - at least 200 mV
+     - 497.1 mV
+     - extracted core
    * - RBL margin of the core alone, 4.5 ns after RWL15 rises (own row)
      - tt, ss 1.08 V 0 C, ff 1.32 V 70 C
      - at least 200 mV
@@ -403,12 +418,17 @@ The rows of the specification and the project's own rows are given in the table 
    * - Model against extracted RBL margin
      - ff 1.32 V 70 C
      - within 15%
-     - 0.29%
+     - 0.44%
+     - model against extracted core
+   * - Model against extracted keeper hold margin (own row)
+     - ff 1.32 V 70 C
+     - within 15%
+     - 0.0012%
      - model against extracted core
    * - Retention fail of a 64-word bank at the DC retention point, as -log10 (own row)
      - every corner
      - at least 9
-     - 90.3 (sf 1.08 V 70 C)
+     - 116.7 (sf 1.08 V 70 C)
      - model
    * - Data retention voltage, maximum over mismatch (stretch)
      - tt 1.2 V 27 C, 100 samples
@@ -559,7 +579,7 @@ The read energy is the worse of the two read patterns of section 6.2, and the VD
 7.1 Retention point
 -------------------
 
-The retention point is the DC operating point of the whole macro in RETAIN with CLK stopped low and the pattern stored, found by the sleep bench with every storage node checked. The sleep current is the current drawn from VDD there, without the sequencer's cells. The figures of the sign-off run are given in the table below (extracted core). They are the same to every digit given as those of the sign-off run of commit 2efaba5, before the benches were made faster. VVSS stays between 0.19 V and 0.30 V at every corner, and VDDP collapses to within 0.07 V of VSS.
+The retention point is the DC operating point of the whole macro in RETAIN with CLK stopped low and the pattern stored, found by the sleep bench with every storage node checked. In RETAIN the footer's clamp, a string of 16 minimum NMOS devices in series with their gates on VVSS, sets VVSS where it carries the array's leakage. The write bitlines are held at VDD by their precharge, which the gate ``wpre`` holds on while FOOT_ON is low, and a clamp in the header holds VDDP at VSS, so no node of the macro floats. The sleep bench solves the point twice, from opposite forced states of every latch and keeper loop on VDDP, and the two points agree within the figure in the last column. The sleep current is the current drawn from VDD at that point, without the sequencer's cells. The figures of the sign-off run are given in the table below (extracted core).
 
 .. list-table:: Retention point by corner
    :header-rows: 1
@@ -568,73 +588,122 @@ The retention point is the DC operating point of the whole macro in RETAIN with 
      - Sleep current
      - VVSS
      - VDDP
+     - Gap between the two solved points
    * - tt 1.2 V 27 C
-     - 2.66 nA
-     - 216 mV
-     - 13 mV
+     - 2.70 nA
+     - 310.2 mV
+     - 0.00099 mV
+     - 3e-06 mV
    * - ss 1.08 V 0 C
-     - 0.189 nA
-     - 257 mV
-     - 67 mV
+     - 0.221 nA
+     - 333.4 mV
+     - 9e-05 mV
+     - 4e-05 mV
    * - ff 1.32 V 70 C
-     - 79.0 nA
-     - 227 mV
-     - 12 mV
+     - 69.4 nA
+     - 353.1 mV
+     - 0.028 mV
+     - 2e-08 mV
    * - sf 1.08 V 70 C
-     - 15.7 nA
-     - 298 mV
-     - 10 mV
+     - 16.1 nA
+     - 417.3 mV
+     - 0.017 mV
+     - 4e-07 mV
    * - fs 1.08 V 70 C
-     - 12.3 nA
-     - 190 mV
-     - 16 mV
+     - 10.7 nA
+     - 288.8 mV
+     - 0.0036 mV
+     - 7e-07 mV
 
-The same figures are plotted below from the datasheet runs of the sleep bench, which agree with the table to every digit given.
+The same figures are plotted below from the sign-off run.
 
 .. figure:: retention_by_corner.png
 
-   Sleep current (left, log axis) and VVSS and VDDP (right) at the DC retention point of each corner. Extracted core, no mismatch, datasheet run 1 (``signoff sim`` on commit 0efc9eb, 2026-12-25, section 11.3).
+   Sleep current (left, log axis) and VVSS and VDDP (right) at the DC retention point of each corner. Extracted core, no mismatch, sign-off run (section 11.1).
 
-The sleep bench also runs a 10 ms transient from ACTIVE, and at its end VVSS lies within 0.50 mV of the DC point at ss 1.08 V 0 C and within 0.001 mV at the other corners, which shows that the footer's clamp starts up. A clock left running in RETAIN toggles the input and phase logic, and was estimated at about 1.3 uA at ff by hand calculation (davret plan review, finding M4). It was not simulated.
+The sleep current splits between the blocks of the macro as given in the table below. The footer carries the array's current through VVSS, the header's off current flows into its VDDP clamp, the holders are the write precharge and its gate ``wpre``, and the VDD-side control is the sequencer's output buffers, the wordline clamps' gates and the output isolation and Q drivers. A part of the array's current (gate current of the read stacks and junction leakage) flows to VSS without passing VVSS. The split comes from ``make sleep-split``, which probes every device's terminal currents at the sleep bench's retention point (extracted core, commit d351037, whose circuit is that of the sign-off run).
+
+.. list-table:: Sleep current by block, nA
+   :header-rows: 1
+
+   * - Block
+     - ff 1.32 V 70 C
+     - tt 1.2 V 27 C
+   * - footer (array through VVSS)
+     - 31.87
+     - 0.587
+   * - array straight to VSS
+     - 3.12
+     - 0.349
+   * - header
+     - 8.96
+     - 0.227
+   * - holders (write precharge and ``wpre``)
+     - 7.17
+     - 0.377
+   * - VDD-side control
+     - 18.25
+     - 1.156
+   * - total
+     - 69.37
+     - 2.697
+
+The targets of the retention current, 60 nA at ff 1.32 V 70 C and 1.6 nA at tt 1.2 V 27 C, are not met. At ff the off pull-ups of the bitcells carry about 22.5 nA of the array's current, which the clamp voltage barely moves, and at tt the VDD-side control is the largest share (design notes section 11.5). The specification's limit of 200 nA at ff 1.32 V 70 C is met with the figure of section 6.2.
+
+The sleep bench also runs a 10 ms transient from ACTIVE, and at its end VVSS lies within 0.033 mV of the DC point at every corner, which shows that the footer's clamp starts up. A clock left running in RETAIN toggles the input and phase logic, and was estimated at about 1.3 uA at ff by hand calculation (davret plan review, finding M4). It was not simulated.
 
 7.2 Hold margin
 ---------------
 
-The hold bench solves the retention point of the footer and an array of 128 schematic ``bitcell`` instances holding the pattern once, with every wordline and bitline held at 0 V. It then sweeps the butterfly of two more ``bitcell`` instances biased at that VVSS, with Q forced in one and QB in the other, in a second circuit that holds the two cells alone. The SNM is the side of the largest square in the smaller lobe. The 5 mV step of the sweep reads the SNM about 0.4 mV low. The butterflies at the corner of the worst sign-off minimum and at typical are shown below, from a run of the earlier bench, which took VVSS from the extracted array and swept in 25 mV steps.
+The hold bench solves the retention point of the footer and an array of 128 schematic ``bitcell`` instances holding the pattern once, with the write bitlines at VDD, as the write precharge holds them in RETAIN, and the wordlines and read bitlines at 0 V. It then sweeps the butterfly of two more ``bitcell`` instances biased at that VVSS, with Q forced in one and QB in the other, in a second circuit that holds the two cells alone. The SNM is the side of the largest square in the smaller lobe. The 5 mV step of the sweep reads the SNM about 0.4 mV low. The butterflies at the corner of the worst sign-off minimum and at typical are shown below.
 
 .. figure:: hold_butterfly.png
 
-   Hold butterflies at the retention point of the hold bench, sf 1.08 V 70 C and tt 1.2 V 27 C, no mismatch. Schematic cells biased at the VVSS of the extracted array and the footer in retention, datasheet run 1 (``signoff sim`` on commit 0efc9eb, 2026-12-25, section 11.3).
+   Hold butterflies at the retention point of the hold bench, sf 1.08 V 70 C and tt 1.2 V 27 C, no mismatch. Schematic cells at the VVSS of the schematic array and the footer in retention (datasheet run 3, ``signoff sim`` on commit c5f5c1c, 2026-12-26, section 11.3).
 
-Because the hold bench leaves out the rest of the macro, its VVSS differs from the retention point of section 7.1. Both are given in the table below, for the earlier hold bench with the extracted array (datasheet run 1) and for the present one with the schematic array (the nominal run of the hold deck inside the model bench of the sign-off run). A lower VVSS gives a larger cell supply and a larger SNM, so at fs 1.08 V 70 C the hold bench judges the cell at a supply 36 mV above that of the whole macro.
+VVSS moves with the mismatch of the footer's clamp and of the array. Its mean and range over the 100 samples of the hold row at each corner are given in the table below, with the SNM minimum of the same samples and the VVSS of the whole macro's retention point (section 7.1). No limit is set on VVSS itself, since the hold SNM and the sleep current are the figures that judge the clamp. Schematic cells, sign-off run.
 
-.. list-table:: VVSS of the hold bench against the sleep bench, in mV
+.. list-table:: VVSS and hold SNM over 100 mismatch samples
    :header-rows: 1
 
    * - Corner
-     - Hold bench, extracted array
-     - Hold bench, schematic array
-     - Sleep bench (whole macro)
+     - VVSS mean
+     - VVSS range
+     - VVSS sigma
+     - SNM minimum
+     - VVSS of the whole macro, no mismatch
    * - tt 1.2 V 27 C
-     - 209.6
-     - 211.6
-     - 216.4
+     - 323.6 mV
+     - 300.2 to 344.2 mV
+     - 8.4 mV
+     - 359.5 mV
+     - 310.2 mV
    * - ss 1.08 V 0 C
-     - 256.5
-     - 260.1
-     - 257.2
+     - 348.6 mV
+     - 325.8 to 371.0 mV
+     - 8.3 mV
+     - 299.8 mV
+     - 333.4 mV
    * - ff 1.32 V 70 C
-     - 214.2
-     - 214.7
-     - 226.7
+     - 364.5 mV
+     - 341.5 to 384.1 mV
+     - 8.4 mV
+     - 350.4 mV
+     - 353.1 mV
    * - sf 1.08 V 70 C
-     - 297.0
-     - 297.2
-     - 298.0
+     - 428.8 mV
+     - 404.0 to 450.6 mV
+     - 9.1 mV
+     - 222.7 mV
+     - 417.3 mV
    * - fs 1.08 V 70 C
-     - 153.7
-     - 154.2
-     - 190.3
+     - 301.3 mV
+     - 280.5 to 318.5 mV
+     - 7.8 mV
+     - 303.6 mV
+     - 288.8 mV
+
+The hold bench leaves out the rest of the macro, so its VVSS differs a little from that of the whole macro, and a lower VVSS gives a larger cell supply and a larger SNM.
 
 7.3 Retention voltage
 ---------------------
@@ -648,14 +717,14 @@ The model takes the mean and sigma of the hold SNM of 100 mismatched cells at ea
 
 .. figure:: bitfail_vs_supply.png
 
-   Bit-fail probability (solid) and fail probability of a 64-word bank of 512 bits (dashed) against the retention cell supply, at each corner. Model, from the model run (``make model-sweep`` on commit c807f32, 2026-12-25). Probabilities below 1e-30 are drawn on the lower edge of the axis. The retention points of the corners lie between 783 and 1105 mV (section 8.4), where every curve is on that edge.
+   Bit-fail probability (solid) and fail probability of a 64-word bank of 512 bits (dashed) against the retention cell supply, at each corner. Model, from the model bench of the sign-off run at each corner. Probabilities below 1e-30 are drawn on the lower edge of the axis. The retention points of the corners lie between 663 and 967 mV (section 8.4), where every curve is on that edge.
 
-At tt 1.2 V 27 C the bank's fail probability passes 1e-9 between 300 and 250 mV of cell supply, a quarter of the cell supply that the retention point leaves. The fail probabilities at each corner's retention point, and the limit that the project sets on the bank's, are given in section 8.4.
+At tt 1.2 V 27 C the bank's fail probability passes 1e-9 between 300 and 250 mV of cell supply, about a third of the cell supply that the retention point leaves. The fail probabilities at each corner's retention point, and the limit that the project sets on the bank's, are given in section 8.4.
 
 8. Model
 ========
 
-The Python package ``model`` reads like the equations below. Its command bench (bench ``model``, ``python3 -m model.bench``) runs at each corner that sign-off gives it, simulates its own block decks and the extracted read bench through the corner's header and netlist, and prints the figures of this section. Nothing passes to it from another bench. Every figure in this section comes from the model bench of the sign-off run. The model run (``make model-sweep`` on commit c807f32, 2026-12-25) predates the faster decks of design notes section 3 and the schematic array of the hold bench, and its figures differ from these by the amounts recorded there.
+The Python package ``model`` reads like the equations below. Its command bench (bench ``model``, ``python3 -m model.bench``) runs at each corner that sign-off gives it, simulates its own block decks and the extracted read bench through the corner's header and netlist, and prints the figures of this section. Nothing passes to it from another bench. Every figure in this section comes from the model bench of the sign-off run. The keeper's hold margin also comes from that run, and section 8.5 names the run of its hold level and trip.
 
 8.1 Read-bitline margin
 -----------------------
@@ -704,21 +773,21 @@ The model is compared with the extracted read bench at the same corner, with no 
    * - ff 1.32 V 70 C
      - 22.0 fF
      - 822.5 mV
-     - 496.4 mV
-     - 494.9 mV
-     - 0.29%
+     - 497.1 mV
+     - 495.0 mV
+     - 0.44%
    * - sf 1.08 V 70 C
      - 22.1 fF
      - 679.6 mV
-     - 400.3 mV
+     - 400.4 mV
      - 399.4 mV
-     - 0.23%
+     - 0.25%
    * - fs 1.08 V 70 C
      - 22.1 fF
      - 602.1 mV
-     - 477.6 mV
+     - 477.8 mV
      - 476.6 mV
-     - 0.21%
+     - 0.26%
 
 The read-1 gap sets the margin at every corner. The keeper holds RBL within 1.1 mV of VDDP through the read phase, and the selected stack takes RBL to within 0.1 mV of VSS before the sense instant, so both levels lie near the rails and the margin follows the trip. The error stays small for that reason.
 
@@ -735,19 +804,19 @@ ngspice's devices are silent in transient, and ngspice has no periodic noise ana
      - Margin over noise
    * - tt 1.2 V 27 C
      - 96 uV
-     - 5143
+     - 5145
    * - ss 1.08 V 0 C
      - 94 uV
-     - 5044
+     - 5046
    * - ff 1.32 V 70 C
      - 100 uV
-     - 4968
+     - 4976
    * - sf 1.08 V 70 C
-     - 301 uV
-     - 1328
+     - 302 uV
+     - 1327
    * - fs 1.08 V 70 C
-     - 291 uV
-     - 1639
+     - 292 uV
+     - 1638
 
 8.3 Access time
 ---------------
@@ -770,7 +839,7 @@ The access time of a read 0 is taken from 20 columns of 16 ``bitcell``, an ``rse
    * - ss 1.08 V 0 C
      - 1.116 ns
      - 37.8 ps
-     - 1.054 ns
+     - 1.048 ns
      - 103 sigma
    * - ff 1.32 V 70 C
      - 0.418 ns
@@ -780,12 +849,12 @@ The access time of a read 0 is taken from 20 columns of 16 ``bitcell``, an ``rse
    * - sf 1.08 V 70 C
      - 0.842 ns
      - 24.0 ps
-     - 0.796 ns
+     - 0.798 ns
      - 173 sigma
    * - fs 1.08 V 70 C
      - 0.789 ns
      - 19.1 ps
-     - 0.747 ns
+     - 0.748 ns
      - 220 sigma
 
 At 103 sigma or more the miss probability of every array is below 1e-2000, so an access miss is not a yield figure of this macro.
@@ -793,7 +862,7 @@ At 103 sigma or more the miss probability of every array is below 1e-2000, so an
 8.4 Retention fail at the retention point
 -----------------------------------------
 
-The model takes VVSS at each corner's DC retention point from the hold bench's retention point (the footer and the array, extracted in the model run and schematic since, section 7.2), and its spread from ten mismatch runs of the same point with fixed seeds. Every bit of a bank shares its VVSS, so the bank fails with the mean of 1 - (1 - p_bit)^512 over the VVSS distribution, and p_bit follows the SNM mean and sigma between the supplies of the sweep. The figures are given in the table below, with probabilities as powers of ten.
+The model takes VVSS at each corner's DC retention point from the hold bench's retention point (the footer and an array of schematic cells, section 7.2), and its spread from ten mismatch runs of the same point with fixed seeds. Every bit of a bank shares its VVSS, so the bank fails with the mean of 1 - (1 - p_bit)^512 over the VVSS distribution, and p_bit follows the SNM mean and sigma between the supplies of the sweep. The figures are given in the table below, with probabilities as powers of ten.
 
 .. list-table:: Retention fail at the DC retention point (model)
    :header-rows: 1
@@ -806,47 +875,47 @@ The model takes VVSS at each corner's DC retention point from the hold bench's r
      - Bank fail, VVSS fixed
      - Bank fail, VVSS spread
    * - tt 1.2 V 27 C
-     - 213 mV, 18.2 mV
-     - 988 mV
-     - 413.5 mV, 7.1 mV
-     - 1e-739
-     - 1e-737
-     - 1e-274
+     - 325 mV, 9.0 mV
+     - 888 mV
+     - 377.8 mV, 6.2 mV
+     - 1e-822
+     - 1e-819
+     - 1e-430
    * - ss 1.08 V 0 C
-     - 262 mV, 19.2 mV
-     - 820 mV
-     - 359.5 mV, 6.4 mV
-     - 1e-677
-     - 1e-674
-     - 1e-154
+     - 350 mV, 9.1 mV
+     - 742 mV
+     - 319.0 mV, 7.0 mV
+     - 1e-453
+     - 1e-450
+     - 1e-234
    * - ff 1.32 V 70 C
-     - 217 mV, 18.3 mV
-     - 1105 mV
-     - 407.4 mV, 9.0 mV
-     - 1e-445
-     - 1e-442
-     - 1e-337
+     - 366 mV, 8.6 mV
+     - 967 mV
+     - 372.5 mV, 7.8 mV
+     - 1e-500
+     - 1e-497
+     - 1e-489
    * - sf 1.08 V 70 C
-     - 300 mV, 21.7 mV
-     - 783 mV
-     - 309.7 mV, 7.5 mV
-     - 1e-369
-     - 1e-366
-     - 1e-90
+     - 431 mV, 9.5 mV
+     - 663 mV
+     - 244.1 mV, 8.3 mV
+     - 1e-188
+     - 1e-185
+     - 1e-117
    * - fs 1.08 V 70 C
-     - 156 mV, 11.5 mV
-     - 926 mV
-     - 364.2 mV, 8.7 mV
-     - 1e-383
-     - 1e-380
-     - 1e-378
+     - 303 mV, 8.0 mV
+     - 791 mV
+     - 322.3 mV, 7.3 mV
+     - 1e-422
+     - 1e-419
+     - 1e-416
 
 The project limits the bank's fail probability with the VVSS spread to 1e-9 at every corner (own row ``retention_bank_fail``, printed as -log10 and at least 9). At that limit a 64 kbit memory built of 128 such banks loses at most 1.3e-7 of its parts to retention at the same point. The cell supply at the nominal retention point is the corner's VDD less the hold bench's VVSS, and the SNM mean and sigma there are those of the sweep point at that supply.
 
 8.5 Keeper hold point
 ---------------------
 
-At 100 MHz a read 1 is sensed while RBL still lies within about 1 mV of VDDP, so the margin of section 8.1 does not depend on the keeper. The keeper sets the read-1 level once the high phase is long. The keeper bench holds the read column of the extracted core with RWL15 and CLK high, the selected cell storing 1 and the 15 other cells of column 7 conducting, and prints RBL less the sense trip at DC. The model solves I_keep(V) = I_leak(V) on its block currents for the same point. The figures are given in the table below, extracted core and model, no mismatch (``signoff sim signoff/davret.toml keeper --corner NAME`` on commit 7aaa002, and ``signoff sim signoff/davret.toml model --corner ff_1p32V_70C`` on commit 544fc6b for the model, which was run at ff only).
+At 100 MHz a read 1 is sensed while RBL still lies within about 1 mV of VDDP, so the margin of section 8.1 does not depend on the keeper. The keeper sets the read-1 level once the high phase is long. The keeper bench holds the read column of the extracted core with RWL15 and CLK high, the selected cell storing 1 and the 15 other cells of column 7 conducting, and prints RBL less the sense trip at DC. The model solves I_keep(V) = I_leak(V) on its block currents for the same point. The figures are given in the table below, extracted core and model, no mismatch. The hold margins come from the model bench of the sign-off run, which runs the keeper deck on the extracted core at every corner, and the hold level and the trip from ``signoff sim signoff/davret.toml keeper --corner NAME`` on commit 7aaa002, whose core and read sense are those of the sign-off run and whose margins agree with it within 0.02 mV.
 
 .. list-table:: RBL7 held by the keeper at DC
    :header-rows: 1
@@ -860,12 +929,12 @@ At 100 MHz a read 1 is sensed while RBL still lies within about 1 mV of VDDP, so
      - 1199.99 mV
      - 706.5 mV
      - 493.5 mV
-     - 
+     - 493.5 mV
    * - ss 1.08 V 0 C
      - 1080.00 mV
      - 605.9 mV
      - 474.1 mV
-     - 
+     - 474.1 mV
    * - ff 1.32 V 70 C
      - 1319.68 mV
      - 822.5 mV
@@ -875,12 +944,12 @@ At 100 MHz a read 1 is sensed while RBL still lies within about 1 mV of VDDP, so
      - 1079.99 mV
      - 679.6 mV
      - 400.4 mV
-     - 
+     - 400.4 mV
    * - fs 1.08 V 70 C
      - 1079.85 mV
      - 602.1 mV
      - 477.8 mV
-     - 
+     - 477.8 mV
 
 The keeper holds RBL within 0.32 mV of VDDP at every corner, so a read 1 holds for any length of the high phase and the macro has no lowest clock frequency. The own row ``keeper_hold`` asks for at least 200 mV at ff 1.32 V 70 C, where the stacks leak most, and the own row ``model_keeper`` holds the model's hold margin within 15% of the transistors' there. Mismatch was not run on this bench.
 
@@ -889,7 +958,7 @@ The keeper holds RBL within 0.32 mV of VDDP at every corner, so a read 1 holds f
 
 - The probabilities far below 1e-9 extrapolate a Gaussian fit of 100 cells, or of 10 VVSS samples, many sigma beyond what those samples show. They say that neither retention nor access fails near the operating point, and the sweep of section 7.4 shows where retention does fail.
 - The margin is nominal. The mismatch minimum of the RBL margin is a row of the specification judged on the extracted core (section 6.2).
-- VVSS comes from the hold bench's retention point, which lies up to 36 mV below that of the whole macro (section 7.2), so the bit-fail figures at the retention point are optimistic by that much supply.
+- VVSS comes from the hold bench's retention point, which lies 0.1 to 4.1 mV above that of the whole macro at the five corners (the model bench's nominal hold deck against the sleep bench, sign-off run), so the bit-fail figures at the retention point take the cell at slightly less supply than the macro gives it.
 - The read noise is an estimate from ``.noise`` with the storage nodes held by sources, not a transient result.
 
 9. Area
@@ -960,7 +1029,7 @@ A VVSS strap runs along every row boundary and serves the pull-downs of the two 
 11.1 Sign-off
 -------------
 
-Both configurations ended SIGNOFF PASS in the sign-off run, every row met its limit as given in section 6.2, and every planted fault below was caught. The run took 23 minutes 14 seconds of wall time and 166 CPU-minutes on eight cores, with no other work on the machine (design notes section 3). The one item that ``signoff/pending`` listed then, the crossing ss 1.32 V 0 C, where the sleep and wake benches found no operating point, is closed since: with the retention state defined both benches meet their rows there (design notes section 10.6), and the list is now empty.
+Both configurations ended SIGNOFF PASS in the sign-off run, every row met its limit as given in section 6.2, and every planted fault below was caught. The run took 37 minutes of wall time and 266 CPU-minutes on eight cores, with no other work on the machine, on a machine about 1.5 times slower than that of the earlier run of commit 43bcfe4 (23 minutes 14 seconds, 166 CPU-minutes, design notes section 3.4). ``signoff/pending`` lists no item. The crossing ss 1.32 V 0 C, where the sleep and wake benches found no operating point before the retention state was defined, now meets their rows (design notes items 10.6.4 and 10.5.1).
 
 Sign-off plants each fault below in a copy of the project and requires the named check to fail there.
 
@@ -1020,11 +1089,11 @@ Every run printed all of its figures, with no retention, settle, read, bit, inpu
 ===============
 
 - The periphery, footer, header, decoder and output stage are simulated from their schematics with estimated wire loads. Only ``array_core`` is drawn, and its extraction holds capacitance only.
-- The figures of this datasheet come from the design before the retention state was defined (write bitlines held at VDD, VDDP clamped). The change, its timing and its retention points at every corner and at ss 1.32 V 0 C, where the sleep and wake benches now find their operating point, are given in design notes section 10, and the datasheet runs are not yet repeated on it.
-- After a 1 ms sleep at ss 1.08 V 0 C, VDDP is still far above its DC retention point. The wake from the settled point is covered by the wake bench only, not by the whole macro with the sequencer.
+- The sleep current misses its targets of 60 nA at ff 1.32 V 70 C and 1.6 nA at tt 1.2 V 27 C (section 7.1). The specification's limit of 200 nA holds.
+- After the whole-macro bench's 2 us sleep VDDP has collapsed, but VVSS has not yet risen to its retention point at every corner (at ss 1.08 V 0 C it is still at -15 mV). The wake from the settled point is covered by the wake bench only, not by the whole macro with the sequencer.
 - Setup and hold of A, D, WE and RE are schematic figures bracketed by scratch runs. Setup and hold of SLEEP around CLK fall were not measured.
-- The sleep current holds only with CLK stopped low in RETAIN, and leaves out the sequencer's cells.
-- The hold SNM is judged at the VVSS of the array and footer alone, which lies below that of the whole macro at every corner but ss 1.08 V 0 C, by 36 mV at fs 1.08 V 70 C (section 7.2).
+- The sleep current holds only with CLK stopped low in RETAIN, and leaves out the sequencer's kit cells, which stay on VDD in RETAIN.
+- The hold SNM is judged at the VVSS of the array and footer alone, which lies within 4.1 mV of that of the whole macro at every corner, and above it (section 7.2).
 - The whole-macro bench runs at reltol 1e-3 and judges logic levels only.
 - The read noise is an estimate from ``.noise`` on RBL, integrated over the read phase, because ngspice's devices make no noise in transient.
 - The model's probabilities far below 1e-9 are Gaussian extrapolations (section 8.6).

@@ -580,6 +580,77 @@ The run's timeline, in minutes from the start of ``.ci/run``, is given in the ta
      - 21.3
      - 23.2
 
+3.4 Clean-clone run of commit c5f5c1c
+-------------------------------------
+
+``.ci/run`` ran on a clean clone of commit c5f5c1c on 2026-12-26 with an empty HOME and no other work on the machine, after the defined retention state, the clamp string and the keeper bench had joined the macro. Both configurations ended SIGNOFF PASS with every planted fault caught. It took 37 minutes 0 seconds of wall time and 266 CPU-minutes (user and system time of the run and all its children). The time of each bench's runs (``make run-times``) is given in the table below against the run of commit 43bcfe4, with the Newton iterations of one run, which do not depend on the machine.
+
+.. list-table:: CPU-minutes and iterations by bench, runs of commits 43bcfe4 and c5f5c1c
+   :header-rows: 1
+
+   * - Runs
+     - Minutes, 43bcfe4
+     - Minutes, c5f5c1c
+     - Iterations a run, 43bcfe4
+     - Iterations a run, c5f5c1c
+   * - ``macro``, five corners
+     - 56.4
+     - 90.4
+     - 57,380
+     - 58,888
+   * - ``hold``, 500 samples
+     - 29.1
+     - 40.8
+     - 677
+     - 712
+   * - ``read``, 52 runs
+     - 25.9
+     - 41.8
+     - 3,764
+     - 3,849
+   * - ``model``, five corners
+     - 9.4
+     - 17.1
+     - 14,197
+     - 14,624
+   * - ``sleep``, five corners
+     - 
+     - 16.3
+     - 8,258
+     - 8,680
+   * - ``wake``, five corners
+     - 
+     - 19.9
+     - 10,121
+     - 10,274
+   * - ``inputs``, five corners
+     - 
+     - 20.1
+     - 11,852
+     - 11,899
+   * - ``energy``, one run
+     - 
+     - 5.9
+     - 12,175
+     - 12,604
+   * - ``drv``, 100 samples
+     - 
+     - 4.4
+     - 25,073
+     - 25,073
+   * - ``keeper``, one run
+     - none
+     - 0.2
+     - none
+     - 382
+   * - ngspice in all, with ``core_rbl``
+     - 
+     - 257.6
+     - 
+     - 
+
+The iterations of a run grew by at most 5% (hold and sleep), while the time of every bench grew by 1.45 to 1.8 times. The unchanged ``drv`` bench took the same 25,073 iterations a run in 2.6 s against 1.8 s, and the device load of the macro bench rose from 10 to 16 ms an iteration, so this machine evaluates the kit's devices about 1.5 times slower than that of the earlier run, as tool notes record of two other machines. The sleep bench's second retention point adds about 5% to its iterations, the keeper bench 0.2 CPU-minutes, the keeper deck inside the model bench about 7 s a corner, and the fault ``keeper_removed`` reruns the keeper bench alone. At the earlier machine's speed the run would take about 170 CPU-minutes. On this machine it misses both the plan's 140 CPU-minutes for the macro and the 200 CPU-minutes within which CI would finish on two cores, and at 86% packing on two such cores it would take about 155 minutes, over CI's 120. The wall time on eight cores, 37 minutes, is within CI's 120.
+
 4. Open observations
 ====================
 
@@ -1317,6 +1388,9 @@ The planted fault ``write_data_phase``, applied with its rebased patch to a copy
 
 ``make check`` then ran on a clean clone of commit 0edf752, with other runs sharing the machine: the tests passed, ``signoff/array_core.toml`` and ``signoff/davret.toml`` both ended SIGNOFF PASS, every one of davret's 24 rows met its limit (``retention_vddp`` at most 0.028 mV and ``retention_unique`` at most 3.8e-5 mV at the five corners) and all three planted faults were caught. Against the clean-clone run of commit 43bcfe4 the read energy at tt rose from 1.11 to 1.147 pJ with the added gate, which switches in every cycle, while the RBL margin stayed at 473.5 mV and the hold SNM at 268.3 mV. It took 35 minutes 54 seconds and 251 CPU-minutes, which are not comparable with section 3.3, since the machine was shared.
 
+10.5.1 The crossing with the clamp string
+   With the clamp string of section 11 merged beside the defined state, ``signoff sim runs/crossings.toml sleep --corner ss_1p32V_0C`` and the same for ``wake`` (commit 56cce44) met every row at ss 1.32 V 0 C: 0.6876 nA, VVSS 368.3 mV, VDDP 0.0001 mV, ``retention_spread_mv`` 3.2e-5, and every word read after the wake with ``t_wake_ns`` 18.295. The other crossings were not run again on the merged design.
+
 10.6 Failures met
 -----------------
 
@@ -1596,6 +1670,36 @@ The array's current straight to VSS flows from the high storage nodes through th
 ------------
 
 The clamp alone cannot bring the sleep current to 60 nA at ff 1.32 V 70 C or to 1.6 nA at tt 1.2 V 27 C. With the holders the plan's emulation gave 74.2 nA at ff with the old clamp. The new clamp takes 6.9 nA off the array's current at ff in the block run (38.92 to 32.05 nA) and the same in the sleep bench (78.99 to 72.08 nA), which gives an estimate of about 67 nA with both. Another 7 nA would need VVSS above 600 mV at ff, since the off pull-ups' 22 nA stays, and the clamp would then leave the cells at sf too little supply. At tt the footer carries only 0.52 nA of 2.47 nA, while the VDD-side control draws 1.15 nA. The levers that remain are outside the footer: the off pull-ups (22.5 nA at ff, a longer pull-up in the bitcell), the VDD-side control (18.3 nA at ff), and the header (8.9 nA). The off pull-downs carry only 8.6 nA at 350 mV, so a narrower pull-down would save at most about 4 nA at ff. The bitcell was not changed, since it is drawn.
+
+11.5.1 Split with the holders and the clamp together
+   Once the write precharge held the bitlines at VDD and the clamp string was in place, ``make sleep-split`` gave the split in the table below (extracted core, commit d351037, whose circuit is that of the final sign-off run). The holders are the write precharge and its gate ``wpre``.
+
+   .. list-table:: Retention current by block with holders and clamp, nA (make sleep-split)
+      :header-rows: 1
+
+      * - Block
+        - ff 1.32 V 70 C
+        - tt 1.2 V 27 C
+      * - Footer (array through VVSS)
+        - 31.87
+        - 0.587
+      * - Array straight to VSS
+        - 3.12
+        - 0.349
+      * - Header
+        - 8.96
+        - 0.227
+      * - Holders
+        - 7.17
+        - 0.377
+      * - VDD-side control
+        - 18.25
+        - 1.156
+      * - Total
+        - 69.37
+        - 2.697
+
+   The estimate of section 11.5 (about 67 nA at ff) came close. The steps taken against the targets, with the sleep bench's figure after each, were the defined retention state of section 10 (79.0 to 76.15 nA at ff, 2.66 to 2.89 nA at tt), the clamp string alone (79.0 to 72.08 nA, 2.66 to 2.47 nA) and both together (69.37 nA, 2.697 nA). Both targets stay missed, and the specification's row (200 nA at ff) holds. The VDD-side control and the off pull-ups remain the levers, as section 11.5 gives.
 
 11.6 Failures met
 -----------------

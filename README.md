@@ -31,7 +31,7 @@ The whole macro runs at transistor level in ngspice. The leaf cells are xschem s
 
 ## 2. Retention technique
 
-In retention the sleep footer opens its NMOS switch, and the array's virtual ground VVSS rises until a diode-connected NMOS beside the switch carries the array's leakage. The rise reverse-biases the off pull-downs and cuts the cell leakage, and because the clamp is set by a device of the same process as the leaking ones, VVSS tracks process and temperature with no reference and no trim. The periphery (input latches, decoder, phase logic, write columns, read sense and output latches) runs from VDDP behind one header PMOS that opens in retention, so it leaks only through that one off device. Only the control buffers, the wordline clamps, the footer and the output isolation stay on VDD.
+In retention the sleep footer opens its NMOS switch, and the array's virtual ground VVSS rises until the footer's clamp carries the array's leakage. The clamp is a string of 16 minimum NMOS devices in series with every gate on VVSS, which acts as one long and weak device with the threshold of a short one. The rise reverse-biases the off pull-downs and cuts their leakage, and because the clamp is made of the same devices as the leaking ones, VVSS tracks process and temperature with no reference and no trim. The periphery (input latches, decoder, phase logic, write drivers, read sense and output latches) runs from VDDP behind one header PMOS that opens in retention, and a small NMOS then holds VDDP at VSS. The write bitlines are held at VDD by their own precharge PMOS, which sits on VDD and is held on from the VDD domain while the footer is open, so no node of the macro floats and the retention point is unique. Only the control buffers, the write precharge and its gate, the wordline clamps, the footer and the output isolation stay on VDD.
 
 ## 3. Drawn core
 
@@ -52,48 +52,52 @@ The block's figures and checks are given in the table below, from the clean-clon
 
 ## 4. Results
 
-The table below gives each row of the specification, and the project's own rows, with its limit and the value reached in the whole sign-off run that `.ci/run` made on a clean clone of commit 43bcfe4 on 2026-12-26 (`signoff run signoff/davret.toml` and `signoff run signoff/array_core.toml`). The drawn core is extracted in every bench that contains it, and the other blocks are simulated from their schematics with estimated wire loads. The source column says whether a figure comes through the extracted core or from schematic cells alone. Both configurations ended SIGNOFF PASS, and every fault below was caught. The one item that `signoff/pending` listed then, a run outside CI, is closed since (below). The datasheet, `doc/datasheet.rst`, gives the figures at every corner, the model and its limits.
+The table below gives each row of the specification, and the project's own rows, with its limit and the value reached in the whole sign-off run that `.ci/run` made on a clean clone of commit c5f5c1c on 2026-12-26 (`signoff run signoff/davret.toml` and `signoff run signoff/array_core.toml`). The drawn core is extracted in every bench that contains it, and the other blocks are simulated from their schematics with estimated wire loads. The source column says whether a figure comes through the extracted core or from schematic cells alone. Both configurations ended SIGNOFF PASS, every fault below was caught, and `signoff/pending` lists no item. The datasheet, `doc/datasheet.rst`, gives the figures at every corner, the model and its limits.
 
 | Row | Condition | Limit | Value | Source |
 |---|---|---|---|---|
-| Read access, RWL rise to Q | ss 1.08 V, 0 and 70 C | at most 5 ns | 1.054 ns at 0 C, 1.021 ns at 70 C | extracted core |
-| RBL margin, mismatch minimum | ff 1.32 V 70 C, 50 samples | at least 200 mV | 473.6 mV | extracted core |
-| Hold SNM, mismatch minimum | 100 samples at each corner | at least 80 mV | 268.3 mV (sf 1.08 V 70 C) | schematic cells |
-| Sleep current | ff 1.32 V 70 C | at most 200 nA | 79.0 nA | extracted core |
+| Read access, RWL rise to Q | ss 1.08 V, 0 and 70 C | at most 5 ns | 1.048 ns at 0 C, 1.022 ns at 70 C | extracted core |
+| RBL margin, mismatch minimum | ff 1.32 V 70 C, 50 samples | at least 200 mV | 473.5 mV | extracted core |
+| Hold SNM, mismatch minimum | 100 samples at each corner | at least 80 mV | 222.7 mV (sf 1.08 V 70 C) | schematic cells |
+| Sleep current | ff 1.32 V 70 C | at most 200 nA | 69.4 nA | extracted core |
 | Wake time, whole macro | ss 1.08 V 0 C | at most 40 ns | 18.37 ns | extracted core |
-| Read energy per 8-bit access | tt 1.2 V 27 C | at most 2 pJ | 1.11 pJ | extracted core |
+| Read energy per 8-bit access | tt 1.2 V 27 C | at most 2 pJ | 1.15 pJ | extracted core |
 | Whole-macro pattern, bit errors | tt 1.2 V 27 C | 0 | 0 | extracted core |
 | Whole-macro pattern, bit errors | every corner | 0 | 0 | extracted core |
-| VVSS start-up, 10 ms from ACTIVE | every corner | within 20 mV | within 0.50 mV | extracted core |
+| VVSS start-up, 10 ms from ACTIVE | every corner | within 20 mV | within 0.033 mV | extracted core |
 | FOOT_ON low once CLK stops (own row) | every corner | 0 | 0 | extracted core |
 | READY edge against the state left (own row) | every corner | 0 | 0 | extracted core |
 | Reads after a wake from the DC retention point (own row) | every corner | 0 | 0 | extracted core |
 | Wake time from the DC retention point (own row) | every corner | at most 40 ns | 18.39 ns (ss 1.08 V 0 C) | extracted core |
 | Reads with inputs valid only from 1.0 ns before to 0.3 ns after CLK rise (own row) | every corner | 0 | 0 | extracted core |
+| VDDP at the DC retention point (own row) | every corner | at most 100 mV | 0.028 mV (ff 1.32 V 70 C) | extracted core |
+| Retention point solved from opposite states of the VDDP latches, larger gap of VVSS and VDDP (own row) | every corner | at most 1 mV | 0.00004 mV (ss 1.08 V 0 C) | extracted core |
+| RBL held by the keeper at DC less the sense trip, RWL and CLK high, 15 stacks conducting (own row) | ff 1.32 V 70 C | at least 200 mV | 497.1 mV | extracted core |
 | LU.b and wide-line spacing of the drawn core (own row) | layout | 0 violations | 0 | drawn layout |
 | RBL margin of the core alone (own row of `signoff/array_core.toml`) | tt, ss 1.08 V 0 C, ff 1.32 V 70 C | at least 200 mV | 474.9 mV (ss 1.08 V 0 C) | extracted core |
-| Model against extracted RBL margin | ff 1.32 V 70 C | within 15% | 0.29% (496.4 mV against 494.9 mV) | model against extracted core |
-| Retention fail of a 64-word bank at the DC retention point, -log10 (own row) | every corner | at least 9 | 90.3 (sf 1.08 V 70 C) | model |
+| Model against extracted RBL margin | ff 1.32 V 70 C | within 15% | 0.44% (497.1 mV against 495.0 mV) | model against extracted core |
+| Model against extracted keeper hold margin (own row) | ff 1.32 V 70 C | within 15% | 0.0012% (497.136 mV against 497.142 mV) | model against extracted core |
+| Retention fail of a 64-word bank at the DC retention point, -log10 (own row) | every corner | at least 9 | 116.7 (sf 1.08 V 70 C) | model |
 | Data retention voltage (stretch) | tt, 100 samples | at most 0.55 V | 120 mV | schematic cells |
 | Wake time (stretch) | ss 1.08 V 0 C | at most 20 ns | 18.37 ns | extracted core |
 
-The run took 23 minutes 14 seconds of wall time and 166 CPU-minutes on eight cores with no other work on the machine, within the 25 minutes that CI allows but over the budget of 140 CPU-minutes. Design notes section 3 gives where the time goes, bench by bench, and why the rest is out of reach with the present benches.
+The run took 37 minutes of wall time and 266 CPU-minutes on eight cores with no other work on the machine. The same benches took 23 minutes and 166 CPU-minutes in the run of commit 43bcfe4 on another machine, and this machine is slower: the unchanged retention-voltage bench took 2.6 s a run here against 1.8 s there with the same 25,073 iterations. Counted in Newton iterations, which do not depend on the machine, the changes since that run add at most 5% to any bench. Design notes section 3.4 gives the split. Both runs miss the plan's budget of 140 CPU-minutes for the macro, and this one misses the 200 CPU-minutes within which CI would finish on two cores.
 
 The sequencer's self-checking bench and reset test in Icarus report no failure and no unknown output. The kit's OpenROAD flow routes it with no violation, with 1.909 ns of setup slack and 0.173 ns of hold slack over its slow and fast corners with a 5% derate.
 
-The retention point itself, from the sleep bench's DC analysis in the same run, is given in the next table. VVSS stays between 0.19 V and 0.30 V at every corner, and VDDP collapses to within 0.07 V of VSS.
+The retention point itself, from the sleep bench's DC analysis in the same run, is given in the next table. The write bitlines are held at VDD, VDDP is clamped to VSS, and the point solved from opposite states of every VDDP latch is the same within 0.0001 mV at every corner.
 
 | Corner | Sleep current | VVSS | VDDP |
 |---|---|---|---|
-| tt 1.2 V 27 C | 2.66 nA | 216 mV | 13 mV |
-| ss 1.08 V 0 C | 0.189 nA | 257 mV | 67 mV |
-| ff 1.32 V 70 C | 79.0 nA | 227 mV | 12 mV |
-| sf 1.08 V 70 C | 15.7 nA | 298 mV | 10 mV |
-| fs 1.08 V 70 C | 12.3 nA | 190 mV | 16 mV |
+| tt 1.2 V 27 C | 2.70 nA | 310 mV | 0.001 mV |
+| ss 1.08 V 0 C | 0.221 nA | 333 mV | 0.0001 mV |
+| ff 1.32 V 70 C | 69.4 nA | 353 mV | 0.028 mV |
+| sf 1.08 V 70 C | 16.1 nA | 417 mV | 0.017 mV |
+| fs 1.08 V 70 C | 10.7 nA | 289 mV | 0.004 mV |
 
-Beside the sign-off corners, the read, hold, sleep and wake benches were run at the crossings of the specification's ranges (`make crossings`, design notes section 7.5), once on the schematic design from before the drawn core and the input latches joined the benches, and again in part on the present design. Every figure that was printed met its row. At ss 1.32 V 0 C the sleep and wake benches found no operating point, and that case stood in `signoff/pending`.
+The sleep current met the specification's 200 nA but not its own targets of 60 nA at ff 1.32 V 70 C and 1.6 nA at tt 1.2 V 27 C. At ff it fell from 79.0 nA, and at tt it rose from 2.66 nA, because the held write bitlines leak through the write drivers. The datasheet (section 7.1) splits it between the footer, the header, the holders and the VDD-side control, and design notes section 11 gives the levers measured.
 
-The retention state has since been defined (architecture section 10.1, design notes section 10): the write precharge moved to VDD and is held on in RETAIN by its gate `wpre`, so the write bitlines sit at VDD, and a clamp in the header holds VDDP at VSS. The sleep bench now solves its DC retention point from two opposite forced states of every VDDP-domain latch and keeper loop, and two own rows judge it at every corner: VDDP at the retention point (`retention_vddp`, at most 100 mV; at most 0.03 mV) and the larger gap of VVSS and VDDP between the two points (`retention_unique`, at most 1 mV; at most 0.00004 mV). The sleep current at ff 1.32 V 70 C is now 76.2 nA and 2.89 nA at tt. At ss 1.32 V 0 C the sleep and wake benches meet their rows (0.72 nA, VVSS 291 mV, every word read after the wake in 18.30 ns), and `signoff/pending` is empty. These figures come from `signoff sim` runs of the benches named, not yet from a whole sign-off run.
+Beside the sign-off corners, the read, hold, sleep and wake benches were run at the crossings of the specification's ranges (`make crossings`, design notes section 7.5), once on the schematic design from before the drawn core and the input latches joined the benches, and again in part on the present design. Every figure that was printed met its row. At ss 1.32 V 0 C the sleep and wake benches found no operating point until the retention state was defined. On the present design both meet their rows there (0.69 nA, VVSS 368 mV, every word read after the wake in 18.30 ns, design notes item 10.5.1).
 
 Sign-off plants each of the faults below in a copy of the project and requires the named check to fail there. `keeper_swapped` is the circuit fault that moves a figure of the model.
 
@@ -102,6 +106,7 @@ Sign-off plants each of the faults below in a copy of the project and requires t
 | `gate_skips_wake` | a wake request in GATE returns straight to ACTIVE | row `sequencer_bench` | `davret` |
 | `write_data_phase` | the WBL write stack's data device is gated by the true data, so a write of 0 pulls neither bitline | row `read_access` | `davret` |
 | `keeper_swapped` | the read sense's keeper is netlisted with its width and length swapped, so the model's read 0 stays above the trip | row `model_rbl_margin` | `davret` |
+| `keeper_removed` | the read sense's keeper is left out of the drawn core and of the `rsense` schematic, so LVS still matches | row `keeper_hold` | `davret` |
 | `vvss_strap_gap` | the lower VVSS strap of every bitcell is cut at the column boundaries | LVS of `array_core` | `array_core` |
 
 ## 5. Ports
@@ -164,6 +169,7 @@ The make targets are listed in the table below. `make check` is the test command
 | `make macro` | runs the whole-macro bench at typical |
 | `make long-sleep` | runs the whole-macro sequence with a second sleep of 1 ms (outside CI, design notes section 7.4) |
 | `make crossings` | runs the short benches at the crossings of the ranges (outside CI, design notes section 7.5) |
+| `make sleep-split` | splits the sleep current at the DC retention point between the footer, the header, the holders and the VDD-side control, at ff 1.32 V 70 C and tt 1.2 V 27 C (outside CI, design notes section 11.4) |
 | `make plain` | runs the core with inputs moved 0.3 ns after CLK rise and no step limit or option of its own (`CORNER`, and `PLAIN_AT` for a crossing such as `temp=0`; outside CI, design notes items 2.30 and 2.32) |
 | `make png` | renders `doc/array_core.png` from the drawn core |
 | `make model-sweep` | runs the model bench at every corner and draws bit-fail against retention cell supply into `build/model_sweep` (outside CI) |
