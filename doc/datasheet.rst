@@ -13,7 +13,7 @@ davret is a 16-word by 8-bit static RAM hard macro for the IHP SG13G2 process, b
 
 The array uses an 8T bitcell with a decoupled read port. The read stack (RA gated by the read wordline RWL, RD gated by the storage node QB) hangs from the read bitline RBL to VSS, so a read never loads the storage nodes and read stability does not trade against write ability. The storage inverters return to the array's virtual ground VVSS.
 
-In retention the sleep footer opens its NMOS switch, and VVSS rises until a diode-connected NMOS beside the switch carries the leakage of the array. The rise reverse-biases the pull-downs that are off and cuts the cell leakage. The clamp is set by a device of the same process as the leaking ones, so VVSS tracks process and temperature with no reference and no trim. The periphery runs from VDDP, a rail behind one header PMOS that opens in retention, and then leaks only through that device. Only the control buffers, the wordline clamps, the footer and the output isolation stay on VDD. A power-mode sequencer written in SystemVerilog steps the macro into and out of retention on the falling edge of CLK.
+In retention the sleep footer opens its NMOS switch, and VVSS rises until the footer's clamp, a string of 16 minimum NMOS devices in series with their gates on VVSS, carries the leakage of the array. The rise reverse-biases the pull-downs that are off and cuts their leakage. The clamp is made of the same devices as the leaking ones, so VVSS tracks process and temperature with no reference and no trim. The periphery runs from VDDP, a rail behind one header PMOS that opens in retention, and then leaks only through that device while a small NMOS holds VDDP at VSS. The write bitlines are held at VDD by their own precharge, so no node of the macro floats in retention. Only the control buffers, the write precharge and its gate, the wordline clamps, the footer and the output isolation stay on VDD. A power-mode sequencer written in SystemVerilog steps the macro into and out of retention on the falling edge of CLK.
 
 Every figure in this datasheet states its source, using the terms given in the table below.
 
@@ -48,7 +48,7 @@ The blocks of the macro and their main nets are shown below.
                  | WWL, RWL        ISO_N FOOT_ON +--------+--------+
      +-----------v-----------------------+    +-------------+    |
      | array_core (drawn)                |----| footer      |<---+
-     | array 16 x 8, 8T                  |    +-------------+  VVSS: switch + diode NMOS
+     | array 16 x 8, 8T                  |    +-------------+  VVSS: switch + NMOS clamp
      | rsense x 8: precharge, keeper,    |
      | skewed inverter (VDDP)            |
      +--+-----------------+--------------+
@@ -90,7 +90,7 @@ The blocks are listed in the table below with their supply and the form in which
      - VDDP (latch), VDD (driver)
      - schematic
    * - ``footer``
-     - NMOS switch and diode-connected NMOS from VVSS to VSS
+     - NMOS switch and a clamp of 16 series NMOS with their gates on VVSS, from VVSS to VSS
      - gate from VDD
      - schematic
    * - ``ctlbuf``, ``header``, ``decap``
@@ -182,7 +182,7 @@ The access time is timed on the falling Q of a read 0 that follows a read 1 in t
 
 .. figure:: read_waveforms.png
 
-   RWL15, LAT, RBL and Q of the read bench: read 1 at the CLK rise at 2 ns, write 0 at 12 ns and read 0 at 22 ns (dotted lines). Extracted core, ss 1.08 V 0 C, no mismatch, datasheet run 1 (``signoff sim`` on commit 0efc9eb, 2026-12-25, section 11.3). The run starts from the stored data and settles before the first CLK rise.
+   RWL15, LAT, RBL and Q of the read bench: read 1 at the CLK rise at 2 ns, write 0 at 12 ns and read 0 at 22 ns (dotted lines). Extracted core, ss 1.08 V 0 C, no mismatch, datasheet run 3 (``signoff sim`` on commit c5f5c1c, 2026-12-26, section 11.3). The run starts from the stored data and settles before the first CLK rise.
 
 The macro has no lowest clock frequency. CLK may stay high for any time, because the keeper holds a read 1 on RBL at DC with the 15 other stacks of the column conducting (section 8.5), and it may stop low in ACTIVE or in RETAIN.
 
@@ -214,7 +214,7 @@ Q is not restored by a wake. The output latches sit on VDDP, which collapses in 
 5. Power modes
 ==============
 
-The macro has two modes. In ACTIVE the footer switch and the VDDP header are on, and the macro accepts reads and writes. In RETAIN both are off, VVSS rises to the clamp of the footer's diode, VDDP is clamped to VSS, the write bitlines are held at VDD by their precharge, the wordlines are held low by their clamps from VDD and Q is held at 0 by the isolation. The sleep current is specified with CLK stopped low.
+The macro has two modes. In ACTIVE the footer switch and the VDDP header are on, and the macro accepts reads and writes. In RETAIN both are off, VVSS rises to the level of the footer's clamp, VDDP is clamped to VSS, the write bitlines are held at VDD by their precharge, the wordlines are held low by their clamps from VDD and Q is held at 0 by the isolation. The sleep current is specified with CLK stopped low.
 
 The sequencer steps on the falling edge of CLK, so each mode output changes during the precharge phase and never cuts a wordline pulse. Its states and outputs are given in the table below. WL_HOLD is the complement of ACC_EN, and the VDDP header is on whenever FOOT_ON is high.
 
@@ -446,7 +446,7 @@ The RBL margin is the smaller of two gaps against the sense inverter's own trip 
 6.3 Figures at every corner
 ---------------------------
 
-The nominal figures of the benches at every corner are given in the table below, with no mismatch. Figures without a temperature of their own are taken at the corner's temperature. All of them come from datasheet runs 1 and 2 (section 11.3).
+The nominal figures of the benches at every corner are given in the table below, with no mismatch. Figures without a temperature of their own are taken at the corner's temperature. They come from datasheet run 3 and, for the inputs and wake benches, from the sign-off run (section 11.3).
 
 .. list-table:: Nominal figures at every corner
    :header-rows: 1
@@ -460,39 +460,39 @@ The nominal figures of the benches at every corner are given in the table below,
      - fs 1.08 V 70 C
    * - Read access, RWL15 rise to Q, 0 C (ns)
      - extracted core
-     - 0.593
-     - 1.052
-     - 0.384
-     - 0.822
+     - 0.594
+     - 1.048
+     - 0.385
+     - 0.820
      - 0.758
    * - Read access, RWL15 rise to Q, 70 C (ns)
      - extracted core
-     - 0.597
+     - 0.598
      - 1.022
      - 0.398
-     - 0.796
-     - 0.747
+     - 0.798
+     - 0.748
    * - RBL margin, 0 C (mV)
      - extracted core
      - 499.4
-     - 473.6
+     - 473.5
      - 519.8
-     - 421.8
-     - 496.9
+     - 421.7
+     - 496.8
    * - RBL margin, 70 C (mV)
      - extracted core
      - 478.4
-     - 450.2
+     - 450.1
      - 495.0
-     - 399.5
-     - 476.7
+     - 399.4
+     - 476.6
    * - Latest Q settling after CLK rise, inputs bench (ns)
      - extracted core
-     - 1.339
-     - 2.113
-     - 0.979
-     - 1.726
-     - 1.694
+     - 1.347
+     - 2.117
+     - 0.995
+     - 1.728
+     - 1.698
    * - Input errors with the 1.0 ns and 0.3 ns window
      - extracted core
      - 0
@@ -502,32 +502,32 @@ The nominal figures of the benches at every corner are given in the table below,
      - 0
    * - Wake request to READY from the DC retention point (ns)
      - extracted core
-     - 18.29
-     - 18.38
-     - 18.25
+     - 18.30
+     - 18.39
+     - 18.24
      - 18.34
      - 18.34
    * - Read energy per 8-bit access (pJ)
      - extracted core
-     - 1.111
-     - 0.887
-     - 1.406
-     - 0.908
-     - 0.899
+     - 1.147
+     - 0.915
+     - 1.454
+     - 0.937
+     - 0.927
    * - VDDP dip at a precharge (mV)
      - extracted core
-     - 86.3
-     - 58.0
-     - 77.1
-     - 65.6
-     - 63.1
+     - 83.4
+     - 56.4
+     - 71.6
+     - 64.3
+     - 62.1
    * - Hold SNM at the DC retention point (mV)
-     - schematic cells, VVSS from the extracted core
-     - 421.0
-     - 368.0
-     - 415.4
-     - 312.1
-     - 370.1
+     - schematic cells
+     - 386.5
+     - 327.9
+     - 381.3
+     - 252.8
+     - 330.6
    * - CLK rise to RWL rise, latest row (ns)
      - schematic decoder
      - 0.705
@@ -542,20 +542,34 @@ The nominal figures of the benches at every corner are given in the table below,
      - 0.579
      - 0.928
      - 0.939
-   * - Wordline fall to precharge start, least (ns)
+   * - Wordline fall to read precharge start, least (ns)
      - schematic decoder
-     - 1.113
-     - 1.396
-     - 1.031
-     - 1.438
-     - 1.522
-   * - Precharge end to wordline rise, least (ns)
+     - 1.108
+     - 1.389
+     - 1.027
+     - 1.432
+     - 1.516
+   * - Read precharge end to wordline rise, least (ns)
      - schematic decoder
-     - 0.421
-     - 0.582
-     - 0.352
-     - 0.541
-     - 0.533
+     - 0.446
+     - 0.618
+     - 0.369
+     - 0.568
+     - 0.567
+   * - Wordline fall to write precharge start, least (ns)
+     - schematic decoder
+     - 1.249
+     - 1.610
+     - 1.126
+     - 1.602
+     - 1.699
+   * - Write precharge end to WCLK rise, least (ns)
+     - schematic decoder
+     - 0.174
+     - 0.201
+     - 0.169
+     - 0.230
+     - 0.214
    * - Latch close before RWL fall, least (ns)
      - schematic decoder
      - 0.709
@@ -571,7 +585,7 @@ The nominal figures of the benches at every corner are given in the table below,
      - 0
      - 0
 
-The read energy is the worse of the two read patterns of section 6.2, and the VDDP dip is VDD minus the lowest VDDP from the first write to the end of the energy bench. The decoder figures come from the decoder block bench, whose edges are measured at half the supply, except the gaps between a wordline and the precharge, which run from 10% of the wordline to 90% of PRE_N.
+The read energy is the worse of the two read patterns of section 6.2, and the VDDP dip is VDD minus the lowest VDDP from the first write to the end of the energy bench. The decoder figures come from the decoder block bench, whose edges are measured at half the supply, except the gaps between a wordline and the precharge, which run from 10% of the wordline or WCLK to 90% of PRE_N or WPRE_N.
 
 7. Retention
 ============
@@ -1065,7 +1079,7 @@ The read, hold, sleep and wake benches were also run once at the crossings of th
 11.3 Datasheet runs
 -------------------
 
-The runs made for this datasheet are listed in the table below. Each ran every named bench once at each of the five corners with no mismatch, three simulations at a time, on the extracted core wherever a bench contains it. The benches are the same at both commits. They were made faster after these runs (design notes section 3), and the sign-off run's figures agree with these within the numerical noise recorded there, except the hold SNM, which the finer butterfly sweep of section 7.2 reads up to about 8 mV higher.
+The runs made for this datasheet beside the sign-off run are listed in the table below. Each ran every named bench once at each of the five corners with no mismatch, on the extracted core wherever a bench contains it. Run 3 is on the circuit of the sign-off run, and run 4 on the same core and read sense.
 
 .. list-table:: Datasheet runs
    :header-rows: 1
@@ -1073,17 +1087,17 @@ The runs made for this datasheet are listed in the table below. Each ran every n
    * - Run
      - Commit
      - Command
-   * - 1
-     - 0efc9eb
-     - ``signoff sim signoff/davret.toml hold read sleep decoder energy --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C,sf_1p08V_70C,fs_1p08V_70C --samples 0 -j 3``
-   * - 2
-     - 92e1b76
-     - ``signoff sim signoff/davret.toml wake inputs --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C,sf_1p08V_70C,fs_1p08V_70C --samples 0 -j 3``
-   * - model run
-     - c807f32
-     - ``make model-sweep SWEEP_JOBS=5``, which runs ``signoff sim signoff/davret.toml model --corner CORNER`` at each corner
+   * - 3
+     - c5f5c1c
+     - ``signoff sim signoff/davret.toml hold read decoder energy --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C,sf_1p08V_70C,fs_1p08V_70C --samples 0 -j 7``
+   * - 4
+     - 7aaa002
+     - ``signoff sim signoff/davret.toml keeper --corner NAME``, at each corner
+   * - split
+     - d351037
+     - ``make sleep-split``, at ff 1.32 V 70 C and tt 1.2 V 27 C
 
-Every run printed all of its figures, with no retention, settle, read, bit, input or measure error and no wordline pulsed that was not selected. Where a run repeats a figure of the sign-off run (the read row at ss 1.08 V, the sleep current at ff, the read energy at tt and the retention point of section 7.1), it agrees with it to the digits given. The whole-macro bench with the sequencer, the mismatch runs, the retention voltage bench and the core's own bench were not run for the datasheet, and their figures come from the sign-off run.
+Every run printed all of its figures, with no retention, read or measure error and no wordline pulsed that was not selected. Where run 3 repeats a figure of the sign-off run (the read row at ss 1.08 V and the read energy at tt), it agrees with it to the digits given. The whole-macro bench with the sequencer, the sleep, wake and inputs benches, the mismatch runs, the model, the retention voltage bench and the core's own bench were not run for the datasheet, and their figures come from the sign-off run.
 
 12. Limitations
 ===============

@@ -163,7 +163,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - V3
      - VVSS was set by one diode of 0.15 by 0.13 um, whose sigma(Vt) of about 28 mV spread VVSS from 97 to 362 mV over the hold runs.
      - moderate
-     - The clamp is a string of 16 devices of 0.15 by 0.13 um in series with every gate on VVSS, 16 times the old gate area, which also raises VVSS by about 120 mV. Over 20 mismatch samples of the hold bench the sigma of VVSS fell from 23.1 to 10.3 mV at sf 1.08 V 70 C and from 13.3 to 8.4 mV at fs 1.08 V 70 C (design notes section 11.3).
+     - The clamp is a string of 16 devices of 0.15 by 0.13 um in series with every gate on VVSS, 16 times the old gate area, which also raises VVSS by about 120 mV. Over the 100 hold samples of each corner the sigma of VVSS is 7.8 to 9.1 mV in the clean-clone run of commit c5f5c1c, against 16.2 to 29.6 mV with the single device in the clean-clone make check of commit 0edf752 (design notes sections 10.5 and 11.3).
      - ``hold`` bench (row ``hold_snm``, 100 samples at every corner); ``model`` bench (VVSS spread of ten samples, own row ``retention_bank_fail``); design notes section 11.
    * - V4
      - After the macro bench's 2 us sleep at ss 1.08 V 0 C, VVSS is at -12 mV and VDDP at 1.075 V when the wake request comes, so the binding wake row never wakes from retention at its own corner.

@@ -17,7 +17,7 @@ The whole macro runs at transistor level in ngspice. The leaf cells are xschem s
                | WWL, RWL        ISO_N FOOT_ON +--------+--------+
    +-----------v-----------------------+    +-------------+    |
    | array_core (drawn)                |----| footer      |<---+
-   | array 16 x 8, 8T                  |    +-------------+  VVSS: switch + diode NMOS
+   | array 16 x 8, 8T                  |    +-------------+  VVSS: switch + NMOS clamp
    | rsense x 8: precharge, keeper,    |
    | skewed inverter (VDDP)            |
    +--+-----------------+--------------+
