@@ -1618,7 +1618,7 @@ The sleep bench still has the write bitlines floating, as the holders are not in
 
 The hold bench's time per run did not rise. ``python3 scripts/run_times.py`` over the 20-sample runs of each clamp, run two at a time on the same shared machine, gives 1.6 CPU-minutes per 20 runs and a median of 4.8 s at fs and 4.7 s at sf for both, with 12653 against 13329 Newton iterations at fs and 10776 against 11941 at sf. The retention solve takes 20 to 26 iterations at every corner, where the old clamp fell back to gmin stepping in some samples at sf (up to 270 iterations).
 
-Over the 100 samples of the hold row at each corner, VVSS had a sigma of 8.4, 8.3, 8.4, 9.1 and 7.8 mV at tt, ss, ff, sf and fs in the clean-clone run of commit c5f5c1c (clamp string), against 24.9, 25.8, 25.6, 29.6 and 16.2 mV in the clean-clone ``make check`` of commit 0edf752 (single device, with the write bitlines already held). The spread is therefore cut to a third or less at every corner, more than the plan's halving. The hold SNM minimum of the same run is 222.7 mV, at sf 1.08 V 70 C.
+Over the 100 samples of the hold row at each corner, VVSS had a sigma of 8.4, 8.3, 8.4, 9.1 and 7.8 mV at tt, ss, ff, sf and fs in the clean-clone run of commit c5f5c1c (clamp string), against 24.9, 25.8, 25.6, 29.6 and 16.2 mV in the clean-clone ``make check`` of commit 0edf752 (single device, with the write bitlines already held). The spread is therefore cut to between a third (tt, ss, ff, sf) and a half (fs) of what it was, at least the halving that the plan aimed at. The hold SNM minimum of the same run is 222.7 mV, at sf 1.08 V 70 C.
 
 11.4 Retention current by block
 -------------------------------
