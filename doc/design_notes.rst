@@ -651,6 +651,8 @@ The run's timeline, in minutes from the start of ``.ci/run``, is given in the ta
 
 The iterations of a run grew by at most 5% (hold and sleep), while the time of every bench grew by 1.45 to 1.8 times. The unchanged ``drv`` bench took the same 25,073 iterations a run in 2.6 s against 1.8 s, and the device load of the macro bench rose from 10 to 16 ms an iteration, so this machine evaluates the kit's devices about 1.5 times slower than that of the earlier run, as tool notes record of two other machines. The sleep bench's second retention point adds about 5% to its iterations, the keeper bench 0.2 CPU-minutes, the keeper deck inside the model bench about 7 s a corner, and the fault ``keeper_removed`` reruns the keeper bench alone. At the earlier machine's speed the run would take about 170 CPU-minutes. On this machine it misses both the plan's 140 CPU-minutes for the macro and the 200 CPU-minutes within which CI would finish on two cores, and at 86% packing on two such cores it would take about 155 minutes, over CI's 120. The wall time on eight cores, 37 minutes, is within CI's 120.
 
+A second clean-clone run, on commit 52328a0, whose changes since c5f5c1c are documents and plots only, also ended SIGNOFF PASS in both configurations with every fault caught. It took 44 minutes 7 seconds and 320 CPU-minutes on the same machine with no other work, with every bench's iterations equal to the first run's and 309 ngspice-minutes against 258, so the speed of this machine itself varies by about a fifth between runs.
+
 4. Open observations
 ====================
 

@@ -81,7 +81,7 @@ The table below gives each row of the specification, and the project's own rows,
 | Data retention voltage (stretch) | tt, 100 samples | at most 0.55 V | 120 mV | schematic cells |
 | Wake time (stretch) | ss 1.08 V 0 C | at most 20 ns | 18.37 ns | extracted core |
 
-The run took 37 minutes of wall time and 266 CPU-minutes on eight cores with no other work on the machine. The same benches took 23 minutes and 166 CPU-minutes in the run of commit 43bcfe4 on another machine, and this machine is slower: the unchanged retention-voltage bench took 2.6 s a run here against 1.8 s there with the same 25,073 iterations. Counted in Newton iterations, which do not depend on the machine, the changes since that run add at most 5% to any bench. Design notes section 3.4 gives the split. Both runs miss the plan's budget of 140 CPU-minutes for the macro, and this one misses the 200 CPU-minutes within which CI would finish on two cores.
+The run took 37 minutes of wall time and 266 CPU-minutes on eight cores with no other work on the machine. The same benches took 23 minutes and 166 CPU-minutes in the run of commit 43bcfe4 on another machine, and this machine is slower: the unchanged retention-voltage bench took 2.6 s a run here against 1.8 s there with the same 25,073 iterations. Counted in Newton iterations, which do not depend on the machine, the changes since that run add at most 5% to any bench. Design notes section 3.4 gives the split. Both runs miss the plan's budget of 140 CPU-minutes for the macro, and this one misses the 200 CPU-minutes within which CI would finish on two cores. A second clean-clone run on commit 52328a0, whose changes since are documents and plots only, also passed, in 44 minutes and 320 CPU-minutes on the same idle machine with the same iterations.
 
 The sequencer's self-checking bench and reset test in Icarus report no failure and no unknown output. The kit's OpenROAD flow routes it with no violation, with 1.909 ns of setup slack and 0.173 ns of hold slack over its slow and fast corners with a 5% derate.
 
