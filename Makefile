@@ -36,6 +36,9 @@ build/cells/%.spice: cells/%.sch
 spice/array_core.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py > $@
 
+spice/bank_rows.spice: scripts/gen_bank_rows.py
+	$(PYTHON) scripts/gen_bank_rows.py > $@
+
 # ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
