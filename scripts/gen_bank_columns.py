@@ -10,6 +10,10 @@ TILE_WIDTH_UM = 40.3
 COLUMN_UM = 4.92
 FF_PER_UM = 0.2
 
+# each tile has its column of local wordline drivers on its left
+DRIVER_COLUMN_UM = 15.0
+TILE_PITCH_UM = TILE_WIDTH_UM + DRIVER_COLUMN_UM
+
 # output stages and data latches stacked at the left, eight pitches of 3 um
 STAGES_UM = 24.0
 # multiplexer to its rout, which abut
@@ -32,7 +36,7 @@ def ports():
 
 def sense_wire_um(tile, bit):
     """From the foot of a column to the multiplexers at the bank's left edge."""
-    return tile*TILE_WIDTH_UM + (bit + 0.5)*COLUMN_UM
+    return tile*TILE_PITCH_UM + DRIVER_COLUMN_UM + (bit + 0.5)*COLUMN_UM
 
 
 def data_wire_um(bit):
@@ -74,7 +78,7 @@ def lines():
         out.append(f"xr{bit} so{bit} LAT ISO_N Q{bit} VDDP VDD VSS rout")
 
     out += ["", "*" + "-" * 78, "* Estimated wire load, 0.2 fF/um", "*" + "-" * 78,
-            "* Sense outputs run along the foot of the tiles to the left edge."]
+            "* Sense outputs run along the foot of the tiles and driver columns to the left edge."]
     for tile in range(TILES):
         for bit in range(BITS):
             out.append(capacitor(f"cso{tile}_{bit}", f"T{tile}_SO{bit}", sense_wire_um(tile, bit)))
@@ -91,7 +95,7 @@ def lines():
     out += ["", "* WCLK, PRE_N and FOOT_ON run along the write columns of all four tiles,",
             "* the output controls and latch clocks along the stages at the left"]
     for net in ("WCLK", "PRE_N", "FOOT_ON"):
-        out.append(capacitor(f"c{net.lower().replace('_', '')}", net, TILES*TILE_WIDTH_UM))
+        out.append(capacitor(f"c{net.lower().replace('_', '')}", net, TILES*TILE_PITCH_UM))
     for net in ("LAT", "ISO_N", "INLAT", "INLAT_N"):
         out.append(capacitor(f"c{net.lower().replace('_', '')}", net, STAGES_UM))
 

@@ -60,4 +60,4 @@ def test_multiplexer_takes_every_tile():
 def test_tile_three_has_the_longest_sense_wire():
     assert gen_bank_columns.sense_wire_um(3, 7) == max(
         gen_bank_columns.sense_wire_um(tile, bit) for tile in range(4) for bit in range(8))
-    assert 120 < gen_bank_columns.sense_wire_um(3, 0) < 160
+    assert 180 < gen_bank_columns.sense_wire_um(3, 0) < 220
