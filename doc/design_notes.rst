@@ -1777,3 +1777,173 @@ The first version of the bench opened every RBL switch before the trip sweep. At
 -----------------------------------------
 
 The model first took as its hold point the highest grid point of the block currents (5 mV steps) at which the keeper carried the leakage. At ff 1.32 V 70 C that was 1315 mV, against 1319.68 mV between the grid points, and the model's keeper margin would have been 492.46 mV, 0.94% below the extracted 497.14 mV. The hold point is now interpolated between the bracketing grid points, and tests hold the solution to 1e-7 V where the keeper's current is linear.
+
+13.2 Column multiplexer, write gating and read path
+---------------------------------------------------
+
+The bank's column block, ``bank_columns`` (``spice/bank_columns.spice``, typed out by ``scripts/gen_bank_columns.py``), holds the eight data latches, one write precharge gate ``wpre`` and one write-clock gate ``wgate`` per tile, eight ``wcol`` per tile, and for each bit a column multiplexer ``colmux`` ahead of its ``rout``. The tiles' read precharge PRE_N reaches them from ``phase`` at the top level, and the block only taps it for its four ``wpre``. Every figure in this section is from a ``signoff sim`` run of the bench named, on the extracted tiles with every other block from its schematic, unless it is called a scratch run.
+
+13.2.1 Circuits and sizes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The multiplexer of bit b is a static NOR of T0_SO b to T3_SO b and an inverter on VDDP, so its output SO follows the one selected tile, whose SO alone can rise. A read 0 passes the NOR's parallel NMOS and the inverter's PMOS. The sizes are given in the table below, and the reasons stand beside each device in ``cells/colmux.sch``.
+
+.. list-table:: Column multiplexer ``colmux``
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - Reason
+   * - MNS0 to MNS3, NOR pull-downs
+     - 0.6/0.13
+     - They carry the read 0. The SO wire (up to 43.6 fF) sets the edge, and a wider device only adds drain load on so_b.
+   * - MPS0 to MPS3, NOR pull-ups in series
+     - 1/0.13
+     - They restore so_b in the precharge only. The stack of four sets a low trip, which speeds the rising SO, and tile 3's device sits at the output.
+   * - MIP, MIN, output inverter
+     - 1/0.13, 0.3/0.13
+     - The inverter is skewed high for the rising SO into the ``rout`` pass gate, and its pull-down acts in the precharge.
+
+The sense outputs run along the foot of the tiles to the output stage at the bank's left edge. Each tile has its 15 um column of local drivers on its left, as ``bank_rows`` assumes, so the tile pitch is 55.3 um and tile t's column b lies t x 55.3 + 15 + (b + 0.5) x 4.92 um from the edge. T3_SO7 runs 217.8 um (43.6 fF), T0_SO0 2.5 um.
+
+``wgate`` makes a tile's write clock, TWCLK = WCLK AND TSEL, as a NAND2 and an inverter on VDDP (table below). TSEL settles in the low phase, so WCLK's NMOS sits at the NAND's output.
+
+.. list-table:: Tile write-clock gate ``wgate``
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - Reason
+   * - MPW, MPT, NAND pull-ups
+     - 0.6/0.13
+     - twclk_b rises at WCLK fall and drives only the inverter.
+   * - MNW, MNT, NAND pull-downs
+     - 1/0.13
+     - Two in series, each at twice the minimum.
+   * - MIP, TWCLK pull-up
+     - 2/0.13
+     - It drives 16 write-stack gates of 1 um (about 27 fF) and one tile width of wire (40.3 um, 8 fF), half the load of the 3 um WCLK driver in ``phase``.
+   * - MIN, TWCLK pull-down
+     - 1/0.13
+     - It ends the write at WCLK fall, more than 1.1 ns before the write precharge starts.
+
+13.2.2 Write drivers per tile
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each tile has its own eight ``wcol`` on its own TWCLK and its own ``wpre``, so a write passes exactly the devices of ``davret``: the access device of the cell, the tile's own bitline, and the write stack MWL (gated by TWCLK) and MDL (gated by the data). Shared drivers would add a column-select device in series and a shared bitline of up to 221 um, which must itself be precharged, since a select that opens onto a discharged shared line would pull down the high side of the write. ``wpre`` per tile keeps the load on each WPRE_N that of ``davret`` (16 gates and one tile width of wire), so its gaps carry over.
+
+The write margin is defined as the WWL pulse width less the write time, where the write time runs from 50% of the local T3_WWL15 rise to 50% of the fall of the written storage node (``xt3.xr15c7.q``, 1 to 0), and the pulse width from 50% to 50% of T3_WWL15. ``bench/bank_read.sp`` measures both in its write cycle, through ``phase``, ``rowdriver``, ``lwdrv``, ``wgate``, ``wcol`` and the extracted tile 3. Corner sf_1p08V_70C is not in ``signoff/davret64.toml``. It was run from a scratch copy of that file under ``build/scratch/`` that adds the corner with the settings of ``signoff/davret.limits.toml`` (sf, 1.08 V, 70 C, default res, cap and hbt). The figures are given in the table below.
+
+.. list-table:: Write of tile 3, row 15, bit 7 (bank_read bench)
+   :header-rows: 1
+
+   * - Corner
+     - Write time (ns)
+     - WWL pulse (ns)
+     - Write margin (ns)
+   * - sf 1.08 V 70 C
+     - 0.089
+     - 5.247
+     - 5.158
+   * - ss 1.08 V 0 C
+     - 0.113
+     - 5.217
+     - 5.105
+   * - tt 1.2 V 27 C
+     - 0.065
+     - 5.157
+     - 5.092
+
+The cell flips within 2.2% of the pulse at both named corners, so the write holds with a large margin through every series device. The lowest WWL level that still flips the cell was not measured.
+
+The cost of the choice is retention current. A scratch deck (``build/scratch/cols_leak.sp``, run with ``signoff sim`` through the scratch configuration at ff 1.32 V 70 C) solved the operating point of ``bank_columns`` alone in RETAIN (VDDP, TSEL, WCLK, PRE_N, FOOT_ON and ISO_N at 0 V, VDD at 1.32 V, the bitline ports open) and summed the kit devices' source currents. The block drew 33.29 nA from VDD, of which the 32 ``wcol`` precharge devices carried 18.08 nA (0.565 nA a column, through the off write stacks) and the four ``wpre`` 9.22 nA. The remaining 5.99 nA is the VDD side of the eight ``rout``. ``davret``'s holders drew 7.17 nA at the same corner (design notes item 11.5.1). Shared drivers would keep 8 stacks in place of 32, which would save about 13.6 nA at ff of a 200 nA budget, against a third series device in every write. This saving is an estimate and was not simulated.
+
+13.2.3 Write precharge gaps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Tile 3's write precharge is timed in the bank read bench as in the decoder bench of ``davret``: each gap from 90% of WPRE_N to 10% of the line, over the read and write cycles of the bench. The figures are given in the table below, in ns.
+
+.. list-table:: Write precharge of tile 3 against its wordlines and TWCLK (bank_read bench), ns
+   :header-rows: 1
+
+   * - Figure
+     - tt 1.2 V 27 C
+     - ss 1.08 V 0 C
+     - ff 1.32 V 70 C
+     - sf 1.08 V 70 C
+   * - WPRE_N end before T3_WWL15 or T3_RWL15 rise (``t_wpre_nonoverlap_rise_ns``)
+     - 0.408
+     - 0.588
+     - 0.330
+     - 0.524
+   * - WPRE_N end before TWCLK rise (``t_wpre_end_before_twclk_ns``)
+     - 0.274
+     - 0.378
+     - 0.233
+     - 0.354
+   * - Wordlines low before WPRE_N start (``t_wpre_nonoverlap_fall_ns``)
+     - 0.995
+     - 1.195
+     - 0.953
+     - 1.266
+   * - TWCLK low before WPRE_N start (``t_twclk_fall_before_wpre_ns``)
+     - 1.219
+     - 1.564
+     - 1.107
+     - 1.559
+
+The local lines rise after the global ones through ``lwdrv``, and TWCLK after WCLK through ``wgate``, so the end gaps grew against ``davret``'s (0.174 ns before WCLK at ff). The start gap after the wordlines fell from 1.249 to 0.995 ns at tt, since the local lines fall later.
+
+13.2.4 Read access and LAT margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bench/bank_read.sp`` (bench ``bank_read``) reads row 15, bit 7 of tile 3 with all four tiles present, each the extracted ``array_core``, following the read bench of ``davret``: read 1, write 0, read 0 at 100 MHz, supplies without header or footer, inputs through kit buffers. It holds ``bank_columns``, ``phase``, ``inclock`` for the data latches, a ``rowdriver`` for global row 15 and tile 3's ``lwdrv``. Every other local wordline is held low by one kit buffer a tile. The parts left out are estimated as loads: fifteen row drivers on WCLK and RCLK, three local drivers on GWWL15 and GRWL15, fifteen on TSEL3, eight address latches on INLAT and INLAT_N, and the wires of the global selects (221.2 um), TSEL3 (198.1 um) and PRE_N along the four tiles (221.2 um). Cell 15/7 stores 1 in every tile and every other cell 0 (``bench/bank_read_ic.spice``, typed out by ``scripts/gen_bank_read_ic.py``). The bench checks that the unselected tiles' RBL7, WBL7 and WBLB7 stay above 0.9 VDD and their SO7 below VDD/2 after the first precharge, and that their cell 15/7 keeps its 1 through the write. It prints its figures only when every check and measure passed.
+
+``t_access_ns`` is timed from 50% of T3_RWL15 to 50% of Q7 in the read 0, and the LAT margin from 50% of the multiplexer output's rise (the input of ``rout``) to 50% of the LAT fall in the same cycle. The figures are given in the table below. The own row ``bank_read_access`` holds the access to 5 ns at ss 1.08 V, 0 and 70 C, against a target of 1.5 ns.
+
+.. list-table:: Read of tile 3 (bank_read bench)
+   :header-rows: 1
+
+   * - Corner
+     - ``t_access_ns``
+     - LAT margin (ns)
+     - CPU time of the run
+   * - ss 1.08 V 0 C
+     - 1.426
+     - 2.676
+     - 3 min 44 s
+   * - ss 1.08 V 70 C
+     - 1.401
+     - 2.629
+     - 3 min 25 s
+   * - tt 1.2 V 27 C
+     - 0.830
+     - 3.547
+     - 3 min 31 s
+   * - ff 1.32 V 70 C
+     - 0.562
+     - 3.941
+     - 3 min 32 s
+   * - sf 1.08 V 70 C
+     - 1.098
+     - 3.122
+     - 3 min 24 s
+
+Each run was ``signoff sim build/scratch/davret64_scratch.toml bank_read --corner NAME -j 1``, whose scratch configuration adds the sf corner and the leakage deck to ``signoff/davret64.toml``, except ss 1.08 V 70 C, which was ``signoff sim signoff/davret64.toml bank_read --corner ss_1p08V_0C --at temp=70 -j 1``. The CPU times are ngspice user time on a machine shared with other runs. The runs at ss 1.08 V 0 C and sf 1.08 V 70 C used the bench before a change to one comment. The read data reaches ``rout`` at least 2.63 ns before LAT closes.
+
+Against ``davret``'s read bench (1.048 ns at ss 1.08 V 0 C) the bank adds 0.38 ns at ss 0 C: the multiplexer and the sense output's wire from tile 3. The access meets the target at every corner run, with little room at ss 0 C.
+
+13.2.5 Failures met
+~~~~~~~~~~~~~~~~~~~
+
+13.2.5.1 Netlister stopped on ``wgate``
+   ``make cells`` stopped with exit code 10 on the first ``wgate.sch``, although it wrote a correct netlist. A ``lab_wire`` label had been placed where the TSEL wire crossed the middle of the twclk_b wire. With the label moved onto a wire end, xschem exits 0.
+
+13.2.5.2 Column block without supply in its first leakage run
+   The first scratch leakage deck printed 0 nA and every node at 0 V but VDD. Its top-level supply node was named VDD, and once signoff's parameter lines (``.param vdd`` and the spare parameters) followed the netlist, the VDD port of ``bank_columns`` was no longer joined to the source. The same deck converged with the expected levels when the node was renamed, or when ``bank_columns`` was placed in a wrapper subcircuit whose port is VDD. The bank read bench and the leakage deck name their top-level rail ``supply``. The subcircuits ``davret64_core`` and ``davret64`` pass VDD from a port and were not affected in these tests.
+
+13.2.5.3 Unselected tiles before the first precharge
+   The first runs of the bank read bench printed no figure, because the unselected tiles' RBL7 stood at 0.77 to 0.92 V at 1.9 ns (ss 1.08 V 0 C and tt). The run starts every node without an initial condition at 0 V, and ``phase`` gives its first precharge only from 1.89 to 2.61 ns. Tile 3 passed, as it is read only from 2 ns. The unselected checks now start at 9 ns, and RBL7 of tile 0 then stays at or above 1.067 V at ss 0 C.
+
+13.2.5.4 Sense-output wire longer than first assumed
+   The first netlist gave the sense outputs t tile widths of wire (T3_SO7 157.8 um). With the local driver columns of ``bank_rows`` the tile pitch is 55.3 um, and T3_SO7 became 217.8 um (43.6 fF). The data lines and the WCLK, PRE_N and FOOT_ON lines of the column block grew in the same way. No size had to change, and the figures above are all with the longer wires.
