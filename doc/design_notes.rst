@@ -1804,7 +1804,7 @@ The multiplexer of bit b is a static NOR of T0_SO b to T3_SO b and an inverter o
      - 1/0.13, 0.3/0.13
      - The inverter is skewed high for the rising SO into the ``rout`` pass gate, and its pull-down acts in the precharge.
 
-The sense outputs run along the foot of the tiles to the output stage at the bank's left edge. Each tile has its 15 um column of local drivers on its left, as ``bank_rows`` assumes, so the tile pitch is 55.3 um and tile t's column b lies t x 55.3 + 15 + (b + 0.5) x 4.92 um from the edge. T3_SO7 runs 217.8 um (43.6 fF), T0_SO0 2.5 um.
+The sense outputs run along the foot of the tiles to the output stage at the bank's left edge. Each tile has its 15 um column of local drivers on its left, as ``bank_rows`` assumes, so the tile pitch is 55.3 um and tile t's column b lies t x 55.3 + 15 + (b + 0.5) x 4.92 um from the edge. T3_SO7 runs 217.8 um (43.6 fF) and T0_SO0 17.5 um.
 
 ``wgate`` makes a tile's write clock, TWCLK = WCLK AND TSEL, as a NAND2 and an inverter on VDDP (table below). TSEL settles in the low phase, so WCLK's NMOS sits at the NAND's output.
 
