@@ -4,9 +4,10 @@
 .param vdd=1.2
 .param cwwl=25f crwl=15.5f
 
-* The 1,450 devices over 128 cycles make this a long run, and the load of the
-* PSP devices takes nine tenths of its time. A relative tolerance of 1e-3 and
-* a 0.5 ns step limit took a 40 ns scratch run from 88 s to 31 s at tt.
+* The 1,450 devices over 128 cycles make this a long run, nearly all of it in
+* loading the PSP devices. A relative tolerance of 1e-3 took the first 12
+* cycles at tt from 4.1 to 2.1 CPU-minutes. The 50 ps step limit stays, since
+* with 0.5 ns the fault's run stopped on a time step too small at 497 ns.
 .option reltol=1e-3
 .include ../spice/decoder.spice
 .include ../spice/bank_rows.spice
@@ -215,7 +216,7 @@ save v(vdd) v(a0_s) v(a1_s) v(a2_s) v(a3_s) v(a4_s) v(a5_s) v(we_s)
 + v(t2rwl0) v(t2rwl1) v(t2rwl2) v(t2rwl3) v(t2rwl4) v(t2rwl5) v(t2rwl6) v(t2rwl7) v(t2rwl8) v(t2rwl9) v(t2rwl10) v(t2rwl11) v(t2rwl12) v(t2rwl13) v(t2rwl14) v(t2rwl15)
 + v(t3wwl0) v(t3wwl1) v(t3wwl2) v(t3wwl3) v(t3wwl4) v(t3wwl5) v(t3wwl6) v(t3wwl7) v(t3wwl8) v(t3wwl9) v(t3wwl10) v(t3wwl11) v(t3wwl12) v(t3wwl13) v(t3wwl14) v(t3wwl15)
 + v(t3rwl0) v(t3rwl1) v(t3rwl2) v(t3rwl3) v(t3rwl4) v(t3rwl5) v(t3rwl6) v(t3rwl7) v(t3rwl8) v(t3rwl9) v(t3rwl10) v(t3rwl11) v(t3rwl12) v(t3rwl13) v(t3rwl14) v(t3rwl15)
-tran 500p 1290n
+tran 50p 1290n
 rusage all > rusage_tran.txt
 
 let vsup  = v(vdd)[0]
