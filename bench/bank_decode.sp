@@ -275,6 +275,7 @@ while k < 128
     let k = k + 1
     continue
   end
+  let access = floor(access + 0.5)
   let tile = floor(access/16) - 4*floor(access/64)
   let row = access - 16*floor(access/16)
   if access ge 64
