@@ -67,134 +67,134 @@ xrows a4 a5 inlat inlat_n hold
 *------------------------------------------------------------------------------
 * A ramp on WWL0 and RWL0 of the extracted tile drew 24.3 to 24.6 fF and 15.1
 * to 15.5 fF over the three corners, and an inner row has 0.3 fF more wire.
-ct0_wwl0   t0wwl0   0 {cwwl}
-ct0_wwl1   t0wwl1   0 {cwwl}
-ct0_wwl2   t0wwl2   0 {cwwl}
-ct0_wwl3   t0wwl3   0 {cwwl}
-ct0_wwl4   t0wwl4   0 {cwwl}
-ct0_wwl5   t0wwl5   0 {cwwl}
-ct0_wwl6   t0wwl6   0 {cwwl}
-ct0_wwl7   t0wwl7   0 {cwwl}
-ct0_wwl8   t0wwl8   0 {cwwl}
-ct0_wwl9   t0wwl9   0 {cwwl}
-ct0_wwl10  t0wwl10  0 {cwwl}
-ct0_wwl11  t0wwl11  0 {cwwl}
-ct0_wwl12  t0wwl12  0 {cwwl}
-ct0_wwl13  t0wwl13  0 {cwwl}
-ct0_wwl14  t0wwl14  0 {cwwl}
-ct0_wwl15  t0wwl15  0 {cwwl}
-ct0_rwl0   t0rwl0   0 {crwl}
-ct0_rwl1   t0rwl1   0 {crwl}
-ct0_rwl2   t0rwl2   0 {crwl}
-ct0_rwl3   t0rwl3   0 {crwl}
-ct0_rwl4   t0rwl4   0 {crwl}
-ct0_rwl5   t0rwl5   0 {crwl}
-ct0_rwl6   t0rwl6   0 {crwl}
-ct0_rwl7   t0rwl7   0 {crwl}
-ct0_rwl8   t0rwl8   0 {crwl}
-ct0_rwl9   t0rwl9   0 {crwl}
-ct0_rwl10  t0rwl10  0 {crwl}
-ct0_rwl11  t0rwl11  0 {crwl}
-ct0_rwl12  t0rwl12  0 {crwl}
-ct0_rwl13  t0rwl13  0 {crwl}
-ct0_rwl14  t0rwl14  0 {crwl}
-ct0_rwl15  t0rwl15  0 {crwl}
-ct1_wwl0   t1wwl0   0 {cwwl}
-ct1_wwl1   t1wwl1   0 {cwwl}
-ct1_wwl2   t1wwl2   0 {cwwl}
-ct1_wwl3   t1wwl3   0 {cwwl}
-ct1_wwl4   t1wwl4   0 {cwwl}
-ct1_wwl5   t1wwl5   0 {cwwl}
-ct1_wwl6   t1wwl6   0 {cwwl}
-ct1_wwl7   t1wwl7   0 {cwwl}
-ct1_wwl8   t1wwl8   0 {cwwl}
-ct1_wwl9   t1wwl9   0 {cwwl}
-ct1_wwl10  t1wwl10  0 {cwwl}
-ct1_wwl11  t1wwl11  0 {cwwl}
-ct1_wwl12  t1wwl12  0 {cwwl}
-ct1_wwl13  t1wwl13  0 {cwwl}
-ct1_wwl14  t1wwl14  0 {cwwl}
-ct1_wwl15  t1wwl15  0 {cwwl}
-ct1_rwl0   t1rwl0   0 {crwl}
-ct1_rwl1   t1rwl1   0 {crwl}
-ct1_rwl2   t1rwl2   0 {crwl}
-ct1_rwl3   t1rwl3   0 {crwl}
-ct1_rwl4   t1rwl4   0 {crwl}
-ct1_rwl5   t1rwl5   0 {crwl}
-ct1_rwl6   t1rwl6   0 {crwl}
-ct1_rwl7   t1rwl7   0 {crwl}
-ct1_rwl8   t1rwl8   0 {crwl}
-ct1_rwl9   t1rwl9   0 {crwl}
-ct1_rwl10  t1rwl10  0 {crwl}
-ct1_rwl11  t1rwl11  0 {crwl}
-ct1_rwl12  t1rwl12  0 {crwl}
-ct1_rwl13  t1rwl13  0 {crwl}
-ct1_rwl14  t1rwl14  0 {crwl}
-ct1_rwl15  t1rwl15  0 {crwl}
-ct2_wwl0   t2wwl0   0 {cwwl}
-ct2_wwl1   t2wwl1   0 {cwwl}
-ct2_wwl2   t2wwl2   0 {cwwl}
-ct2_wwl3   t2wwl3   0 {cwwl}
-ct2_wwl4   t2wwl4   0 {cwwl}
-ct2_wwl5   t2wwl5   0 {cwwl}
-ct2_wwl6   t2wwl6   0 {cwwl}
-ct2_wwl7   t2wwl7   0 {cwwl}
-ct2_wwl8   t2wwl8   0 {cwwl}
-ct2_wwl9   t2wwl9   0 {cwwl}
-ct2_wwl10  t2wwl10  0 {cwwl}
-ct2_wwl11  t2wwl11  0 {cwwl}
-ct2_wwl12  t2wwl12  0 {cwwl}
-ct2_wwl13  t2wwl13  0 {cwwl}
-ct2_wwl14  t2wwl14  0 {cwwl}
-ct2_wwl15  t2wwl15  0 {cwwl}
-ct2_rwl0   t2rwl0   0 {crwl}
-ct2_rwl1   t2rwl1   0 {crwl}
-ct2_rwl2   t2rwl2   0 {crwl}
-ct2_rwl3   t2rwl3   0 {crwl}
-ct2_rwl4   t2rwl4   0 {crwl}
-ct2_rwl5   t2rwl5   0 {crwl}
-ct2_rwl6   t2rwl6   0 {crwl}
-ct2_rwl7   t2rwl7   0 {crwl}
-ct2_rwl8   t2rwl8   0 {crwl}
-ct2_rwl9   t2rwl9   0 {crwl}
-ct2_rwl10  t2rwl10  0 {crwl}
-ct2_rwl11  t2rwl11  0 {crwl}
-ct2_rwl12  t2rwl12  0 {crwl}
-ct2_rwl13  t2rwl13  0 {crwl}
-ct2_rwl14  t2rwl14  0 {crwl}
-ct2_rwl15  t2rwl15  0 {crwl}
-ct3_wwl0   t3wwl0   0 {cwwl}
-ct3_wwl1   t3wwl1   0 {cwwl}
-ct3_wwl2   t3wwl2   0 {cwwl}
-ct3_wwl3   t3wwl3   0 {cwwl}
-ct3_wwl4   t3wwl4   0 {cwwl}
-ct3_wwl5   t3wwl5   0 {cwwl}
-ct3_wwl6   t3wwl6   0 {cwwl}
-ct3_wwl7   t3wwl7   0 {cwwl}
-ct3_wwl8   t3wwl8   0 {cwwl}
-ct3_wwl9   t3wwl9   0 {cwwl}
-ct3_wwl10  t3wwl10  0 {cwwl}
-ct3_wwl11  t3wwl11  0 {cwwl}
-ct3_wwl12  t3wwl12  0 {cwwl}
-ct3_wwl13  t3wwl13  0 {cwwl}
-ct3_wwl14  t3wwl14  0 {cwwl}
-ct3_wwl15  t3wwl15  0 {cwwl}
-ct3_rwl0   t3rwl0   0 {crwl}
-ct3_rwl1   t3rwl1   0 {crwl}
-ct3_rwl2   t3rwl2   0 {crwl}
-ct3_rwl3   t3rwl3   0 {crwl}
-ct3_rwl4   t3rwl4   0 {crwl}
-ct3_rwl5   t3rwl5   0 {crwl}
-ct3_rwl6   t3rwl6   0 {crwl}
-ct3_rwl7   t3rwl7   0 {crwl}
-ct3_rwl8   t3rwl8   0 {crwl}
-ct3_rwl9   t3rwl9   0 {crwl}
-ct3_rwl10  t3rwl10  0 {crwl}
-ct3_rwl11  t3rwl11  0 {crwl}
-ct3_rwl12  t3rwl12  0 {crwl}
-ct3_rwl13  t3rwl13  0 {crwl}
-ct3_rwl14  t3rwl14  0 {crwl}
-ct3_rwl15  t3rwl15  0 {crwl}
+ct0wwl0   t0wwl0  0 {cwwl}
+ct0wwl1   t0wwl1  0 {cwwl}
+ct0wwl2   t0wwl2  0 {cwwl}
+ct0wwl3   t0wwl3  0 {cwwl}
+ct0wwl4   t0wwl4  0 {cwwl}
+ct0wwl5   t0wwl5  0 {cwwl}
+ct0wwl6   t0wwl6  0 {cwwl}
+ct0wwl7   t0wwl7  0 {cwwl}
+ct0wwl8   t0wwl8  0 {cwwl}
+ct0wwl9   t0wwl9  0 {cwwl}
+ct0wwl10  t0wwl10 0 {cwwl}
+ct0wwl11  t0wwl11 0 {cwwl}
+ct0wwl12  t0wwl12 0 {cwwl}
+ct0wwl13  t0wwl13 0 {cwwl}
+ct0wwl14  t0wwl14 0 {cwwl}
+ct0wwl15  t0wwl15 0 {cwwl}
+ct0rwl0   t0rwl0  0 {crwl}
+ct0rwl1   t0rwl1  0 {crwl}
+ct0rwl2   t0rwl2  0 {crwl}
+ct0rwl3   t0rwl3  0 {crwl}
+ct0rwl4   t0rwl4  0 {crwl}
+ct0rwl5   t0rwl5  0 {crwl}
+ct0rwl6   t0rwl6  0 {crwl}
+ct0rwl7   t0rwl7  0 {crwl}
+ct0rwl8   t0rwl8  0 {crwl}
+ct0rwl9   t0rwl9  0 {crwl}
+ct0rwl10  t0rwl10 0 {crwl}
+ct0rwl11  t0rwl11 0 {crwl}
+ct0rwl12  t0rwl12 0 {crwl}
+ct0rwl13  t0rwl13 0 {crwl}
+ct0rwl14  t0rwl14 0 {crwl}
+ct0rwl15  t0rwl15 0 {crwl}
+ct1wwl0   t1wwl0  0 {cwwl}
+ct1wwl1   t1wwl1  0 {cwwl}
+ct1wwl2   t1wwl2  0 {cwwl}
+ct1wwl3   t1wwl3  0 {cwwl}
+ct1wwl4   t1wwl4  0 {cwwl}
+ct1wwl5   t1wwl5  0 {cwwl}
+ct1wwl6   t1wwl6  0 {cwwl}
+ct1wwl7   t1wwl7  0 {cwwl}
+ct1wwl8   t1wwl8  0 {cwwl}
+ct1wwl9   t1wwl9  0 {cwwl}
+ct1wwl10  t1wwl10 0 {cwwl}
+ct1wwl11  t1wwl11 0 {cwwl}
+ct1wwl12  t1wwl12 0 {cwwl}
+ct1wwl13  t1wwl13 0 {cwwl}
+ct1wwl14  t1wwl14 0 {cwwl}
+ct1wwl15  t1wwl15 0 {cwwl}
+ct1rwl0   t1rwl0  0 {crwl}
+ct1rwl1   t1rwl1  0 {crwl}
+ct1rwl2   t1rwl2  0 {crwl}
+ct1rwl3   t1rwl3  0 {crwl}
+ct1rwl4   t1rwl4  0 {crwl}
+ct1rwl5   t1rwl5  0 {crwl}
+ct1rwl6   t1rwl6  0 {crwl}
+ct1rwl7   t1rwl7  0 {crwl}
+ct1rwl8   t1rwl8  0 {crwl}
+ct1rwl9   t1rwl9  0 {crwl}
+ct1rwl10  t1rwl10 0 {crwl}
+ct1rwl11  t1rwl11 0 {crwl}
+ct1rwl12  t1rwl12 0 {crwl}
+ct1rwl13  t1rwl13 0 {crwl}
+ct1rwl14  t1rwl14 0 {crwl}
+ct1rwl15  t1rwl15 0 {crwl}
+ct2wwl0   t2wwl0  0 {cwwl}
+ct2wwl1   t2wwl1  0 {cwwl}
+ct2wwl2   t2wwl2  0 {cwwl}
+ct2wwl3   t2wwl3  0 {cwwl}
+ct2wwl4   t2wwl4  0 {cwwl}
+ct2wwl5   t2wwl5  0 {cwwl}
+ct2wwl6   t2wwl6  0 {cwwl}
+ct2wwl7   t2wwl7  0 {cwwl}
+ct2wwl8   t2wwl8  0 {cwwl}
+ct2wwl9   t2wwl9  0 {cwwl}
+ct2wwl10  t2wwl10 0 {cwwl}
+ct2wwl11  t2wwl11 0 {cwwl}
+ct2wwl12  t2wwl12 0 {cwwl}
+ct2wwl13  t2wwl13 0 {cwwl}
+ct2wwl14  t2wwl14 0 {cwwl}
+ct2wwl15  t2wwl15 0 {cwwl}
+ct2rwl0   t2rwl0  0 {crwl}
+ct2rwl1   t2rwl1  0 {crwl}
+ct2rwl2   t2rwl2  0 {crwl}
+ct2rwl3   t2rwl3  0 {crwl}
+ct2rwl4   t2rwl4  0 {crwl}
+ct2rwl5   t2rwl5  0 {crwl}
+ct2rwl6   t2rwl6  0 {crwl}
+ct2rwl7   t2rwl7  0 {crwl}
+ct2rwl8   t2rwl8  0 {crwl}
+ct2rwl9   t2rwl9  0 {crwl}
+ct2rwl10  t2rwl10 0 {crwl}
+ct2rwl11  t2rwl11 0 {crwl}
+ct2rwl12  t2rwl12 0 {crwl}
+ct2rwl13  t2rwl13 0 {crwl}
+ct2rwl14  t2rwl14 0 {crwl}
+ct2rwl15  t2rwl15 0 {crwl}
+ct3wwl0   t3wwl0  0 {cwwl}
+ct3wwl1   t3wwl1  0 {cwwl}
+ct3wwl2   t3wwl2  0 {cwwl}
+ct3wwl3   t3wwl3  0 {cwwl}
+ct3wwl4   t3wwl4  0 {cwwl}
+ct3wwl5   t3wwl5  0 {cwwl}
+ct3wwl6   t3wwl6  0 {cwwl}
+ct3wwl7   t3wwl7  0 {cwwl}
+ct3wwl8   t3wwl8  0 {cwwl}
+ct3wwl9   t3wwl9  0 {cwwl}
+ct3wwl10  t3wwl10 0 {cwwl}
+ct3wwl11  t3wwl11 0 {cwwl}
+ct3wwl12  t3wwl12 0 {cwwl}
+ct3wwl13  t3wwl13 0 {cwwl}
+ct3wwl14  t3wwl14 0 {cwwl}
+ct3wwl15  t3wwl15 0 {cwwl}
+ct3rwl0   t3rwl0  0 {crwl}
+ct3rwl1   t3rwl1  0 {crwl}
+ct3rwl2   t3rwl2  0 {crwl}
+ct3rwl3   t3rwl3  0 {crwl}
+ct3rwl4   t3rwl4  0 {crwl}
+ct3rwl5   t3rwl5  0 {crwl}
+ct3rwl6   t3rwl6  0 {crwl}
+ct3rwl7   t3rwl7  0 {crwl}
+ct3rwl8   t3rwl8  0 {crwl}
+ct3rwl9   t3rwl9  0 {crwl}
+ct3rwl10  t3rwl10 0 {crwl}
+ct3rwl11  t3rwl11 0 {crwl}
+ct3rwl12  t3rwl12 0 {crwl}
+ct3rwl13  t3rwl13 0 {crwl}
+ct3rwl14  t3rwl14 0 {crwl}
+ct3rwl15  t3rwl15 0 {crwl}
 
 * WCLK and PRE_N run across the four tiles' columns (161 um), PRE_N to 32
 * read precharge gates of 1 um; LAT and INLAT as in the decoder bench.
