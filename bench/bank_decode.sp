@@ -4,11 +4,11 @@
 .param vdd=1.2
 .param cwwl=25f crwl=15.5f
 
-* The 1,450 devices over 128 cycles make this a long run, nearly all of it in
-* loading the PSP devices. A relative tolerance of 1e-3 took the first 12
-* cycles at tt from 263 to 125 s and moved no delay by more than 5 ps. The
-* 50 ps step limit stays, since with 0.5 ns the fault's run stopped on a time
-* step too small at 497 ns.
+* The 1,436 devices of the two decoders over 128 cycles make a long run, most
+* of it in loading the PSP devices. A relative tolerance of 1e-3 took the
+* first 12 cycles at tt from 263 to 125 s and moved no delay by more than
+* 5 ps. The 50 ps step limit stays, since with 0.5 ns the fault's run stopped
+* on a time step too small at 497 ns.
 .option reltol=1e-3
 .include ../spice/decoder.spice
 .include ../spice/bank_rows.spice

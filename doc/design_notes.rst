@@ -1777,3 +1777,155 @@ The first version of the bench opened every RBL switch before the trip sweep. At
 -----------------------------------------
 
 The model first took as its hold point the highest grid point of the block currents (5 mV steps) at which the keeper carried the leakage. At ff 1.32 V 70 C that was 1315 mV, against 1319.68 mV between the grid points, and the model's keeper margin would have been 492.46 mV, 0.94% below the extracted 497.14 mV. The hold point is now interpolated between the bracketing grid points, and tests hold the solution to 1e-7 V where the keeper's current is linear.
+
+13.1 Tile decoder and local drivers
+-----------------------------------
+
+The bank keeps the global decoder of ``davret`` unchanged. Its row drivers now produce the global selects GWWL0 to GWWL15 and GRWL0 to GRWL15, which run across the four tiles, and a column of local drivers beside each tile gates them with the tile select. The netlist ``spice/bank_rows.spice`` is typed out by ``scripts/gen_bank_rows.py`` and holds the A4 and A5 input latches (``inlatch``, clocked by INLAT and INLAT_N with the other address latches), the tile decode (one ``predecoder``, whose outputs are TSEL0 to TSEL3), the 64 ``lwdrv`` cells and the estimated wire loads. The driver of tile t and row r takes GWWLr, GRWLr and TSELt and drives Tt_WWLr and Tt_RWLr (for example T3_RWL15 from GRWL15 and TSEL3).
+
+13.1.1 Local driver
+~~~~~~~~~~~~~~~~~~~
+
+Each half of ``lwdrv`` is a NAND2 and an inverter on VDDP with a clamp NMOS to VSS on its output, gated by WL_HOLD, as in ``rowdriver``. A local wordline carries one tile row, eight cells and 40 um of wire, which is the load of today's wordline, so the inverter and the clamp keep the sizes of ``rowdriver``. The device sizes are listed below.
+
+.. list-table:: Devices of ``lwdrv``, each half alike
+   :header-rows: 1
+
+   * - Devices
+     - W/L (um)
+     - Reason
+   * - NAND PMOS, GWWL and TSEL
+     - 0.6/0.13
+     - as in ``rowdriver``, since only one input falls at a time
+   * - NAND NMOS in series, GWWL at the output
+     - 0.8/0.13
+     - two in series pull the NAND output down a little faster than the three of 0.9 um in ``rowdriver``. TSEL settles half a cycle before GWWL rises, so the GWWL device sits at the output.
+   * - Inverter PMOS and NMOS
+     - 2/0.13 and 1/0.13
+     - the same load as ``rowdriver``'s outputs
+   * - Clamp (MCW, MCR)
+     - 0.5/0.13
+     - holds the wordline at VSS while VDDP ramps in a wake, as in ``rowdriver``
+
+The estimated wire loads of ``bank_rows`` take 0.2 fF per um and a driver column 15 um wide, and are given in the next table. A global select runs from the decoder across the four tiles and their driver columns. TSEL t runs from the decode beside the global decoder to the column of tile t and then along its 16 rows of 1.70 um.
+
+.. list-table:: Estimated wire loads of ``bank_rows``
+   :header-rows: 1
+
+   * - Net
+     - Length (um)
+     - Load (fF)
+   * - GWWLr, GRWLr
+     - 221.2
+     - 44.2
+   * - TSEL0
+     - 32.2
+     - 6.4
+   * - TSEL1
+     - 87.5
+     - 17.5
+   * - TSEL2
+     - 142.8
+     - 28.6
+   * - TSEL3
+     - 198.1
+     - 39.6
+   * - INLAT, INLAT_N (the two tile address latches)
+     - 5
+     - 1.0
+
+13.1.2 Bitcell drawn with wires
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``cells/bitcell.sch`` is now drawn with wires, so that it reads as the 8T cell: the cross-coupled pair with the storage nodes Q and QB, the two access devices on WWL, and the read stack RA and RD on RBL. Its devices, names, sizes and nets are unchanged. The netlist that ``make cells`` wrote afterwards is identical line for line to the one before, and ``signoff extract signoff/array_core.toml array_core`` then reported that the drawn core and its schematic match uniquely.
+
+13.1.3 Decode bench
+~~~~~~~~~~~~~~~~~~~
+
+The bench ``bank_decode`` (``bench/bank_decode.sp``) runs the global ``decoder`` and ``bank_rows`` from their schematics. Every input passes a kit buffer (``sg13g2_buf_2``), ACC_EN and PRE_EN are high and WL_HOLD is low. Each of the 64 words is written and read once at 100 MHz, 128 cycles in all, with the address taken from ``bench/bank_decode_stimulus.spice``, which ``scripts/gen_bank_decode.py`` writes. Each tile is visited once per row in each of four passes, and the tile step from one row to the next is chosen so that every one of the 12 ordered tile changes follows both a write and a read, and 11 of the 127 changes keep the tile and move only the row. The address moves 1 ns after each CLK rise, while the input latches are shut, so the tile select changes as soon as they open after CLK falls.
+
+Every local wordline is loaded by the extracted tile's wordline. A scratch run drove WWL0 and RWL0 of ``build/extracted/array_core.spice`` with a 0.2 ns ramp and integrated the charge. It gave 24.3 to 24.6 fF for WWL0 and 15.1 to 15.5 fF for RWL0 over tt 1.2 V 27 C, ss 1.08 V 0 C and ff 1.32 V 70 C. The extracted wire of an inner row is 0.3 fF larger than that of row 0 (21.9 against 21.5 fF for WWL), so every WWL carries 25 fF and every RWL 15.5 fF. The loads on WCLK (40 fF) and PRE_N (90 fF) are estimates for the wire across the four tiles' columns and the 32 read precharge gates.
+
+The bench samples the ideal address and WE sources at each CLK rise, and counts the following.
+
+.. list-table:: Counts of the decode bench
+   :header-rows: 1
+
+   * - Figure
+     - Counted in each cycle
+   * - ``unselected_pulses``
+     - each tile other than the addressed one whose highest local WWL or RWL rises above 0.2 VDD between this CLK rise and the next, or whose measure fails
+   * - ``missed_pulses``
+     - the addressed tile's wanted WWL or RWL that stays under 0.9 VDD within 6 ns of CLK rise, and every failed measure of an address, a delay or the race
+
+The threshold of 0.2 VDD (240 mV at tt) lies about 100 mV below the access device's VTN (0.36 V at ff 70 C, section 1), where its current is about a decade below the threshold current, so a glitch counts well before it opens the access devices, while the held-low lines stay far below it (``unselected_peak_mv`` below). The window runs to the next CLK rise, so it takes in the old global select falling against the next tile's select. The bench also prints the largest delay from a global select to its local wordline (both at VDD/2), the smallest race margin and the highest level reached by a local wordline of an unselected tile.
+
+13.1.4 Results
+~~~~~~~~~~~~~~
+
+Every figure below comes from ``signoff sim signoff/davret64.toml bank_decode --corner NAME -j 1 --out build/scratch_NAME`` on the schematic cells, at tt and ss on commit 20983f0 and at ff on commit da917f8, whose bench differs only in the names of its capacitors. Other runs shared the machine. Delays are the largest over the 64 wanted pulses of each kind, and the race margin is the smallest over the 52 tile changes.
+
+.. list-table:: Decode bench by corner
+   :header-rows: 1
+
+   * - Figure
+     - tt 1.2 V 27 C
+     - ss 1.08 V 0 C
+     - ff 1.32 V 70 C
+   * - ``unselected_pulses``
+     - 0
+     - 0
+     - 0
+   * - ``missed_pulses``
+     - 0
+     - 0
+     - 0
+   * - Highest unselected local wordline (mV)
+     - 0.170
+     - 0.150
+     - 0.230
+   * - GWWL to local WWL (ns)
+     - 0.151
+     - 0.258
+     - 0.101
+   * - GRWL to local RWL (ns)
+     - 0.134
+     - 0.232
+     - 0.089
+   * - Tile select race margin (ns)
+     - 0.192
+     - 0.356
+     - 0.105
+   * - CPU time (s)
+     - 1680
+     - 1615
+     - 1571
+
+Each run took about 30,000 accepted time points and 100,000 to 113,000 Newton iterations. The three corners took 81 CPU-minutes, and the planted fault, which sign-off reruns at each corner of its row, adds about as much again, so the bench alone exceeds the bank's budget of 60 CPU-minutes (davret architecture, section 10.3).
+
+13.1.5 Tile select race
+~~~~~~~~~~~~~~~~~~~~~~~
+
+At a cycle change, the global select of the old row falls with WCLK or RCLK after CLK falls, and the tile select of the new tile rises once the input latches open. The latches open only when CLK, WCLK and RCLK are all low (``inclock``), so the global select's fall begins before the new address reaches the decode. If the tile select still won, the old row's local wordline in the new tile would pulse. The margin is taken from the old global select falling through 0.2 VDD to the new TSEL rising through 0.2 VDD, with the address already moved while the latches are shut, the worst case that the inputs allow. It is positive at every corner (section 13.1.4).
+
+The margin follows the gate delays, so it is smallest at ff 1.32 V 70 C (0.105 ns) and largest at ss 1.08 V 0 C (0.356 ns). No local wordline of an unselected tile rose above 0.23 mV at any corner, so not even a partial pulse was seen.
+
+13.1.6 Planted fault
+~~~~~~~~~~~~~~~~~~~~
+
+The fault ``tsel_dropped`` (``tests/faults/tsel_dropped.patch``) ties both TSEL inputs of the write half of ``lwdrv`` to VDDP, so that the NAND passes GWWL alone and the write wordline of the addressed row rises in all four tiles. ``git apply --check`` accepted the patch on a clean clone of the branch. In that clone, with the patch applied and ``make cells`` run, ``signoff sim signoff/davret64.toml bank_decode --corner tt_1p20V_27C -j 1`` printed ``unselected_pulses`` 192, one for each of the three other tiles in each of the 64 writes, and ``missed_pulses`` 0, so ``bank_unselected_pulses`` fails. The run took 1470 s of CPU. The fault was run at tt only.
+
+13.1.7 Failures met
+~~~~~~~~~~~~~~~~~~~
+
+13.1.7.1 First run of the decode bench at the sign-off tolerance
+   The first run at tt 1.2 V 27 C, at reltol 1e-4 with a 50 ps step limit, was stopped after 21 minutes. A scratch copy cut to 40 ns took 88 s, 90% of it in loading the devices (1,297 time points, 5,108 iterations), which projects to about 45 minutes for the whole run. The bench now sets reltol 1e-3, which took a 120 ns copy from 263 to 125 s and moved the delays and the race margin by at most 5 ps.
+
+13.1.7.2 Step limit of 0.5 ns
+   With a 0.5 ns step limit and reltol 1e-3 the fault's run at tt stopped at 497 ns with "timestep too small" on a node of the CLK buffer (``xbclk.net1``), as the tool notes describe for the kit's PSP model. The 50 ps step limit was restored, and every later run went to the end.
+
+13.1.7.3 Wordline names built inside a loop
+   A short scratch run counted every wanted pulse as missed, because a node name that follows a variable with an escaped underscore (``t$&tile\_wwl``) is resolved outside a ``while`` loop of ngspice's control language but not inside one, so each measure named a vector that does not exist. The bench names its local wordlines ``t0wwl5`` and so on, so that every variable in a name ends at the next ``$``.
+
+13.1.7.4 Address sampled off a whole number
+   In the first whole run at tt the access code sampled at one CLK rise was not exactly whole, so the row derived from it came out as 1.4e-14 in place of 0, one measure named a vector that does not exist, and the run was void with ``missed_pulses`` 1. The sampled code is now rounded to the nearest whole number before the tile and row are taken from it.
