@@ -1786,7 +1786,7 @@ The bank keeps the global decoder of ``davret`` unchanged. Its row drivers now p
 13.1.1 Local driver
 ~~~~~~~~~~~~~~~~~~~
 
-Each half of ``lwdrv`` is a NAND2 and an inverter on VDDP with a clamp NMOS to VSS on its output, gated by WL_HOLD, as in ``rowdriver``. A local wordline carries one tile row, eight cells and 40 um of wire, which is the load of today's wordline, so the inverter and the clamp keep the sizes of ``rowdriver``. The device sizes are listed below.
+Each half of ``lwdrv`` is a NAND2 and an inverter on VDDP with a clamp NMOS to VSS on its output, gated by WL_HOLD, as in ``rowdriver``. A local wordline carries one tile row, eight cells and 40 um of wire, which is the load of today's wordline, so the inverter and the clamp keep the sizes of ``rowdriver``. The cell is drawn with wires, and the netlist that ``make cells`` writes was checked device by device against the circuit. The device sizes are listed below.
 
 .. list-table:: Devices of ``lwdrv``, each half alike
    :header-rows: 1
@@ -1837,14 +1837,14 @@ The estimated wire loads of ``bank_rows`` take 0.2 fF per um and a driver column
 13.1.2 Bitcell drawn with wires
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``cells/bitcell.sch`` is now drawn with wires, so that it reads as the 8T cell: the cross-coupled pair with the storage nodes Q and QB, the two access devices on WWL, and the read stack RA and RD on RBL. Its devices, names, sizes and nets are unchanged. The netlist that ``make cells`` wrote afterwards is identical line for line to the one before, and ``signoff extract signoff/array_core.toml array_core`` then reported that the drawn core and its schematic match uniquely.
+``cells/bitcell.sch`` is now drawn with wires, so that it reads as the 8T cell: the cross-coupled pair with the storage nodes Q and QB, the two access devices on WWL, and the read stack MRA and MRD on RBL. Its devices, names, sizes and nets are unchanged. The netlist that ``make cells`` wrote afterwards is identical line for line to the one before, and ``signoff extract signoff/array_core.toml array_core`` then reported that the drawn core and its schematic match uniquely.
 
 13.1.3 Decode bench
 ~~~~~~~~~~~~~~~~~~~
 
 The bench ``bank_decode`` (``bench/bank_decode.sp``) runs the global ``decoder`` and ``bank_rows`` from their schematics. Every input passes a kit buffer (``sg13g2_buf_2``), ACC_EN and PRE_EN are high and WL_HOLD is low. Each of the 64 words is written and read once at 100 MHz, 128 cycles in all, with the address taken from ``bench/bank_decode_stimulus.spice``, which ``scripts/gen_bank_decode.py`` writes. Each tile is visited once per row in each of four passes, and the tile step from one row to the next is chosen so that every one of the 12 ordered tile changes follows both a write and a read, and 11 of the 127 changes keep the tile and move only the row. The address moves 1 ns after each CLK rise, while the input latches are shut, so the tile select changes as soon as they open after CLK falls.
 
-Every local wordline is loaded by the extracted tile's wordline. A scratch run drove WWL0 and RWL0 of ``build/extracted/array_core.spice`` with a 0.2 ns ramp and integrated the charge. It gave 24.3 to 24.6 fF for WWL0 and 15.1 to 15.5 fF for RWL0 over tt 1.2 V 27 C, ss 1.08 V 0 C and ff 1.32 V 70 C. The extracted wire of an inner row is 0.3 fF larger than that of row 0 (21.9 against 21.5 fF for WWL), so every WWL carries 25 fF and every RWL 15.5 fF. The loads on WCLK (40 fF) and PRE_N (90 fF) are estimates for the wire across the four tiles' columns and the 32 read precharge gates.
+Every local wordline is loaded by the extracted tile's wordline. A scratch ngspice run with the kit's models drove WWL0 and RWL0 of ``build/extracted/array_core.spice`` with a 0.2 ns ramp and integrated the charge. It gave 24.3 to 24.6 fF for WWL0 and 15.1 to 15.5 fF for RWL0 over tt 1.2 V 27 C, ss 1.08 V 0 C and ff 1.32 V 70 C. The extracted wire of an inner row is 0.3 fF larger than that of row 0 (21.9 against 21.5 fF for WWL), so every WWL carries 25 fF and every RWL 15.5 fF. The loads on WCLK (40 fF) and PRE_N (90 fF) are estimates for the wire across the four tiles' columns and the 32 read precharge gates.
 
 The bench samples the ideal address and WE sources at each CLK rise, and counts the following.
 
