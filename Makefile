@@ -12,7 +12,7 @@ CONFIG    = signoff/davret.toml
 CELLS     = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  = $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells layout layout-rules png stimulus rtl sequencer-tb sequencer-flow macro long-sleep sleep-split plain crossings model-sweep devices run-times test signoff check clean
+.PHONY: all cells layout layout-rules png stimulus rtl sequencer-tb sequencer-flow macro long-sleep sleep-split plain crossings model-sweep devices run-times test signoff check clean bank-full
 
 all: cells spice/array_core.spice layout stimulus rtl
 
@@ -84,7 +84,7 @@ layout-rules:
 
 stimulus: bench/macro_stimulus.spice bench/macro_long_stimulus.spice bench/wake_stimulus.spice \
 bench/inputs_stimulus.spice bench/plain_stimulus.spice bench/pattern_force.spice bench/hold_array.spice \
-bench/latch_force.spice
+bench/latch_force.spice bench/bank_stimulus.spice bench/bank_full_stimulus.spice
 
 bench/macro_stimulus.spice bench/macro_expect.txt bench/macro_long_stimulus.spice bench/macro_long_expect.txt \
 bench/wake_stimulus.spice bench/wake_expect.txt bench/inputs_stimulus.spice bench/inputs_expect.txt \
@@ -92,8 +92,14 @@ bench/plain_stimulus.spice bench/plain_expect.txt: \
 scripts/gen_macro_stimulus.py scripts/gen_pattern.py
 	$(PYTHON) scripts/gen_macro_stimulus.py bench
 
+bench/bank_stimulus.spice bench/bank_expect.txt bench/bank_full_stimulus.spice bench/bank_full_expect.txt: \
+scripts/gen_bank_stimulus.py scripts/gen_macro_stimulus.py scripts/gen_pattern.py
+	$(PYTHON) scripts/gen_bank_stimulus.py bench
+
 bench/pattern_force.spice bench/pattern_check.spice bench/pattern_save.spice \
-bench/hold_array.spice bench/hold_force.spice bench/hold_check.spice bench/hold_save.spice: scripts/gen_pattern.py
+bench/hold_array.spice bench/hold_force.spice bench/hold_check.spice bench/hold_save.spice \
+bench/bank_pattern_force.spice bench/bank_pattern_check.spice bench/bank_pattern_save.spice \
+bench/bank_hold_force.spice bench/bank_hold_check.spice bench/bank_hold_save.spice: scripts/gen_pattern.py
 	$(PYTHON) scripts/gen_pattern.py bench
 
 bench/latch_force.spice: scripts/gen_latch_force.py
@@ -138,6 +144,12 @@ LONG_CORNER ?= ss_1p08V_0C
 
 long-sleep: all
 	signoff sim runs/long_sleep.toml macro_long --corner $(LONG_CORNER) --out build/long_sleep
+
+# The bank's whole pattern in all 64 words, a 2 us sleep and every word read
+BANK_FULL_CORNER ?= tt_1p20V_27C
+
+bank-full: all
+	signoff sim runs/bank_full.toml bank_full --corner $(BANK_FULL_CORNER) -j 1 --out build/bank_full
 
 # Retention current by block at the DC retention point, on the sign-off's
 # netlists. The deck is the sleep bench's circuit with device probes; each
@@ -197,11 +209,12 @@ test: all
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run whole, even when the first one fails.
+# Every configuration runs whole, even when one before it fails.
 signoff: all
 	status=0; \
 	signoff run signoff/array_core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/davret64.toml || status=1; \
 	exit $$status
 
 check: test signoff

@@ -4,7 +4,8 @@
 # =============================================================================
 """Types out the pattern files of the array at xdut.xarr (pattern_*.spice), the
 hold bench's array of schematic bitcells with its own pattern files (hold_*.spice),
-and those of the 64-word bank's four tiles at xdut.xt0 to xdut.xt3 (bank_pattern_*.spice)."""
+those of the 64-word bank's four tiles at xdut.xt0 to xdut.xt3 (bank_pattern_*.spice), and
+those of the bank model's four arrays of schematic bitcells (bank_hold_*.spice)."""
 
 import sys
 from pathlib import Path
@@ -172,9 +173,13 @@ def main(folder):
     (folder / "hold_check.spice").write_text("\n".join(check_lines(prefix="hold", **hold)) + "\n")
 
     bank = dict(array=BANK, prefix="bank_pattern")
+    bank_hold = dict(array=BANK, form=HOLD_NODE, prefix="bank_hold")
     (folder / "bank_pattern_force.spice").write_text("\n".join(force_lines(stored=bank_cells(), **bank)) + "\n")
     (folder / "bank_pattern_save.spice").write_text("\n".join(save_lines(stored=bank_cells(), **bank)) + "\n")
     (folder / "bank_pattern_check.spice").write_text("\n".join(check_lines(stored=bank_cells(), **bank)) + "\n")
+    (folder / "bank_hold_force.spice").write_text("\n".join(force_lines(stored=bank_cells(), **bank_hold)) + "\n")
+    (folder / "bank_hold_save.spice").write_text("\n".join(save_lines(stored=bank_cells(), **bank_hold)) + "\n")
+    (folder / "bank_hold_check.spice").write_text("\n".join(check_lines(stored=bank_cells(), **bank_hold)) + "\n")
 
 
 if __name__ == "__main__":

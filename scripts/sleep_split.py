@@ -2,7 +2,7 @@
 # ==============================================================================
 # sleep_split.py : retention current split between the macro's blocks
 # ==============================================================================
-"""deck: writes the split deck from the sleep bench and the netlists.
+"""deck: writes the split deck from the sleep bench and the netlists (--bank: the bank's).
 Without a command: reads the split run's log in $SIGNOFF_DIR and prints the split."""
 
 import argparse
@@ -25,6 +25,17 @@ GROUPS = [
     ("array", ("xarr.",)),
 ]
 FOOTER = "xfoot."
+
+# The bank's core, by the same rules. The write columns of every tile hold
+# their bitlines at VDD.
+BANK_CORE = "davret64_core"
+BANK_GROUPS = [
+    ("header", ("xhdr.",)),
+    ("holders", ("xcols.xw",)),
+    ("control", ("xctl.", "xcols.", "xdec.", "xrows.")),
+    ("array", ("xt0.", "xt1.", "xt2.", "xt3.")),
+]
+BANK_NETLISTS = ["davret64.spice", "decoder.spice", "bank_rows.spice", "bank_columns.spice", "array_core.spice"]
 FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
 
 
@@ -91,21 +102,21 @@ def devices(subcircuits, name, nets, path):
     return found
 
 
-def probes(subcircuits, core_vdd="vdd"):
+def probes(subcircuits, core_vdd="vdd", core=CORE, groups=GROUPS):
     """Terminal currents by group, as (group, sign, vector).
 
     The kit's PSP reports a PMOS's terminal currents with the opposite sign,
     so sign turns every probe into the current entering the device."""
-    ports = subcircuits[CORE][0]
+    ports = subcircuits[core][0]
     nets = {port: "top." + port for port in ports}
     vdd, vvss = "top." + core_vdd, "vvss"
     found = []
-    for path, kind, terminals in devices(subcircuits, CORE, nets, ""):
+    for path, kind, terminals in devices(subcircuits, core, nets, ""):
         vector = f"@n.xdut.{path}.n{kind}"
         if path.startswith(FOOTER):
             group, rail = "footer", vvss
         else:
-            group = next((label for label, prefixes in GROUPS if path.startswith(prefixes)), None)
+            group = next((label for label, prefixes in groups if path.startswith(prefixes)), None)
             rail = vdd
         for terminal, net in terminals.items():
             if net != rail:
@@ -159,7 +170,7 @@ def pattern_files(folder):
         (folder / name.replace("pattern", "split")).write_text("\n".join(lines) + "\n")
 
 
-def deck(sleep_deck, netlists, out, schematic=False):
+def deck(sleep_deck, netlists, out, schematic=False, bank=False):
     """The sleep bench's circuit with its own DC point and the group probes.
 
     The drawn core's devices are renumbered in its extraction, so the array is
@@ -169,6 +180,8 @@ def deck(sleep_deck, netlists, out, schematic=False):
     circuit = text.split(".control")[0]
     bench = Path(sleep_deck).resolve().parent
     folder = Path(out).resolve().parent
+    if schematic and bank:
+        raise SplitError("the bank's split runs on the extracted tiles only")
     if schematic:
         pattern_files(folder)
 
@@ -183,8 +196,9 @@ def deck(sleep_deck, netlists, out, schematic=False):
                 line = f".include {(bench / target).resolve()}"
         lines.append(line)
 
-    found = probes(read_subcircuits(netlists))
-    groups = ["footer"] + [label for label, _ in GROUPS if schematic or label != "array"]
+    core, rules = (BANK_CORE, BANK_GROUPS) if bank else (CORE, GROUPS)
+    found = probes(read_subcircuits(netlists), core=core, groups=rules)
+    groups = ["footer"] + [label for label, _ in rules if schematic or label != "array"]
     sums, echoes = [], []
     for group in groups:
         members = [(sign, vector) for label, sign, vector in found if label == group]
@@ -197,7 +211,7 @@ def deck(sleep_deck, netlists, out, schematic=False):
         echoes.append(f'  echo "i_{group}_na = $&i_{group}_na"')
     echoes.insert(0, '  echo "i_sleep_na = $&i_sleep_na"')
     saves = "\n".join(f"save {vector}" for _, _, vector in found)
-    patterns = folder / "split" if schematic else bench / "pattern"
+    patterns = folder / "split" if schematic else bench / ("bank_pattern" if bank else "pattern")
     control = CONTROL.format(saves=saves, check=f"{patterns}_check.spice", save=f"{patterns}_save.spice", sums="\n".join(sums), echoes="\n".join(echoes))
     return "\n".join(lines) + "\n" + control
 
@@ -261,15 +275,21 @@ def main():
     parser.add_argument("out", nargs="?", help="split deck to write")
     parser.add_argument("--sleep", default=str(ROOT / "bench/sleep.sp"))
     parser.add_argument("--schematic", action="store_true", help="probe the schematic core's devices too")
+    parser.add_argument("--bank", action="store_true", help="the bank's core and its sleep bench")
     args = parser.parse_args()
 
     try:
         if args.command == "deck":
-            netlists = [ROOT / "spice/davret.spice", ROOT / "spice/decoder.spice",
-                        ROOT / "spice/periphery.spice", ROOT / "spice/array_core.spice"]
+            if args.bank:
+                netlists = [ROOT / "spice" / name for name in BANK_NETLISTS]
+                sleep_deck = ROOT / "bench/bank_sleep.sp" if args.sleep == parser.get_default("sleep") else args.sleep
+            else:
+                netlists = [ROOT / "spice/davret.spice", ROOT / "spice/decoder.spice",
+                            ROOT / "spice/periphery.spice", ROOT / "spice/array_core.spice"]
+                sleep_deck = args.sleep
             netlists += sorted((ROOT / "build/cells").glob("*.spice"))
             Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-            Path(args.out).write_text(deck(args.sleep, netlists, args.out, args.schematic))
+            Path(args.out).write_text(deck(sleep_deck, netlists, args.out, args.schematic, args.bank))
             return 0
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         lines, missing = report((folder / "run.log").read_text())

@@ -7,6 +7,17 @@
 .include array_core.spice
 
 *==============================================================================
+* Sleep footer of the bank
+*==============================================================================
+
+.subckt bank_footer FOOT_ON VVSS VSS
+xfoot0 FOOT_ON VVSS VSS footer
+xfoot1 FOOT_ON VVSS VSS footer
+xfoot2 FOOT_ON VVSS VSS footer
+xfoot3 FOOT_ON VVSS VSS footer
+.ends bank_footer
+
+*==============================================================================
 * Transistor core: every block but the sequencer
 *==============================================================================
 
@@ -96,19 +107,17 @@ xcols D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 TSEL0 TSEL1 TSEL2 TSEL3
 + VDDP VDD VSS bank_columns
 
 * sleep footer
-xfoot0 FOOT_ON VVSS VSS footer
-xfoot1 FOOT_ON VVSS VSS footer
-xfoot2 FOOT_ON VVSS VSS footer
-xfoot3 FOOT_ON VVSS VSS footer
+xfoot FOOT_ON VVSS VSS bank_footer
 
 * VDDP decoupling
 xdecap VDDP VSS decap
 
 * estimated wire loads: VDDP along the decoder and the four driver columns
-* (5 x 35.6 um) and across the tiles above and below (2 x 4 x 45 um), about
-* 540 um; VVSS joining the tiles' straps, 4 x 40.3 um
-cvddp VDDP VSS 108f
-cvvss VVSS VSS 32f
+* (5 x 35.6 um) and across the tiles and driver columns above and below
+* them (2 x 221.2 um), 620 um; VVSS joining the tiles' straps past the
+* driver columns, 206 um
+cvddp VDDP VSS 124f
+cvvss VVSS VSS 41f
 
 .ends davret64_core
 

@@ -113,7 +113,8 @@ def test_committed_files_are_the_generated_ones(tmp_path):
     gen_pattern.main(tmp_path)
     bench = Path(__file__).resolve().parent.parent / "bench"
     written = sorted(path.name for path in tmp_path.iterdir())
-    assert written == ["bank_pattern_check.spice", "bank_pattern_force.spice", "bank_pattern_save.spice",
+    assert written == ["bank_hold_check.spice", "bank_hold_force.spice", "bank_hold_save.spice",
+                       "bank_pattern_check.spice", "bank_pattern_force.spice", "bank_pattern_save.spice",
                        "hold_array.spice", "hold_check.spice", "hold_force.spice", "hold_save.spice",
                        "pattern_check.spice", "pattern_force.spice", "pattern_save.spice"]
     for name in written:
