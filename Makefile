@@ -12,7 +12,7 @@ CONFIG    = signoff/davret.toml
 CELLS     = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  = $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells layout layout-rules png stimulus rtl sequencer-tb sequencer-flow macro long-sleep sleep-split plain crossings model-sweep devices run-times test signoff check clean bank-full
+.PHONY: all cells layout layout-rules png stimulus rtl sequencer-tb sequencer-flow macro long-sleep sleep-split plain crossings model-sweep devices run-times test signoff check clean bank-full bank-sleep-split
 
 all: cells spice/array_core.spice layout stimulus rtl
 
@@ -84,7 +84,8 @@ layout-rules:
 
 stimulus: bench/macro_stimulus.spice bench/macro_long_stimulus.spice bench/wake_stimulus.spice \
 bench/inputs_stimulus.spice bench/plain_stimulus.spice bench/pattern_force.spice bench/hold_array.spice \
-bench/latch_force.spice bench/bank_stimulus.spice bench/bank_full_stimulus.spice
+bench/latch_force.spice bench/bank_stimulus.spice bench/bank_full_stimulus.spice bench/bank_pattern_force.spice \
+bench/bank_latch_force.spice
 
 bench/macro_stimulus.spice bench/macro_expect.txt bench/macro_long_stimulus.spice bench/macro_long_expect.txt \
 bench/wake_stimulus.spice bench/wake_expect.txt bench/inputs_stimulus.spice bench/inputs_expect.txt \
@@ -102,7 +103,7 @@ bench/bank_pattern_force.spice bench/bank_pattern_check.spice bench/bank_pattern
 bench/bank_hold_force.spice bench/bank_hold_check.spice bench/bank_hold_save.spice: scripts/gen_pattern.py
 	$(PYTHON) scripts/gen_pattern.py bench
 
-bench/latch_force.spice: scripts/gen_latch_force.py
+bench/latch_force.spice bench/bank_latch_force.spice: scripts/gen_latch_force.py
 	$(PYTHON) scripts/gen_latch_force.py bench
 
 # ------------------------------------------------------------------------------
@@ -163,6 +164,11 @@ sleep-split: all
 	  signoff sim runs/sleep_split.toml sleep_split --corner $$corner -j 1 --out build/sleep_split/$$corner || status=1; \
 	done; \
 	exit $$status
+
+# The bank's retention current by block at its DC retention point, at ff
+bank-sleep-split: all
+	$(PYTHON) scripts/sleep_split.py deck build/bank_sleep_split/bank_sleep_split.sp --bank
+	signoff sim runs/bank_sleep_split.toml bank_sleep_split --corner ff_1p32V_70C -j 1 --out build/bank_sleep_split/ff_1p32V_70C
 
 # The core with no step limit and the sign-off's options only. PLAIN_AT adds
 # a crossing such as temp=0.

@@ -5,6 +5,7 @@
 
 .include ../spice/davret64.spice
 .include bank_pattern_force.spice
+.include bank_latch_force.spice
 
 *==============================================================================
 * Supplies
@@ -46,8 +47,31 @@ vretain retain 0 0
 xseq retain retain retain retain retain acc_en_i pre_en_i iso_n_i foot_on_i
 + ready_i vddb 0 sequencer_drivers
 
-* pattern switches, closed at the first point of the sweep
+* pattern switches, closed at the first point of the sweep, and beside them
+* switches that set every storage loop of the VDDP domain
 vpattern pattern_on 0 1
+blatch   latch_a_on 0 v=v(pattern_on)
+
+* Nodesets at the retention point start the first point's Newton: VVSS and
+* the clamp strings' inner nodes (a quarter of the linear share, as in the
+* hold bench), the held write bitlines and the wordline clamps' gate.
+.nodeset v(xdut.vvss)=0.35 v(xdut.wl_hold)={vdd}
+.nodeset v(xdut.xfoot.xfoot0.d1)=0.098 v(xdut.xfoot.xfoot0.d2)=0.092 v(xdut.xfoot.xfoot0.d3)=0.085 v(xdut.xfoot.xfoot0.d4)=0.079 v(xdut.xfoot.xfoot0.d5)=0.072 v(xdut.xfoot.xfoot0.d6)=0.066 v(xdut.xfoot.xfoot0.d7)=0.059 v(xdut.xfoot.xfoot0.d8)=0.052
+.nodeset v(xdut.xfoot.xfoot0.d9)=0.046 v(xdut.xfoot.xfoot0.d10)=0.039 v(xdut.xfoot.xfoot0.d11)=0.033 v(xdut.xfoot.xfoot0.d12)=0.026 v(xdut.xfoot.xfoot0.d13)=0.02 v(xdut.xfoot.xfoot0.d14)=0.013 v(xdut.xfoot.xfoot0.d15)=0.007
+.nodeset v(xdut.xfoot.xfoot1.d1)=0.098 v(xdut.xfoot.xfoot1.d2)=0.092 v(xdut.xfoot.xfoot1.d3)=0.085 v(xdut.xfoot.xfoot1.d4)=0.079 v(xdut.xfoot.xfoot1.d5)=0.072 v(xdut.xfoot.xfoot1.d6)=0.066 v(xdut.xfoot.xfoot1.d7)=0.059 v(xdut.xfoot.xfoot1.d8)=0.052
+.nodeset v(xdut.xfoot.xfoot1.d9)=0.046 v(xdut.xfoot.xfoot1.d10)=0.039 v(xdut.xfoot.xfoot1.d11)=0.033 v(xdut.xfoot.xfoot1.d12)=0.026 v(xdut.xfoot.xfoot1.d13)=0.02 v(xdut.xfoot.xfoot1.d14)=0.013 v(xdut.xfoot.xfoot1.d15)=0.007
+.nodeset v(xdut.xfoot.xfoot2.d1)=0.098 v(xdut.xfoot.xfoot2.d2)=0.092 v(xdut.xfoot.xfoot2.d3)=0.085 v(xdut.xfoot.xfoot2.d4)=0.079 v(xdut.xfoot.xfoot2.d5)=0.072 v(xdut.xfoot.xfoot2.d6)=0.066 v(xdut.xfoot.xfoot2.d7)=0.059 v(xdut.xfoot.xfoot2.d8)=0.052
+.nodeset v(xdut.xfoot.xfoot2.d9)=0.046 v(xdut.xfoot.xfoot2.d10)=0.039 v(xdut.xfoot.xfoot2.d11)=0.033 v(xdut.xfoot.xfoot2.d12)=0.026 v(xdut.xfoot.xfoot2.d13)=0.02 v(xdut.xfoot.xfoot2.d14)=0.013 v(xdut.xfoot.xfoot2.d15)=0.007
+.nodeset v(xdut.xfoot.xfoot3.d1)=0.098 v(xdut.xfoot.xfoot3.d2)=0.092 v(xdut.xfoot.xfoot3.d3)=0.085 v(xdut.xfoot.xfoot3.d4)=0.079 v(xdut.xfoot.xfoot3.d5)=0.072 v(xdut.xfoot.xfoot3.d6)=0.066 v(xdut.xfoot.xfoot3.d7)=0.059 v(xdut.xfoot.xfoot3.d8)=0.052
+.nodeset v(xdut.xfoot.xfoot3.d9)=0.046 v(xdut.xfoot.xfoot3.d10)=0.039 v(xdut.xfoot.xfoot3.d11)=0.033 v(xdut.xfoot.xfoot3.d12)=0.026 v(xdut.xfoot.xfoot3.d13)=0.02 v(xdut.xfoot.xfoot3.d14)=0.013 v(xdut.xfoot.xfoot3.d15)=0.007
+.nodeset v(xdut.t0_wbl0)={vdd} v(xdut.t0_wbl1)={vdd} v(xdut.t0_wbl2)={vdd} v(xdut.t0_wbl3)={vdd} v(xdut.t0_wbl4)={vdd} v(xdut.t0_wbl5)={vdd} v(xdut.t0_wbl6)={vdd} v(xdut.t0_wbl7)={vdd}
+.nodeset v(xdut.t0_wblb0)={vdd} v(xdut.t0_wblb1)={vdd} v(xdut.t0_wblb2)={vdd} v(xdut.t0_wblb3)={vdd} v(xdut.t0_wblb4)={vdd} v(xdut.t0_wblb5)={vdd} v(xdut.t0_wblb6)={vdd} v(xdut.t0_wblb7)={vdd}
+.nodeset v(xdut.t1_wbl0)={vdd} v(xdut.t1_wbl1)={vdd} v(xdut.t1_wbl2)={vdd} v(xdut.t1_wbl3)={vdd} v(xdut.t1_wbl4)={vdd} v(xdut.t1_wbl5)={vdd} v(xdut.t1_wbl6)={vdd} v(xdut.t1_wbl7)={vdd}
+.nodeset v(xdut.t1_wblb0)={vdd} v(xdut.t1_wblb1)={vdd} v(xdut.t1_wblb2)={vdd} v(xdut.t1_wblb3)={vdd} v(xdut.t1_wblb4)={vdd} v(xdut.t1_wblb5)={vdd} v(xdut.t1_wblb6)={vdd} v(xdut.t1_wblb7)={vdd}
+.nodeset v(xdut.t2_wbl0)={vdd} v(xdut.t2_wbl1)={vdd} v(xdut.t2_wbl2)={vdd} v(xdut.t2_wbl3)={vdd} v(xdut.t2_wbl4)={vdd} v(xdut.t2_wbl5)={vdd} v(xdut.t2_wbl6)={vdd} v(xdut.t2_wbl7)={vdd}
+.nodeset v(xdut.t2_wblb0)={vdd} v(xdut.t2_wblb1)={vdd} v(xdut.t2_wblb2)={vdd} v(xdut.t2_wblb3)={vdd} v(xdut.t2_wblb4)={vdd} v(xdut.t2_wblb5)={vdd} v(xdut.t2_wblb6)={vdd} v(xdut.t2_wblb7)={vdd}
+.nodeset v(xdut.t3_wbl0)={vdd} v(xdut.t3_wbl1)={vdd} v(xdut.t3_wbl2)={vdd} v(xdut.t3_wbl3)={vdd} v(xdut.t3_wbl4)={vdd} v(xdut.t3_wbl5)={vdd} v(xdut.t3_wbl6)={vdd} v(xdut.t3_wbl7)={vdd}
+.nodeset v(xdut.t3_wblb0)={vdd} v(xdut.t3_wblb1)={vdd} v(xdut.t3_wblb2)={vdd} v(xdut.t3_wblb3)={vdd} v(xdut.t3_wblb4)={vdd} v(xdut.t3_wblb5)={vdd} v(xdut.t3_wblb6)={vdd} v(xdut.t3_wblb7)={vdd}
 
 *==============================================================================
 * Run

@@ -27,6 +27,8 @@ HOLD_ARRAY = "xdut"
 HOLD_NODE = "{cell}.{node}"
 # VVSS lies between 0.29 and 0.42 V at the corners; its guess only starts Newton.
 HOLD_VVSS_GUESS = 0.42
+# The bank's VVSS at ff and tt, the corners whose first point needs the help
+BANK_VVSS_GUESS = 0.35
 
 # The bank: word (A[5:4], A[3:0]) sits in row A[3:0] of tile A[5:4], and each
 # tile is the drawn core, extracted, at xdut.xt0 to xdut.xt3.
@@ -102,10 +104,10 @@ def check_lines(array=ARRAY, form=NODE, prefix="pattern", stored=None):
     return lines
 
 
-def nodeset_lines(array, form, low):
+def nodeset_lines(array, form, low, stored=None):
     """Nodesets at the stored pattern: the high node at {vdd}, the low node at `low`."""
     lines = []
-    for cell, value in cells(array):
+    for cell, value in cells(array) if stored is None else stored:
         high, low_node = ("q", "qb") if value else ("qb", "q")
         lines.append(f".nodeset v({node(cell, high, form)})={{vdd}} v({node(cell, low_node, form)})={low}")
     return lines
@@ -128,7 +130,7 @@ def force_lines(array=ARRAY, form=NODE, prefix="pattern", nodeset=None, stored=N
         lines += ["* Nodesets at the pattern, with the low node at a guess of VVSS, only speed",
                   "* the first point: where gmin stepping drops them, the switches still hold",
                   "* the pattern."]
-        lines += nodeset_lines(array, form, nodeset)
+        lines += nodeset_lines(array, form, nodeset, stored)
     return lines
 
 
@@ -174,10 +176,12 @@ def main(folder):
 
     bank = dict(array=BANK, prefix="bank_pattern")
     bank_hold = dict(array=BANK, form=HOLD_NODE, prefix="bank_hold")
-    (folder / "bank_pattern_force.spice").write_text("\n".join(force_lines(stored=bank_cells(), **bank)) + "\n")
+    (folder / "bank_pattern_force.spice").write_text(
+        "\n".join(force_lines(stored=bank_cells(), nodeset=BANK_VVSS_GUESS, **bank)) + "\n")
     (folder / "bank_pattern_save.spice").write_text("\n".join(save_lines(stored=bank_cells(), **bank)) + "\n")
     (folder / "bank_pattern_check.spice").write_text("\n".join(check_lines(stored=bank_cells(), **bank)) + "\n")
-    (folder / "bank_hold_force.spice").write_text("\n".join(force_lines(stored=bank_cells(), **bank_hold)) + "\n")
+    (folder / "bank_hold_force.spice").write_text(
+        "\n".join(force_lines(stored=bank_cells(), nodeset=HOLD_VVSS_GUESS, **bank_hold)) + "\n")
     (folder / "bank_hold_save.spice").write_text("\n".join(save_lines(stored=bank_cells(), **bank_hold)) + "\n")
     (folder / "bank_hold_check.spice").write_text("\n".join(check_lines(stored=bank_cells(), **bank_hold)) + "\n")
 

@@ -92,6 +92,11 @@ xt3 T3_WWL0 T3_WWL1 T3_WWL2 T3_WWL3 T3_WWL4 T3_WWL5 T3_WWL6 T3_WWL7 T3_WWL8
 + T3_SO6 T3_SO7 PRE_N VDD VDDP VVSS VSS array_core
 
 * data latches, write columns gated by TSEL, column multiplexer and outputs
+* ngspice 45 reads a node past the 100th of an instance line as the parameter
+* of the same name, so VDD (node 125) would become the value of vdd and leave
+* the column block unpowered. The block's VDD is a net of its own, joined to
+* VDD by a 0 V source.
+vcols_vdd VDD VDD_COLS 0
 xcols D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 TSEL0 TSEL1 TSEL2 TSEL3
 + WCLK PRE_N LAT ISO_N FOOT_ON INLAT INLAT_N T0_WBL0 T0_WBL1 T0_WBL2 T0_WBL3
 + T0_WBL4 T0_WBL5 T0_WBL6 T0_WBL7 T0_WBLB0 T0_WBLB1 T0_WBLB2 T0_WBLB3 T0_WBLB4
@@ -104,7 +109,7 @@ xcols D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 TSEL0 TSEL1 TSEL2 TSEL3
 + T2_SO4 T2_SO5 T2_SO6 T2_SO7 T3_WBL0 T3_WBL1 T3_WBL2 T3_WBL3 T3_WBL4 T3_WBL5
 + T3_WBL6 T3_WBL7 T3_WBLB0 T3_WBLB1 T3_WBLB2 T3_WBLB3 T3_WBLB4 T3_WBLB5
 + T3_WBLB6 T3_WBLB7 T3_SO0 T3_SO1 T3_SO2 T3_SO3 T3_SO4 T3_SO5 T3_SO6 T3_SO7
-+ VDDP VDD VSS bank_columns
++ VDDP VDD_COLS VSS bank_columns
 
 * sleep footer
 xfoot FOOT_ON VVSS VSS bank_footer
