@@ -53,17 +53,13 @@ vpattern pattern_on 0 1
 blatch   latch_a_on 0 v=v(pattern_on)
 
 * Nodesets at the retention point start the first point's Newton: VVSS and
-* the clamp strings' inner nodes (a quarter of the linear share, as in the
+* the clamp string's inner nodes (a quarter of the linear share, as in the
 * hold bench), the held write bitlines and the wordline clamps' gate.
-.nodeset v(xdut.vvss)=0.35 v(xdut.wl_hold)={vdd}
-.nodeset v(xdut.xfoot.xfoot0.d1)=0.098 v(xdut.xfoot.xfoot0.d2)=0.092 v(xdut.xfoot.xfoot0.d3)=0.085 v(xdut.xfoot.xfoot0.d4)=0.079 v(xdut.xfoot.xfoot0.d5)=0.072 v(xdut.xfoot.xfoot0.d6)=0.066 v(xdut.xfoot.xfoot0.d7)=0.059 v(xdut.xfoot.xfoot0.d8)=0.052
-.nodeset v(xdut.xfoot.xfoot0.d9)=0.046 v(xdut.xfoot.xfoot0.d10)=0.039 v(xdut.xfoot.xfoot0.d11)=0.033 v(xdut.xfoot.xfoot0.d12)=0.026 v(xdut.xfoot.xfoot0.d13)=0.02 v(xdut.xfoot.xfoot0.d14)=0.013 v(xdut.xfoot.xfoot0.d15)=0.007
-.nodeset v(xdut.xfoot.xfoot1.d1)=0.098 v(xdut.xfoot.xfoot1.d2)=0.092 v(xdut.xfoot.xfoot1.d3)=0.085 v(xdut.xfoot.xfoot1.d4)=0.079 v(xdut.xfoot.xfoot1.d5)=0.072 v(xdut.xfoot.xfoot1.d6)=0.066 v(xdut.xfoot.xfoot1.d7)=0.059 v(xdut.xfoot.xfoot1.d8)=0.052
-.nodeset v(xdut.xfoot.xfoot1.d9)=0.046 v(xdut.xfoot.xfoot1.d10)=0.039 v(xdut.xfoot.xfoot1.d11)=0.033 v(xdut.xfoot.xfoot1.d12)=0.026 v(xdut.xfoot.xfoot1.d13)=0.02 v(xdut.xfoot.xfoot1.d14)=0.013 v(xdut.xfoot.xfoot1.d15)=0.007
-.nodeset v(xdut.xfoot.xfoot2.d1)=0.098 v(xdut.xfoot.xfoot2.d2)=0.092 v(xdut.xfoot.xfoot2.d3)=0.085 v(xdut.xfoot.xfoot2.d4)=0.079 v(xdut.xfoot.xfoot2.d5)=0.072 v(xdut.xfoot.xfoot2.d6)=0.066 v(xdut.xfoot.xfoot2.d7)=0.059 v(xdut.xfoot.xfoot2.d8)=0.052
-.nodeset v(xdut.xfoot.xfoot2.d9)=0.046 v(xdut.xfoot.xfoot2.d10)=0.039 v(xdut.xfoot.xfoot2.d11)=0.033 v(xdut.xfoot.xfoot2.d12)=0.026 v(xdut.xfoot.xfoot2.d13)=0.02 v(xdut.xfoot.xfoot2.d14)=0.013 v(xdut.xfoot.xfoot2.d15)=0.007
-.nodeset v(xdut.xfoot.xfoot3.d1)=0.098 v(xdut.xfoot.xfoot3.d2)=0.092 v(xdut.xfoot.xfoot3.d3)=0.085 v(xdut.xfoot.xfoot3.d4)=0.079 v(xdut.xfoot.xfoot3.d5)=0.072 v(xdut.xfoot.xfoot3.d6)=0.066 v(xdut.xfoot.xfoot3.d7)=0.059 v(xdut.xfoot.xfoot3.d8)=0.052
-.nodeset v(xdut.xfoot.xfoot3.d9)=0.046 v(xdut.xfoot.xfoot3.d10)=0.039 v(xdut.xfoot.xfoot3.d11)=0.033 v(xdut.xfoot.xfoot3.d12)=0.026 v(xdut.xfoot.xfoot3.d13)=0.02 v(xdut.xfoot.xfoot3.d14)=0.013 v(xdut.xfoot.xfoot3.d15)=0.007
+.nodeset v(xdut.vvss)=0.47 v(xdut.wl_hold)={vdd}
+.nodeset v(xdut.xfoot.xclamp.d1)=0.114 v(xdut.xfoot.xclamp.d2)=0.11 v(xdut.xfoot.xclamp.d3)=0.106 v(xdut.xfoot.xclamp.d4)=0.103 v(xdut.xfoot.xclamp.d5)=0.099 v(xdut.xfoot.xclamp.d6)=0.095 v(xdut.xfoot.xclamp.d7)=0.092 v(xdut.xfoot.xclamp.d8)=0.088
+.nodeset v(xdut.xfoot.xclamp.d9)=0.084 v(xdut.xfoot.xclamp.d10)=0.081 v(xdut.xfoot.xclamp.d11)=0.077 v(xdut.xfoot.xclamp.d12)=0.073 v(xdut.xfoot.xclamp.d13)=0.07 v(xdut.xfoot.xclamp.d14)=0.066 v(xdut.xfoot.xclamp.d15)=0.062 v(xdut.xfoot.xclamp.d16)=0.059
+.nodeset v(xdut.xfoot.xclamp.d17)=0.055 v(xdut.xfoot.xclamp.d18)=0.051 v(xdut.xfoot.xclamp.d19)=0.048 v(xdut.xfoot.xclamp.d20)=0.044 v(xdut.xfoot.xclamp.d21)=0.04 v(xdut.xfoot.xclamp.d22)=0.037 v(xdut.xfoot.xclamp.d23)=0.033 v(xdut.xfoot.xclamp.d24)=0.029
+.nodeset v(xdut.xfoot.xclamp.d25)=0.026 v(xdut.xfoot.xclamp.d26)=0.022 v(xdut.xfoot.xclamp.d27)=0.018 v(xdut.xfoot.xclamp.d28)=0.015 v(xdut.xfoot.xclamp.d29)=0.011 v(xdut.xfoot.xclamp.d30)=0.007 v(xdut.xfoot.xclamp.d31)=0.004
 .nodeset v(xdut.t0_wbl0)={vdd} v(xdut.t0_wbl1)={vdd} v(xdut.t0_wbl2)={vdd} v(xdut.t0_wbl3)={vdd} v(xdut.t0_wbl4)={vdd} v(xdut.t0_wbl5)={vdd} v(xdut.t0_wbl6)={vdd} v(xdut.t0_wbl7)={vdd}
 .nodeset v(xdut.t0_wblb0)={vdd} v(xdut.t0_wblb1)={vdd} v(xdut.t0_wblb2)={vdd} v(xdut.t0_wblb3)={vdd} v(xdut.t0_wblb4)={vdd} v(xdut.t0_wblb5)={vdd} v(xdut.t0_wblb6)={vdd} v(xdut.t0_wblb7)={vdd}
 .nodeset v(xdut.t1_wbl0)={vdd} v(xdut.t1_wbl1)={vdd} v(xdut.t1_wbl2)={vdd} v(xdut.t1_wbl3)={vdd} v(xdut.t1_wbl4)={vdd} v(xdut.t1_wbl5)={vdd} v(xdut.t1_wbl6)={vdd} v(xdut.t1_wbl7)={vdd}

@@ -27,8 +27,8 @@ HOLD_ARRAY = "xdut"
 HOLD_NODE = "{cell}.{node}"
 # VVSS lies between 0.29 and 0.42 V at the corners; its guess only starts Newton.
 HOLD_VVSS_GUESS = 0.42
-# The bank's VVSS at ff and tt, the corners whose first point needs the help
-BANK_VVSS_GUESS = 0.35
+# The bank's VVSS lies between 0.4 and 0.55 V; its guess only starts Newton.
+BANK_VVSS_GUESS = 0.47
 
 # The bank: word (A[5:4], A[3:0]) sits in row A[3:0] of tile A[5:4], and each
 # tile is the drawn core, extracted, at xdut.xt0 to xdut.xt3.
@@ -181,7 +181,7 @@ def main(folder):
     (folder / "bank_pattern_save.spice").write_text("\n".join(save_lines(stored=bank_cells(), **bank)) + "\n")
     (folder / "bank_pattern_check.spice").write_text("\n".join(check_lines(stored=bank_cells(), **bank)) + "\n")
     (folder / "bank_hold_force.spice").write_text(
-        "\n".join(force_lines(stored=bank_cells(), nodeset=HOLD_VVSS_GUESS, **bank_hold)) + "\n")
+        "\n".join(force_lines(stored=bank_cells(), nodeset=BANK_VVSS_GUESS, **bank_hold)) + "\n")
     (folder / "bank_hold_save.spice").write_text("\n".join(save_lines(stored=bank_cells(), **bank_hold)) + "\n")
     (folder / "bank_hold_check.spice").write_text("\n".join(check_lines(stored=bank_cells(), **bank_hold)) + "\n")
 

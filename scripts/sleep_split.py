@@ -35,6 +35,8 @@ BANK_GROUPS = [
     ("control", ("xctl.", "xcols.", "xdec.", "xrows.")),
     ("array", ("xt0.", "xt1.", "xt2.", "xt3.")),
 ]
+# The column block's VDD reaches it through a 0 V source on a net of its own.
+BANK_VDD_NETS = ("vdd_cols",)
 BANK_NETLISTS = ["davret64.spice", "decoder.spice", "bank_rows.spice", "bank_columns.spice", "array_core.spice"]
 FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
 
@@ -102,24 +104,24 @@ def devices(subcircuits, name, nets, path):
     return found
 
 
-def probes(subcircuits, core_vdd="vdd", core=CORE, groups=GROUPS):
+def probes(subcircuits, core_vdd="vdd", core=CORE, groups=GROUPS, vdd_nets=()):
     """Terminal currents by group, as (group, sign, vector).
 
     The kit's PSP reports a PMOS's terminal currents with the opposite sign,
     so sign turns every probe into the current entering the device."""
     ports = subcircuits[core][0]
     nets = {port: "top." + port for port in ports}
-    vdd, vvss = "top." + core_vdd, "vvss"
+    vdd, vvss = {"top." + core_vdd, *vdd_nets}, "vvss"
     found = []
     for path, kind, terminals in devices(subcircuits, core, nets, ""):
         vector = f"@n.xdut.{path}.n{kind}"
         if path.startswith(FOOTER):
-            group, rail = "footer", vvss
+            group, rail = "footer", {vvss}
         else:
             group = next((label for label, prefixes in groups if path.startswith(prefixes)), None)
             rail = vdd
         for terminal, net in terminals.items():
-            if net != rail:
+            if net not in rail:
                 continue
             if group is None:
                 raise SplitError(f"{path} draws from VDD and is in no group")
@@ -197,7 +199,7 @@ def deck(sleep_deck, netlists, out, schematic=False, bank=False):
         lines.append(line)
 
     core, rules = (BANK_CORE, BANK_GROUPS) if bank else (CORE, GROUPS)
-    found = probes(read_subcircuits(netlists), core=core, groups=rules)
+    found = probes(read_subcircuits(netlists), core=core, groups=rules, vdd_nets=BANK_VDD_NETS if bank else ())
     groups = ["footer"] + [label for label, _ in rules if schematic or label != "array"]
     sums, echoes = [], []
     for group in groups:

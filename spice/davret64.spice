@@ -10,11 +10,14 @@
 * Sleep footer of the bank
 *==============================================================================
 
+* One switch beside each tile, and one clamp string of twice davret's length
+* for the four tiles together
 .subckt bank_footer FOOT_ON VVSS VSS
-xfoot0 FOOT_ON VVSS VSS footer
-xfoot1 FOOT_ON VVSS VSS footer
-xfoot2 FOOT_ON VVSS VSS footer
-xfoot3 FOOT_ON VVSS VSS footer
+xsw0   FOOT_ON VVSS VSS fswitch
+xsw1   FOOT_ON VVSS VSS fswitch
+xsw2   FOOT_ON VVSS VSS fswitch
+xsw3   FOOT_ON VVSS VSS fswitch
+xclamp VVSS VSS bankclamp
 .ends bank_footer
 
 *==============================================================================

@@ -82,6 +82,17 @@ def test_a_core_without_holders_has_no_holder_probe(tmp_path):
     assert groups == {"header", "control", "footer"}
 
 
+def test_a_block_on_its_own_vdd_net_is_probed_only_when_named(tmp_path):
+    # the bank's column block reaches VDD through a 0 V source on VDD_COLS
+    path = tmp_path / "core.spice"
+    path.write_text(CORE.replace("xper D VDDP VDD VSS per", "vcols VDD VDD_COLS 0\nxper D VDDP VDD_COLS VSS per"))
+    netlist = sleep_split.read_subcircuits([path])
+    assert "holders" not in {group for group, _, _ in sleep_split.probes(netlist)}
+    found = sleep_split.probes(netlist, vdd_nets=sleep_split.BANK_VDD_NETS)
+    assert {vector for group, _, vector in found if group == "holders"} == {
+        "@n.xdut.xper.xw0.xmpl.nsg13_lv_pmos[ise]", "@n.xdut.xper.xw0.xmpl.nsg13_lv_pmos[ibe]"}
+
+
 def test_a_device_on_vdd_outside_every_group_fails(tmp_path):
     path = tmp_path / "core.spice"
     path.write_text(CORE.replace("xfoot FOOT_ON VVSS VSS footer", "xfoot FOOT_ON VVSS VSS footer\nxodd VDD VSS ctl"))

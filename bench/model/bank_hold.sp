@@ -38,12 +38,13 @@ xdut wl_off rbl_off vdd vvss 0 bank_hold_array
 vpattern pattern_on 0 1
 
 * Nodesets only speed the first point: VVSS near its level, and the clamp
-* strings' inner nodes at a quarter of the linear share, since the drop sits
-* across their top devices (as in the hold bench).
-.nodeset v(vvss)=0.42
-.nodeset v(xfoot.xfoot0.d1)=0.098 v(xfoot.xfoot1.d1)=0.098 v(xfoot.xfoot2.d1)=0.098 v(xfoot.xfoot3.d1)=0.098
-.nodeset v(xfoot.xfoot0.d8)=0.052 v(xfoot.xfoot1.d8)=0.052 v(xfoot.xfoot2.d8)=0.052 v(xfoot.xfoot3.d8)=0.052
-.nodeset v(xfoot.xfoot0.d15)=0.007 v(xfoot.xfoot1.d15)=0.007 v(xfoot.xfoot2.d15)=0.007 v(xfoot.xfoot3.d15)=0.007
+* string's inner nodes at a quarter of the linear share, since the drop sits
+* across its top devices (as in the hold bench).
+.nodeset v(vvss)=0.47
+.nodeset v(xfoot.xclamp.d1)=0.114 v(xfoot.xclamp.d2)=0.11 v(xfoot.xclamp.d3)=0.106 v(xfoot.xclamp.d4)=0.103 v(xfoot.xclamp.d5)=0.099 v(xfoot.xclamp.d6)=0.095 v(xfoot.xclamp.d7)=0.092 v(xfoot.xclamp.d8)=0.088
+.nodeset v(xfoot.xclamp.d9)=0.084 v(xfoot.xclamp.d10)=0.081 v(xfoot.xclamp.d11)=0.077 v(xfoot.xclamp.d12)=0.073 v(xfoot.xclamp.d13)=0.07 v(xfoot.xclamp.d14)=0.066 v(xfoot.xclamp.d15)=0.062 v(xfoot.xclamp.d16)=0.059
+.nodeset v(xfoot.xclamp.d17)=0.055 v(xfoot.xclamp.d18)=0.051 v(xfoot.xclamp.d19)=0.048 v(xfoot.xclamp.d20)=0.044 v(xfoot.xclamp.d21)=0.04 v(xfoot.xclamp.d22)=0.037 v(xfoot.xclamp.d23)=0.033 v(xfoot.xclamp.d24)=0.029
+.nodeset v(xfoot.xclamp.d25)=0.026 v(xfoot.xclamp.d26)=0.022 v(xfoot.xclamp.d27)=0.018 v(xfoot.xclamp.d28)=0.015 v(xfoot.xclamp.d29)=0.011 v(xfoot.xclamp.d30)=0.007 v(xfoot.xclamp.d31)=0.004
 
 .option klu
 
