@@ -52,6 +52,12 @@ xseq retain retain retain retain retain acc_en_i pre_en_i iso_n_i foot_on_i
 vpattern pattern_on 0 1
 blatch   latch_a_on 0 v=v(pattern_on)
 
+* VVSS is held at a guess of its level for the first point too. With the
+* clamp of the bank the first point at ss 1.08 V 0 C failed gmin stepping
+* from nodesets alone.
+vvss_guess vvss_guess 0 0.47
+svvss xdut.vvss vvss_guess pattern_on 0 pattern_switch
+
 * Nodesets at the retention point start the first point's Newton: VVSS and
 * the clamp string's inner nodes (a quarter of the linear share, as in the
 * hold bench), the held write bitlines and the wordline clamps' gate.
@@ -74,8 +80,9 @@ blatch   latch_a_on 0 v=v(pattern_on)
 *==============================================================================
 
 * KLU factors the matrix in a fifth of the default solver's time and gives
-* the same figures.
-.option klu
+* the same figures. The first point takes more Newton iterations than the
+* default limit of 100 allows before gmin stepping, which failed at tt.
+.option klu itl1=500
 
 .control
 * The sweep opens the pattern switches and each point starts from the last,
