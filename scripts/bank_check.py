@@ -32,6 +32,11 @@ def wake_ramps(trace, request, vdd):
     return figures
 
 
+def active_vvss(trace, start, stop):
+    """Highest VVSS over the accesses, which the four switches hold against the writes."""
+    return max(value for time, value in zip(trace.time, trace.signals["vvss"]) if start <= time <= stop)
+
+
 def main():
     bench = sys.argv[1] if len(sys.argv) > 1 else "bank"
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -40,6 +45,7 @@ def main():
     trace = Trace(folder / f"{bench}.dat")
     figures = judge(trace, checks, marks, edges, vdd)
     figures.update(wake_ramps(trace, marks["wake1"], vdd))
+    figures["vvss_active_max_mv"] = active_vvss(trace, marks["active"], marks["stop1"]) * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if "t_wake_ns" not in figures:

@@ -67,6 +67,7 @@ def sleep(stimulus, length=SHORT_SLEEP):
 def build():
     stimulus = BankStimulus(hold_steps=True)
     reset(stimulus)
+    stimulus.marks.append(("active", stimulus.time))
 
     words = {}
     for row, values in ROW_WORDS.items():
@@ -91,6 +92,7 @@ def build_full():
     data = bank_pattern()
     stimulus = BankStimulus(hold_steps=True)
     reset(stimulus)
+    stimulus.marks.append(("active", stimulus.time))
     for word in range(BANK_WORDS):
         stimulus.cycle(address=word, write=data[word])
     sleep(stimulus)

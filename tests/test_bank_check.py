@@ -56,3 +56,10 @@ def test_ramp_that_never_ends_gives_no_figure(tmp_path):
 def test_no_foot_on_rise_gives_nothing(tmp_path):
     trace = write_trace(tmp_path / "bank.dat", foot_on_rise=70 * NS)
     assert bank_check.wake_ramps(trace, 22 * NS, VDD) == {}
+
+
+def test_active_vvss_is_the_highest_between_the_marks(tmp_path):
+    trace = write_trace(tmp_path / "bank.dat")
+    # VVSS stands at 0.35 V before FOOT_ON rises at 25 ns and falls to 0 by 27 ns
+    assert bank_check.active_vvss(trace, 30 * NS, 50 * NS) == pytest.approx(0.0, abs=1e-9)
+    assert bank_check.active_vvss(trace, 10 * NS, 50 * NS) == pytest.approx(0.35, abs=1e-9)
