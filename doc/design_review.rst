@@ -9,7 +9,7 @@ davret plan review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation. A second review of the plan added the cases S1 to S3, which were run on the built design. A review of the first cut added D1 to D5, and a review of the changed plan added C1 to C5. A review of the signed-off macro and of the plan for its retention state, keeper and 64-word bank found the sign-off time budgets open (B4), a keeper that no row could see (V1), a retention point that was not unique (V2), a clamp of one minimum device (V3), a wake row that never wakes from retention at its own corner (V4), a coupling from WBLB to RBL (V5), bitline holders that would power VDDP (B1), a saving from the holders far below the plan's (B2), a VVSS window that fails at fs (B5) and a keeper test that could not fail (B6). Each finding is listed below with its failing case, its severity, the fix taken and the test or run in this project that would fail if the fault came back.
+The plan was reviewed before design work by reading and hand calculation, with no simulation. A second review of the plan added the cases S1 to S3, which were run on the built design. A review of the first cut added D1 to D5, and a review of the changed plan added C1 to C5. A review of the signed-off macro and of the plan for its retention state, keeper and 64-word bank found the sign-off time budgets open (B4), a keeper that no row could see (V1), a retention point that was not unique (V2), a clamp of one minimum device (V3), a wake row that never wakes from retention at its own corner (V4), a coupling from WBLB to RBL (V5), bitline holders that would power VDDP (B1), a saving from the holders far below the plan's (B2), a VVSS window that fails at fs (B5), a keeper test that could not fail (B6) and a planted tile-select fault that no whole-bank run could catch (B3). Each finding is listed below with its failing case, its severity, the fix taken and the test or run in this project that would fail if the fault came back.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +185,11 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - serious
      - The clamp string raises VVSS to about 350 mV at ff, which cuts the current into VVSS by about 7 nA. With the held bitlines and the clamp together the sleep current at ff 1.32 V 70 C fell from 79.0 to 69.4 nA, against a target of 60 nA, and at tt 1.2 V 27 C it rose from 2.66 to 2.70 nA, against 1.6 nA, because the held write bitlines leak through the write stacks. Neither target is met. The off pull-ups of the bitcell carry 22.5 nA at ff, which VVSS barely moves, and the VDD-side control 18.3 nA (design notes section 11.5).
      - ``sleep`` bench (row ``sleep_current``) at ff; ``make sleep-split`` (design notes section 11).
+   * - B3
+     - With TSEL dropped from the local write wordline gate, every write also raises the write wordline of the same row in the three other tiles, whose bitlines stay precharged. Each of their cells is only half-selected: a 4.5 ns half-select peaks at 0.11 V (ss 1.08 V 0 C) to 0.22 V (ff 1.32 V 70 C) on the low node and recovers, so a whole-bank run reads no bit error.
+     - serious
+     - A short bench of the tile decoder and local drivers with their wordline loads steps every address through a write and a read and counts local wordline pulses in unselected tiles. The planted fault drops TSEL from the local write wordline gate of ``lwdrv``.
+     - ``bank_decode`` bench of the bank's configuration (own rows ``bank_unselected_pulses`` and ``bank_selected_pulses``); planted fault ``tsel_dropped``, which must fail ``bank_unselected_pulses``.
    * - B5
      - A VVSS window of 0.15 to 0.35 V fails at fs even with the spread halved: the mean there was 151.8 mV with 45 of 100 samples below 150 mV.
      - moderate
