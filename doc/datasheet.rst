@@ -1043,7 +1043,7 @@ A VVSS strap runs along every row boundary and serves the pull-downs of the two 
 11.1 Sign-off
 -------------
 
-Both configurations ended SIGNOFF PASS in the sign-off run, every row met its limit as given in section 6.2, and every planted fault below was caught. The run took 37 minutes of wall time and 266 CPU-minutes on eight cores, with no other work on the machine, on a machine about 1.5 times slower than that of the earlier run of commit 43bcfe4 (23 minutes 14 seconds, 166 CPU-minutes, design notes section 3.4). ``signoff/pending`` lists no item. The crossing ss 1.32 V 0 C, where the sleep and wake benches found no operating point before the retention state was defined, now meets their rows (design notes items 10.6.4 and 10.5.1).
+Both configurations ended SIGNOFF PASS in the sign-off run, every row met its limit as given in section 6.2, and every planted fault below was caught. The run took 37 minutes of wall time and 266 CPU-minutes on eight cores, with no other work on the machine, on a machine about 1.5 times slower than that of the earlier run of commit 43bcfe4 (23 minutes 14 seconds, 166 CPU-minutes, design notes section 3.4). ``signoff/pending`` listed no item in that run. It now lists only the rows and the fault of the 64-word bank, which are not in CI (section 13). The crossing ss 1.32 V 0 C, where the sleep and wake benches found no operating point before the retention state was defined, now meets their rows (design notes items 10.6.4 and 10.5.1).
 
 Sign-off plants each fault below in a copy of the project and requires the named check to fail there.
 
@@ -1111,4 +1111,147 @@ Every run printed all of its figures, with no retention, read or measure error a
 - The whole-macro bench runs at reltol 1e-3 and judges logic levels only.
 - The read noise is an estimate from ``.noise`` on RBL, integrated over the read phase, because ngspice's devices make no noise in transient.
 - The model's probabilities far below 1e-9 are Gaussian extrapolations (section 8.6).
-- The macro has no Liberty view and no column multiplexer.
+- The macro has no Liberty view and no column multiplexer. The 64-word bank of section 13 has not been signed off.
+
+13. The 64-word bank davret64
+=============================
+
+``davret64`` is a 64-word by 8-bit bank of the same macro, 512 bits in four tiles of the drawn ``array_core``. Its design is built and its benches have run one by one, but its configuration has not yet been signed off, so every figure in this section comes from a single bench run named beside it and none is guaranteed.
+
+13.1 Organization
+-----------------
+
+The array has 16 rows and 32 columns in four tiles of 8 columns. Word (A[5:4], A[3:0]) sits in row A[3:0] of tile A[5:4], with its bits side by side in the tile. The wordlines are divided: the decoder of ``davret`` drives one global write and one global read select per row, and a column of local drivers beside each tile gates them with the tile select TSEL[3:0], decoded from the captured A[5:4], so only the selected tile's write or read wordline rises. Each tile keeps its own read sense, and bit b of Q is the OR of the four tiles' sense outputs, formed by a static NOR and an inverter ahead of the output latch, so no select lies on the read data path. Each tile has its own eight write columns, whose write clock is gated by TSEL, and its own write precharge gate. The footer has one switch beside each tile and one clamp string of 32 devices for the four tiles. The header, the decap, the sequencer, the input latches and the output stage are those of ``davret``.
+
+13.2 Pins
+---------
+
+The pins of ``davret64`` are those of ``davret`` (section 3) with two more address bits, as listed below.
+
+.. list-table:: Pins of davret64
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - A[5:0]
+     - input
+     - Word address, captured at CLK rise. A[5:4] selects the tile.
+   * - CLK, D[7:0], WE, RE, SLEEP, RST_N
+     - input
+     - As in ``davret``.
+   * - Q[7:0], READY
+     - output
+     - As in ``davret``.
+   * - VDD, VSS
+     - supply
+     - As in ``davret``.
+
+13.3 Timing and power modes
+---------------------------
+
+The access cycle, the sleep entry and the wake follow sections 4 and 5 unchanged, since the bank has the same phase logic, input latches and sequencer. The local drivers add 0.09 to 0.26 ns to each wordline (``bank_decode``), and the column multiplexer with the sense-output wire from tile 3 adds about 0.38 ns to the read access at ss 1.08 V 0 C (``bank_read``, against ``davret``'s 1.048 ns).
+
+13.4 Results
+------------
+
+The bank's figures are given in the table below. Each comes from one ``signoff sim signoff/davret64.toml`` run of the named bench on 2026-12-26, with the four tiles extracted and every other block from its schematic (design notes section 13).
+
+.. list-table:: Results of davret64 (single bench runs, not signed off)
+   :header-rows: 1
+
+   * - Figure
+     - Condition
+     - Limit
+     - Target
+     - Value
+     - Bench
+   * - Local wordline pulses in unselected tiles
+     - tt, ss 1.08 V 0 C, ff 1.32 V 70 C
+     - 0
+     - 0
+     - 0 at each corner
+     - ``bank_decode``
+   * - Read access, RWL rise to Q, tile 3
+     - ss 1.08 V, 0 and 70 C
+     - 5 ns
+     - 1.5 ns
+     - 1.426 ns at 0 C, 1.401 ns at 70 C
+     - ``bank_read``
+   * - Sleep current
+     - ff 1.32 V 70 C
+     - 200 nA
+     - 150 nA
+     - 193.8 nA
+     - ``bank_sleep``
+   * - Retention leakage per bit
+     - tt 1.2 V 27 C
+     - none
+     - 12 pW
+     - 18.3 pW
+     - ``bank_sleep``
+   * - Read energy per 8-bit access
+     - tt 1.2 V 27 C
+     - 2 pJ
+     - 1.4 pJ
+     - 1.985 pJ, on the footer before its last change
+     - ``bank_energy``
+   * - Whole-bank pattern, bit errors
+     - tt, ss 1.08 V 0 C, ff 1.32 V 70 C
+     - 0
+     - 0
+     - no figure yet: no run has finished on the present design
+     - ``bank``
+   * - Wake time
+     - ss 1.08 V 0 C
+     - 40 ns
+     - 20 ns
+     - no figure yet
+     - ``bank``
+   * - Retention fail of the bank, -log10
+     - every corner
+     - at least 9
+     - none
+     - 263.7 (ss 1.08 V 0 C), 473.5 (ff), 518.7 (tt)
+     - ``bank_model``
+
+The retention point of the bank is given in the table below (``bank_sleep``). VVSS lies higher than in ``davret`` because one clamp string of 32 devices carries the current of the four tiles.
+
+.. list-table:: Retention point of davret64 (bank_sleep)
+   :header-rows: 1
+
+   * - Corner
+     - Sleep current
+     - VVSS
+     - VDDP
+   * - tt 1.2 V 27 C
+     - 7.81 nA
+     - 377 mV
+     - 0.001 mV
+   * - ss 1.08 V 0 C
+     - 0.650 nA
+     - 386 mV
+     - 0.0001 mV
+   * - ff 1.32 V 70 C
+     - 193.8 nA
+     - 476 mV
+     - 0.029 mV
+
+13.5 Area
+---------
+
+The bank's area is estimated in the table below from the four tiles' drawn area and the local drivers' columns, taken 15 um wide beside each tile as the wire estimates assume. The column periphery, the decoder and the footer are not included.
+
+.. list-table:: Area of davret64
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Four ``array_core`` tiles, drawn
+     - 5738.8 um²
+   * - Four local-driver columns, 15 um by 35.6 um, estimated
+     - 2136 um²
+   * - Total
+     - 7874.8 um²
+   * - Per bit
+     - 15.4 um², against a target of 13 um²

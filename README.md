@@ -52,7 +52,7 @@ The block's figures and checks are given in the table below, from the clean-clon
 
 ## 4. Results
 
-The table below gives each row of the specification, and the project's own rows, with its limit and the value reached in the whole sign-off run that `.ci/run` made on a clean clone of commit c5f5c1c on 2026-12-26 (`signoff run signoff/davret.toml` and `signoff run signoff/array_core.toml`). The drawn core is extracted in every bench that contains it, and the other blocks are simulated from their schematics with estimated wire loads. The source column says whether a figure comes through the extracted core or from schematic cells alone. Both configurations ended SIGNOFF PASS, every fault below was caught, and `signoff/pending` lists no item. The datasheet, `doc/datasheet.rst`, gives the figures at every corner, the model and its limits.
+The table below gives each row of the specification, and the project's own rows, with its limit and the value reached in the whole sign-off run that `.ci/run` made on a clean clone of commit c5f5c1c on 2026-12-26 (`signoff run signoff/davret.toml` and `signoff run signoff/array_core.toml`). The drawn core is extracted in every bench that contains it, and the other blocks are simulated from their schematics with estimated wire loads. The source column says whether a figure comes through the extracted core or from schematic cells alone. Both configurations ended SIGNOFF PASS, every fault below was caught, and `signoff/pending` listed no item; it now lists only the 64-word bank's rows, which are not in CI (section 4.1). The datasheet, `doc/datasheet.rst`, gives the figures at every corner, the model and its limits.
 
 | Row | Condition | Limit | Value | Source |
 |---|---|---|---|---|
@@ -108,6 +108,24 @@ Sign-off plants each of the faults below in a copy of the project and requires t
 | `keeper_swapped` | the read sense's keeper is netlisted with its width and length swapped, so the model's read 0 stays above the trip | row `model_rbl_margin` | `davret` |
 | `keeper_removed` | the read sense's keeper is left out of the drawn core and of the `rsense` schematic, so LVS still matches | row `keeper_hold` | `davret` |
 | `vvss_strap_gap` | the lower VVSS strap of every bitcell is cut at the column boundaries | LVS of `array_core` | `array_core` |
+
+### 4.1 The 64-word bank
+
+`davret64` is a 64-word bank of the same macro in four tiles of the drawn core, with divided wordlines and a 4:1 column multiplexer on the sensed outputs (`spice/davret64.spice`, datasheet section 13). Its configuration, `signoff/davret64.toml`, is built but has not yet been signed off and is not part of CI, because its runs take far longer than CI allows (design notes section 13.4). Every row and the planted fault of that configuration stand in `signoff/pending`. The table below gives each of its own rows with the value that a single `signoff sim` run of its bench reached.
+
+| Row | Condition | Limit | Value of one bench run | Source |
+|---|---|---|---|---|
+| Whole-bank pattern, bit errors | tt, ss 1.08 V 0 C, ff 1.32 V 70 C | 0 | no figure yet: no run has finished on the present design | extracted tiles |
+| Wake time, whole bank | ss 1.08 V 0 C | at most 40 ns | no figure yet | extracted tiles |
+| Local wordline pulses in unselected tiles | tt, ss 1.08 V 0 C, ff 1.32 V 70 C | 0 | 0 | schematic cells |
+| Wanted local wordline pulses missed | tt, ss 1.08 V 0 C, ff 1.32 V 70 C | 0 | 0 | schematic cells |
+| Read access of tile 3, RWL rise to Q | ss 1.08 V, 0 and 70 C | at most 5 ns | 1.426 ns at 0 C, 1.401 ns at 70 C | extracted tiles |
+| Sleep current | ff 1.32 V 70 C | at most 200 nA | 193.8 nA | extracted tiles |
+| VDDP at the DC retention point | tt, ss 1.08 V 0 C, ff 1.32 V 70 C | at most 100 mV | 0.029 mV (ff 1.32 V 70 C) | extracted tiles |
+| Read energy per 8-bit access | tt 1.2 V 27 C | at most 2 pJ | 1.985 pJ | extracted tiles |
+| Retention fail of the bank at its DC retention point, -log10 | tt, ss 1.08 V 0 C, ff 1.32 V 70 C | at least 9 | 263.7 (ss 1.08 V 0 C) | model |
+
+The planted fault `tsel_dropped` drops the tile select from the local write wordline gate, so every write also raises the write wordline of the same row in the three other tiles. It must fail the row on unselected pulses, and in one bench run at tt it gave 192 pulses.
 
 ## 5. Ports
 
@@ -174,6 +192,9 @@ The make targets are listed in the table below. `make check` is the test command
 | `make png` | renders `doc/array_core.png` from the drawn core |
 | `make model-sweep` | runs the model bench at every corner and draws bit-fail against retention cell supply into `build/model_sweep` (outside CI) |
 | `make datasheet-plots` | draws the datasheet's plots into `doc/` from a run's `spec` folder (`RUN`, `HOLD_RUN`) and the model sweep's table (`BITFAIL`) |
+| `make bank-signoff` | runs `signoff run` whole on the 64-word bank's configuration, `signoff/davret64.toml` (outside CI) |
+| `make bank-full` | runs the specification's whole pattern on the 64 words of the bank at tt (outside CI) |
+| `make bank-sleep-split` | splits the bank's sleep current by block at ff 1.32 V 70 C (outside CI) |
 | `make run-times` | tabulates where a sign-off run's simulation time went, bench by bench, from the `rusage` files that every bench writes (`RUN_TIMES`, the run folders) |
 
 ## 8. Contents
@@ -181,7 +202,7 @@ The make targets are listed in the table below. `make check` is the test command
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells, xschem schematics |
-| `spice/` | decoder, periphery, the drawn core's netlist (typed out by `scripts/gen_array.py`) and the top level |
+| `spice/` | decoder, periphery, the drawn core's netlist (typed out by `scripts/gen_array.py`), the top level, and the bank's tile decoder, column block and top level |
 | `layout/` | the Magic Tcl script that draws `array_core` |
 | `rtl/` | sequencer, its `d_cosim` wrapper and its testbench |
 | `bench/` | ngspice benches, with the model's block decks in `bench/model/`; the stimulus and pattern files are typed out by scripts in `scripts/` |
