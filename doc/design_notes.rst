@@ -1777,3 +1777,334 @@ The first version of the bench opened every RBL switch before the trip sweep. At
 -----------------------------------------
 
 The model first took as its hold point the highest grid point of the block currents (5 mV steps) at which the keeper carried the leakage. At ff 1.32 V 70 C that was 1315 mV, against 1319.68 mV between the grid points, and the model's keeper margin would have been 492.46 mV, 0.94% below the extracted 497.14 mV. The hold point is now interpolated between the bracketing grid points, and tests hold the solution to 1e-7 V where the keeper's current is linear.
+
+13.3 Top level, supplies and whole bank
+---------------------------------------
+
+``spice/davret64.spice`` joins the bank's blocks in ``davret64_core``, and ``davret64`` adds the sequencer in ``d_cosim`` with the same bridges and the same compiled model as ``davret``. Every figure in this section comes from a ``signoff sim signoff/davret64.toml BENCH --corner NAME -j 1`` run on the extracted tiles, with every other block from its schematic, unless it is called a scratch run. Scratch runs are copies of a bench deck or of the top level under ``build/scratch``, run through ``signoff sim`` with a scratch configuration that includes ``signoff/davret64.toml``.
+
+13.3.1 Top level
+~~~~~~~~~~~~~~~~
+
+The instances of ``davret64_core`` are listed in the table below. The decoder is that of ``davret``, and its wordline outputs are the global row selects. The four tiles share PRE_N, VDD, VDDP and VVSS, and each has its own local wordlines, bitlines and sense outputs.
+
+.. list-table:: Instances of ``davret64_core``
+   :header-rows: 1
+
+   * - Instance
+     - Block
+     - Supplies
+     - Function
+   * - ``xctl``
+     - ``ctlbuf``
+     - VDD
+     - buffers of the sequencer's outputs, WL_HOLD and the header gate HDR_N
+   * - ``xhdr``
+     - ``header``
+     - VDD, VDDP
+     - the 30 um header of ``davret`` with its VDDP clamp, unchanged
+   * - ``xdec``
+     - ``decoder``
+     - VDDP
+     - A[3:0], WE and RE latches, ``phase``, GWWL0 to GWWL15 and GRWL0 to GRWL15
+   * - ``xrows``
+     - ``bank_rows``
+     - VDDP
+     - A4 and A5 latches, TSEL0 to TSEL3, 64 local drivers
+   * - ``xt0`` to ``xt3``
+     - ``array_core``, extracted
+     - VDD, VDDP, VVSS
+     - tiles T0 (beside the decoder) to T3
+   * - ``xcols``
+     - ``bank_columns``
+     - VDDP, VDD
+     - data latches, write columns gated by TSEL, column multiplexer, eight ``rout``
+   * - ``xfoot``
+     - ``bank_footer``
+     - VVSS
+     - four ``fswitch`` and one ``bankclamp`` (section 13.3.2)
+   * - ``xdecap``
+     - ``decap``
+     - VDDP
+     - the 1.6 pF decoupling of ``davret``
+
+The top level carries two estimated wire loads at 0.2 fF/um. VDDP runs along the decoder and the four driver columns (5 x 35.6 um) and above and below the tiles and driver columns (2 x 221.2 um), 620 um or 124 fF. The VVSS bus joins the tiles' straps past the driver columns, 206 um or 41 fF.
+
+The column block's VDD reaches it through a 0 V source from VDD to a net of its own, VDD_COLS. ngspice 45 turns a node name from the 100th node of an instance line on into a reference to the parameter of that name, and VDD is node 125 of ``bank_columns``, so it landed on a floating node named {vdd} (item 13.3.9.1). A deck of one resistor in a subcircuit of 101 ports showed it in plain ngspice, and 97 nodes or fewer were read correctly.
+
+13.3.2 Footer, switch and decap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bank's footer holds one switch beside each tile and one clamp string for the four tiles together, both new leaf cells drawn with wires:
+
+- ``fswitch`` is the switch of ``davret``'s footer alone, 8 um at L = 0.13 um in four fingers. With one beside each tile, every tile's VVSS straps see the switch that ``davret`` has, in a write and in the wake's discharge. Together they leak in retention as four of ``davret``'s switches do.
+- ``bankclamp`` is a string of 32 NMOS of 0.15/0.13 um in series with every gate on VVSS, twice the length of ``davret``'s string. It carries the leakage of all four tiles at a higher VVSS than four of ``davret``'s strings would, and its gate area is twice that of one of ``davret``'s strings, so the clamp's share of the VVSS spread is about 0.7 of ``davret``'s.
+
+Four of ``davret``'s footers in parallel hold VVSS where ``davret`` holds it (353.1 mV at ff 1.32 V 70 C against ``davret``'s 353 mV), but the bank then drew 210.1 nA at ff, over the 200 nA row. The clamp is the lever that this part owns, and the array's current through VVSS falls as VVSS rises. The attempts are listed in the table below (``bank_sleep`` at ff 1.32 V 70 C; the sf column from a scratch run with that corner added).
+
+.. list-table:: Footer attempts against the sleep current at ff 1.32 V 70 C
+   :header-rows: 1
+
+   * - Footer
+     - Sleep current (nA)
+     - VVSS at ff (mV)
+     - VVSS at sf 1.08 V 70 C (mV)
+   * - four ``footer`` cells, four strings of 16 and four switches
+     - 210.12
+     - 353.1
+     - not run
+   * - attempt 1: one string of 16 and four switches
+     - 199.18
+     - 428.38
+     - 479.9
+   * - attempt 2: one string of 32 and four switches (taken)
+     - 193.81
+     - 475.61
+     - not run
+
+Attempt 1 met the row by 0.8 nA, so attempt 2 took the same lever further. The string of 32 saves 16.3 nA against four strings of 16, 8% of the bank's current. The cost is cell supply in retention. VDD less VVSS falls from 967 to 844 mV at ff, and at sf 1.08 V 70 C it is about 550 mV, an estimate from attempt 1's VVSS there and attempt 2's further rise at ff. The model's hold SNM at tt is 350.3 mV mean with a sigma of 6.1 mV at the bank's cell supply of 823 mV (section 13.3.7), far above the 80 mV hold row of ``davret``, and the bank's fail stays far below 1e-9. A third attempt was not needed. The remaining currents lie outside the footer (section 13.3.4).
+
+The bank bench prints the four switches' hold of VVSS in the accesses as ``vvss_active_max_mv``, the highest VVSS from the first write to the entry into retention, and their discharge of VVSS in the wake as ``vvss_discharge_ns``, from FOOT_ON's rise to 10% of VVSS's retention level. No run has given them yet (section 13.3.5). Each switch sees the VVSS strap capacitance of one tile, as ``davret``'s does, and only one tile writes in a cycle.
+
+The decap stays that of ``davret``. Only one tile's read and write bitlines discharge in a cycle, so the precharge draws about what it draws in ``davret``, and the other tiles' VDDP nodes add their own capacitance. The energy bench's VDDP dip at tt is 78.1 mV (6.5% of VDD), under the 10% target. The header stays as it is (architecture section 11.1).
+
+13.3.3 Wake ramp
+~~~~~~~~~~~~~~~~
+
+The bank bench prints ``vddp_ramp_ns``, the time from FOOT_ON's rise in the wake to VDDP at 90% of VDD, with HDR_N following FOOT_ON_I in ``ctlbuf``. The one run that reached the wake, at tt with the column block unpowered (section 13.3.5), gave 1.96 ns, far inside the 5 ns low phase of WAKE and under the 9 ns that architecture section 11.1 estimates for four times ``davret``'s VDDP load. The load here is the 1.6 pF decap and the VDDP nodes of the four tiles and their periphery, not four times ``davret``'s.
+
+13.3.4 Retention point
+~~~~~~~~~~~~~~~~~~~~~~
+
+``bench/bank_sleep.sp`` holds ``davret64_core`` with the sequencer's outputs driven to RETAIN, every input idle and CLK low. Bench switches force the bank's pattern into all 512 cells (``bench/bank_pattern_force.spice``, typed out by ``scripts/gen_pattern.py``) and set every storage loop of the VDDP domain as set a of ``davret``'s sleep bench does (``bench/bank_latch_force.spice``, typed out by ``scripts/gen_latch_force.py``). A third switch holds VVSS at 0.47 V. A DC sweep opens all of them, so the last point is the unforced retention point, and every storage node is checked there before a figure is printed. Nodesets on the cells, VVSS, the clamp string, the write bitlines and WL_HOLD start the first point, and its Newton limit is 500 (item 13.3.9.2). There is no start-up transient.
+
+The retention point at each corner is given in the table below, with ``davret``'s VVSS from its clean-clone run beside it. The ss run was made before the Newton limit was raised, which changes only the path to the point.
+
+.. list-table:: Bank retention point (bank_sleep)
+   :header-rows: 1
+
+   * - Corner
+     - Sleep current (nA)
+     - VVSS (mV)
+     - VVSS of ``davret`` (mV)
+     - VDDP (mV)
+     - Leakage per bit (pW)
+     - CPU time
+   * - tt 1.2 V 27 C
+     - 7.811
+     - 376.65
+     - 310
+     - 0.00118
+     - 18.31
+     - 4.5 min
+   * - ss 1.08 V 0 C
+     - 0.6503
+     - 386.19
+     - 333
+     - 0.00012
+     - 1.37
+     - 4.9 min
+   * - ff 1.32 V 70 C
+     - 193.81
+     - 475.61
+     - 353
+     - 0.0288
+     - 499.7
+     - 1.5 min
+
+The sleep current meets the 200 nA row at ff and misses the 150 nA target. The leakage per bit at tt, the sleep current times VDD over 512, is 18.3 pW against the 12 pW target. The split by block at ff comes from ``make bank-sleep-split`` (``scripts/sleep_split.py deck --bank`` and its run), with the same probes as ``davret``'s split. The column block's devices on VDD_COLS are probed as devices on VDD.
+
+.. list-table:: Sleep current by block at ff 1.32 V 70 C (make bank-sleep-split)
+   :header-rows: 1
+
+   * - Block
+     - nA
+     - Share
+   * - Footer (the tiles' current through VVSS)
+     - 111.1
+     - 57.3%
+   * - Tiles straight to VSS
+     - 12.51
+     - 6.5%
+   * - Header
+     - 8.956
+     - 4.6%
+   * - Write-bitline holders (32 write precharge pairs and four ``wpre``)
+     - 28.74
+     - 14.8%
+   * - VDD-side control (``ctlbuf`` and the eight ``rout`` output stages)
+     - 32.46
+     - 16.7%
+   * - Total
+     - 193.8
+     - 100%
+
+Against four times ``davret``'s split (127.5 nA through the footer, 12.5 nA straight to VSS, 28.7 nA of holders) the clamp of section 13.3.2 takes 16 nA off the footer. The VDD-side control draws 14 nA more than ``davret``'s 18.25 nA. In a scratch split with the column block unpowered, ``ctlbuf`` alone drew 26.5 nA, more than ``davret``'s whole VDD-side control, and its WL_HOLD driver is the one output that is high in retention. It now holds the gates of the 128 wordline clamps of the local drivers besides the decoder's 32, and their gate leakage is the likely difference. The levers that remain lie in the other blocks: one ``wpre`` for the four tiles in place of one each (about 2.3 nA each at ff in ``davret``), and the local drivers' clamps.
+
+13.3.5 Whole-bank bench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``bench/bank.sp`` runs ``davret64`` with the sequencer in ``d_cosim``, its stimulus typed out by ``scripts/gen_bank_stimulus.py`` with the ``Stimulus`` class of ``davret``'s macro bench (``bench/bank_stimulus.spice`` and ``bench/bank_expect.txt``). It shares the macro bench's run-time settings (``bench/bank_body.spice``): reltol 1e-3 with KLU, xtrtol 7, supplies ramped from 0 V over 10 ns, breakpoints every 90 ps up to 20 ns and every 200 ps from 1.0 to 3.4 ns after each CLK fall, and a step limit of 0.3 us in the sleep. The run has 28 CLK cycles in all, in the order below.
+
+.. list-table:: Cycles of the bank bench
+   :header-rows: 1
+
+   * - Cycles
+     - Access
+   * - 3
+     - reset into WAKE, one cycle there and one idle cycle in ACTIVE
+   * - 8
+     - writes of distinct words to rows 0 and 15 of every tile (A3, 35, 96 and 2B in row 0 of T0 to T3, D1, 6C, 4E and B5 in row 15)
+   * - 2
+     - the word of T1 in row 0 and the word of T2 in row 15 overwritten with their complements, so the three other words of each row must hold
+   * - 4
+     - SLEEP high for four CLK falls into RETAIN, then CLK stopped for 2 us
+   * - 2
+     - the wake request and the WAKE cycle
+   * - 8
+     - every written word read, each in another tile than the one before, checked just before the next CLK rise
+   * - 1
+     - the cycle in which the last read is checked
+
+``scripts/bank_check.py`` reads the run with ``scripts/macro_check.py``'s judge and prints ``bit_errors``, ``retain_entry_errors``, ``ready_edge_errors`` and ``t_wake_ns`` (only when every read and the READY edge are right), and adds ``vddp_ramp_ns``, ``vvss_discharge_ns`` and ``vvss_active_max_mv``. The figures by corner are given in the table below.
+
+No run of the bank bench has given its figures on the present design. The runs are listed in the table below, each with ``signoff sim signoff/davret64.toml bank --corner NAME -j 1`` and the design of the commit named.
+
+.. list-table:: Runs of the bank bench
+   :header-rows: 1
+
+   * - Corner and commit
+     - Result
+     - CPU time
+   * - tt 1.2 V 27 C, commit ff2b9b1
+     - ran through; every read after the wake gave 00000000 (``bit_errors`` 33), ``retain_entry_errors`` and ``ready_edge_errors`` 0, ``vddp_ramp_ns`` 1.96; the column block had no VDD (item 13.3.9.1)
+     - 29.8 min
+   * - tt 1.2 V 27 C, commit f18e160
+     - stopped at the 60-minute time-out
+     - 60 min
+   * - tt 1.2 V 27 C, commit 131cb5f
+     - stopped at the 90-minute time-out
+     - 90 min
+   * - ff 1.32 V 70 C, commit 131cb5f
+     - stopped at the 90-minute time-out
+     - 90 min
+   * - ss 1.08 V 0 C, commit 131cb5f
+     - stopped with "timestep too small" at 8.68 ns, in the supply ramp (item 13.3.9.5)
+     - 6.0 min
+
+The rows ``bank_function`` and ``bank_wake_time`` therefore stand in ``signoff/pending``. A scratch run of a shorter stimulus (two writes, to row 0 of T0 and row 15 of T3, and their reads) checks the read path with the column block powered (item 13.3.9.1).
+
+13.3.6 Read energy
+~~~~~~~~~~~~~~~~~~
+
+``bench/bank_energy.sp`` holds ``davret64_core`` with the sequencer's outputs held in ACTIVE and its supplies ramped from 0 V. Word 53 (row 5 of tile 3, the tile farthest from the output stage) is written with 00000000 and read four times, and ``e_read_pj`` is the mean of the last three reads, each with its precharge, the worse of the two patterns of ``davret``'s energy bench at every corner (section 7.3). Every read is checked before a figure is printed.
+
+At tt 1.2 V 27 C the bench gave 1.985 pJ, under the 2 pJ row and over the 1.4 pJ target, with a VDDP dip of 78.1 mV, in 26.9 CPU-minutes (9,193 Newton iterations, 54% of the time in factorization and 40% in device evaluation). That run was made on commit f18e160, with four ``footer`` cells in place of the footer of section 13.3.2. The footer's switches are the same in both, and the clamp carries no current while FOOT_ON is high, so the figure stands for the present footer, but the bench was not run again on it. Against ``davret``'s 1.15 pJ, every PRE_N edge now reaches the 32 read precharge gates of four tiles and the four ``wpre``, and each ``wpre`` drives the 16 write precharge gates of its tile in every cycle, selected or not. A first run in which the column block had no VDD (item 13.3.9.1) gave 1.463 pJ, so the VDD side of the column block draws about 0.5 pJ of every read. Holding the unselected tiles' write precharge on, in place of pulsing it, would save much of it.
+
+13.3.7 Retention fail of the bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The command bench ``bank_model`` (``python3 -m model.bank``) runs, at each corner and with no result from another bench:
+
+- the ``bank_sleep`` deck itself, for the bank's own VVSS and current,
+- ``bench/model/bank_hold.sp``, the bank footer with 512 schematic bitcells in retention (write bitlines at VDD, wordlines and read bitlines at 0 V), once without mismatch and ten times with the kit's mismatch models at seeds 1 to 10,
+- the hold butterflies of ``davret``'s model (``model.bench.hold_points``), 100 mismatched cell pairs at the corner's VDD, at the bank's cell supply and at fixed supplies below it.
+
+The VVSS spread is taken from the ten mismatch samples of the footer deck. Their sigma is the sigma of VVSS, and their mean less the footer deck's own nominal point is added to the bank's VVSS as a shift, since the footer deck leaves out the periphery that the bank deck holds. The bank fails with the probability that any of its 512 bits has a hold SNM below zero, averaged over that VVSS distribution as ``davret``'s model does. The bench prints ``bank_fail_nines`` for the row ``bank_retention_fail`` (at least 9). Its ``cell`` key lists every cell of the bank deck.
+
+The figures by corner are given in the table below (``bank_model``, commit 131cb5f).
+
+.. list-table:: Retention fail of the 512-bit bank (bank_model)
+   :header-rows: 1
+
+   * - Corner
+     - VVSS of the bank (mV)
+     - Footer deck, nominal (mV)
+     - Shift (mV)
+     - Sigma (mV)
+     - Cell supply (mV)
+     - SNM mean, sigma (mV)
+     - ``bank_fail_nines``
+     - CPU time
+   * - tt 1.2 V 27 C
+     - 376.65
+     - 378.34
+     - 11.26
+     - 4.73
+     - 823.35
+     - 350.31, 6.06
+     - 518.7
+     - 9.1 min
+   * - ss 1.08 V 0 C
+     - 386.19
+     - 390.73
+     - 10.56
+     - 4.75
+     - 693.81
+     - 292.84, 7.39
+     - 263.7
+     - 11.2 min
+   * - ff 1.32 V 70 C
+     - 475.61
+     - 475.97
+     - 9.75
+     - 5.24
+     - 844.39
+     - 333.75, 6.66
+     - 473.5
+     - 6.5 min
+
+The footer deck lands within 4.6 mV of the whole bank's VVSS at every corner. The sigma of about 5 mV lies near half of ``davret``'s 8.3 to 9.1 mV over the hold row's samples. The bank's fail stays below 1e-263 at every corner, against the row's 1e-9. A run spends about 4.7 minutes on the bank's retention point at tt, 20 s on each footer deck and 36 s on the butterflies.
+
+13.3.8 Whole pattern
+~~~~~~~~~~~~~~~~~~~~
+
+``make bank-full`` runs ``bench/bank_full.sp`` through the scratch configuration ``runs/bank_full.toml`` at tt 1.2 V 27 C. Its stimulus (``bench/bank_full_stimulus.spice``, 138 CLK cycles) resets the bank, writes the specification's pattern to all 64 words (10100011 at word 0, its complement at word 63, a checkerboard elsewhere, which runs on across the tile boundaries), sleeps 2 us with CLK stopped, wakes and reads every word. ``scripts/bank_check.py bank_full`` judges it as the bank bench.
+
+It was started once on commit 131cb5f, beside three runs of the bank bench. After 61.5 CPU-minutes ngspice was ended by a signal from outside the run (exit code -15), before any read, so it gave no result. At the speed of those runs the 138 cycles would take about five hours. It was not run again.
+
+13.3.9 Failures met
+~~~~~~~~~~~~~~~~~~~
+
+13.3.9.1 Column block without VDD
+   The first whole-bank run at tt read 0 in every bit after the wake, and the first retention point at ff gave 185.7 nA. A scratch DC deck of ``bank_columns`` alone drew no current from VDD, and ngspice's expanded netlist showed the block's VDD devices on a node named {vdd}. This is the node limit of section 13.3.1. The top level now joins the block's VDD to a net of its own through a 0 V source. The write bitlines then precharged to VDD and the reads returned data, and the sleep current at ff rose to 210.1 nA with four ``davret`` footers, which led to section 13.3.2.
+
+13.3.9.2 No retention point at ss 1.08 V 0 C
+   The first bank sleep deck had neither the latch switches nor nodesets. At ss its first point failed dynamic and true gmin stepping and source stepping, and the transient operating point stopped with "timestep too small" after 7.2 CPU-minutes. With the column block still unpowered, nodesets on VVSS and the clamp strings alone failed in the same way in 9.6 CPU-minutes, and scratch runs with the default solver in place of KLU and with the latch switches alone had failed dynamic gmin stepping when they were stopped. Once the column block had its VDD, the deck without switches and nodesets failed at ff too. The latch switches together with nodesets on all 1024 storage nodes, VVSS, the strings, the write bitlines and WL_HOLD gave the point at ff and ss in 208 and 163 Newton iterations. With the clamp of 32 the first point at ss fell back to gmin stepping again, and a switch that holds VVSS at 0.47 V for the first point brought it back. At tt the first point then went to gmin stepping, and a Newton limit of 500 in place of 100 let Newton finish the first point there.
+
+13.3.9.3 Whole-bank run over its time-out
+   The first run with the column block powered ran past the bench's 60-minute time-out at tt, with five to seven other ngspice runs on the eight cores. The run before it, with the block unpowered, took 30 minutes (5,076 time points, 20,876 Newton iterations, 71% of the time in device evaluation). The time-out is now 90 minutes.
+
+13.3.9.4 Energy bench under KLU
+   A scratch copy of the energy bench under KLU, made while the column block had no VDD, had not finished after 30 minutes, where the same deck under the default solver took 24.1 CPU-minutes (8,253 iterations). The bench keeps the default solver, as ``davret``'s does (item 2.39).
+
+13.3.9.5 Power-up stop at ss 1.08 V 0 C
+   The bank bench stopped with "timestep too small" at 8.68 ns at ss, in the supply ramp, naming an internal gate node of a device of T3 (``n.xdut.xcore.xt3.x302.nsg13_lv_nmos#GP``), the signature of item 2.32. ``davret``'s macro bench passes there with the same breakpoints every 90 ps (item 2.27). A scratch copy of five cycles with breakpoints every 45 ps up to 20 ns had not reached its end at 70 ns after 30 minutes. The cause is not found.
+
+13.3.9.6 Whole-pattern run ended from outside
+   ``make bank-full`` ended after 61.5 CPU-minutes with ngspice's exit code -15, a termination signal that did not come from the run's own time-out of 480 minutes. The cause is not found.
+
+13.3.10 Run times
+~~~~~~~~~~~~~~~~~
+
+The CPU time of every run named in this section is listed below, from the shell's ``time`` around ``signoff sim`` on a machine shared with five to ten other ngspice runs, so the figures are not comparable with section 3.
+
+.. list-table:: CPU time of the bank's runs
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+   * - ``bank_sleep``, tt, ss, ff
+     - 4.5, 4.9 and 1.5 min
+   * - ``bank_energy``, tt
+     - 26.9 min
+   * - ``bank_model``, tt, ss, ff
+     - 9.1, 11.2 and 6.5 min
+   * - ``bank``, tt, ss, ff
+     - over 90 min at tt and ff (time-out), 6.0 min at ss (stopped)
+   * - ``bank_sleep_split``, ff
+     - 1.7 min
+   * - ``bank_full``, tt
+     - 61.5 min (ended from outside)
+
+Without the bank bench the bank's own runs take about 65 CPU-minutes, over the 60 CPU-minutes that architecture section 10.3 gives the whole bank with the bench at three corners and the other parts' benches. A bank bench that runs past 90 minutes at one corner on this machine misses that budget by itself, and only a smaller circuit or far fewer time points could bring it in.

@@ -95,10 +95,10 @@ xt3 T3_WWL0 T3_WWL1 T3_WWL2 T3_WWL3 T3_WWL4 T3_WWL5 T3_WWL6 T3_WWL7 T3_WWL8
 + T3_SO6 T3_SO7 PRE_N VDD VDDP VVSS VSS array_core
 
 * data latches, write columns gated by TSEL, column multiplexer and outputs
-* ngspice 45 reads a node past the 100th of an instance line as the parameter
-* of the same name, so VDD (node 125) would become the value of vdd and leave
-* the column block unpowered. The block's VDD is a net of its own, joined to
-* VDD by a 0 V source.
+* ngspice 45 turns a node name from the 100th node of an instance line on into
+* a reference to the parameter of that name, so VDD (node 125) would land on a
+* node named {vdd} and leave the block unpowered. Its VDD is a net of its own,
+* joined to VDD by a 0 V source.
 vcols_vdd VDD VDD_COLS 0
 xcols D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 TSEL0 TSEL1 TSEL2 TSEL3
 + WCLK PRE_N LAT ISO_N FOOT_ON INLAT INLAT_N T0_WBL0 T0_WBL1 T0_WBL2 T0_WBL3
