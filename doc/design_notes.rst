@@ -2200,7 +2200,7 @@ The bank bench prints ``vddp_ramp_ns``, the time from FOOT_ON's rise in the wake
 
 ``bench/bank_sleep.sp`` holds ``davret64_core`` with the sequencer's outputs driven to RETAIN, every input idle and CLK low. Bench switches force the bank's pattern into all 512 cells (``bench/bank_pattern_force.spice``, typed out by ``scripts/gen_pattern.py``) and set every storage loop of the VDDP domain as set a of ``davret``'s sleep bench does (``bench/bank_latch_force.spice``, typed out by ``scripts/gen_latch_force.py``). A third switch holds VVSS at 0.47 V. A DC sweep opens all of them, so the last point is the unforced retention point, and every storage node is checked there before a figure is printed. Nodesets on the cells, VVSS, the clamp string, the write bitlines and WL_HOLD start the first point, and its Newton limit is 500 (item 13.3.9.2). There is no start-up transient.
 
-The retention point at each corner is given in the table below, with ``davret``'s VVSS from its clean-clone run beside it. The ss run was made before the Newton limit was raised, which changes only the path to the point.
+The retention point at each corner is given in the table below (commit 131cb5f), with ``davret``'s VVSS from its clean-clone run beside it.
 
 .. list-table:: Bank retention point (bank_sleep)
    :header-rows: 1
@@ -2225,7 +2225,7 @@ The retention point at each corner is given in the table below, with ``davret``'
      - 333
      - 0.00012
      - 1.37
-     - 4.9 min
+     - 5.5 min
    * - ff 1.32 V 70 C
      - 193.81
      - 475.61
@@ -2417,7 +2417,7 @@ The CPU time of every run named in this section is listed below, from the shell'
    * - Run
      - CPU time
    * - ``bank_sleep``, tt, ss, ff
-     - 4.5, 4.9 and 1.5 min
+     - 4.5, 5.5 and 1.5 min
    * - ``bank_energy``, tt
      - 26.9 min
    * - ``bank_model``, tt, ss, ff
