@@ -2191,21 +2191,21 @@ Four of ``davret``'s footers in parallel hold VVSS where ``davret`` holds it (35
 
 Attempt 1 met the row by 0.8 nA, so attempt 2 took the same lever further. The string of 32 saves 16.3 nA against four strings of 16, 8% of the bank's current. The cost is cell supply in retention. VDD less VVSS falls from 967 to 844 mV at ff, and at sf 1.08 V 70 C it is about 550 mV, an estimate from attempt 1's VVSS there and attempt 2's further rise at ff. The model's hold SNM at tt is 350.3 mV mean with a sigma of 6.1 mV at the bank's cell supply of 823 mV (section 13.3.7), far above the 80 mV hold row of ``davret``, and the bank's fail stays far below 1e-9. A third attempt was not needed. The remaining currents lie outside the footer (section 13.3.4).
 
-The four switches hold VVSS in the accesses of the bank bench, whose highest VVSS from the first write to the entry into retention is ``vvss_active_max_mv`` (section 13.3.5), and they discharge VVSS in the wake (``vvss_discharge_ns``, VVSS from FOOT_ON's rise to 10% of its retention level).
+The bank bench prints the four switches' hold of VVSS in the accesses as ``vvss_active_max_mv``, the highest VVSS from the first write to the entry into retention, and their discharge of VVSS in the wake as ``vvss_discharge_ns``, from FOOT_ON's rise to 10% of VVSS's retention level. No run has given them yet (section 13.3.5). Each switch sees the VVSS strap capacitance of one tile, as ``davret``'s does, and only one tile writes in a cycle.
 
 The decap stays that of ``davret``. Only one tile's read and write bitlines discharge in a cycle, so the precharge draws about what it draws in ``davret``, and the other tiles' VDDP nodes add their own capacitance. The energy bench's VDDP dip at tt is 78.1 mV (6.5% of VDD), under the 10% target. The header stays as it is (architecture section 11.1).
 
 13.3.3 Wake ramp
 ~~~~~~~~~~~~~~~~
 
-The bank bench prints ``vddp_ramp_ns``, the time from FOOT_ON's rise in the wake to VDDP at 90% of VDD, with HDR_N following FOOT_ON_I in ``ctlbuf``. No run on the present design has reached the wake yet (section 13.3.5), so the ramp has not been measured.
+The bank bench prints ``vddp_ramp_ns``, the time from FOOT_ON's rise in the wake to VDDP at 90% of VDD, with HDR_N following FOOT_ON_I in ``ctlbuf``. The one run that reached the wake, at tt with the column block unpowered (section 13.3.5), gave 1.96 ns, far inside the 5 ns low phase of WAKE and under the 9 ns that architecture section 11.1 estimates for four times ``davret``'s VDDP load. The load here is the 1.6 pF decap and the VDDP nodes of the four tiles and their periphery, not four times ``davret``'s.
 
 13.3.4 Retention point
 ~~~~~~~~~~~~~~~~~~~~~~
 
 ``bench/bank_sleep.sp`` holds ``davret64_core`` with the sequencer's outputs driven to RETAIN, every input idle and CLK low. Bench switches force the bank's pattern into all 512 cells (``bench/bank_pattern_force.spice``, typed out by ``scripts/gen_pattern.py``) and set every storage loop of the VDDP domain as set a of ``davret``'s sleep bench does (``bench/bank_latch_force.spice``, typed out by ``scripts/gen_latch_force.py``). A third switch holds VVSS at 0.47 V. A DC sweep opens all of them, so the last point is the unforced retention point, and every storage node is checked there before a figure is printed. Nodesets on the cells, VVSS, the clamp string, the write bitlines and WL_HOLD start the first point, and its Newton limit is 500 (item 13.3.9.2). There is no start-up transient.
 
-The retention point at each corner is given in the table below, with ``davret``'s VVSS from its clean-clone run beside it. The ss run was made before the Newton limit was raised, which changes only the path to the point.
+The retention point at each corner is given in the table below (commit 131cb5f), with ``davret``'s VVSS from its clean-clone run beside it.
 
 .. list-table:: Bank retention point (bank_sleep)
    :header-rows: 1
@@ -2230,7 +2230,7 @@ The retention point at each corner is given in the table below, with ``davret``'
      - 333
      - 0.00012
      - 1.37
-     - 4.9 min
+     - 5.5 min
    * - ff 1.32 V 70 C
      - 193.81
      - 475.61
@@ -2295,7 +2295,31 @@ Against four times ``davret``'s split (127.5 nA through the footer, 12.5 nA stra
 
 ``scripts/bank_check.py`` reads the run with ``scripts/macro_check.py``'s judge and prints ``bit_errors``, ``retain_entry_errors``, ``ready_edge_errors`` and ``t_wake_ns`` (only when every read and the READY edge are right), and adds ``vddp_ramp_ns``, ``vvss_discharge_ns`` and ``vvss_active_max_mv``. The figures by corner are given in the table below.
 
-The first run at tt gave 33 bit errors, but it was made while the column block had no VDD (item 13.3.9.1). On the present design a run at tt reached no end within its time-out of 60 minutes (item 13.3.9.3), and runs at tt and ff 1.32 V 70 C with the time-out of 90 minutes had not finished after 90 minutes, on a machine shared with other runs, when this section was written. At ss 1.08 V 0 C the power-up stopped at 8.7 ns (item 13.3.9.5). The bench has therefore given no figure on the present design, and the rows ``bank_function`` and ``bank_wake_time`` stand in ``signoff/pending``.
+No run of the bank bench has given its figures on the present design. The runs are listed in the table below, each with ``signoff sim signoff/davret64.toml bank --corner NAME -j 1`` and the design of the commit named.
+
+.. list-table:: Runs of the bank bench
+   :header-rows: 1
+
+   * - Corner and commit
+     - Result
+     - CPU time
+   * - tt 1.2 V 27 C, commit ff2b9b1
+     - ran through; every read after the wake gave 00000000 (``bit_errors`` 33), ``retain_entry_errors`` and ``ready_edge_errors`` 0, ``vddp_ramp_ns`` 1.96; the column block had no VDD (item 13.3.9.1)
+     - 29.8 min
+   * - tt 1.2 V 27 C, commit f18e160
+     - stopped at the 60-minute time-out
+     - 60 min
+   * - tt 1.2 V 27 C, commit 131cb5f
+     - stopped at the 90-minute time-out
+     - 90 min
+   * - ff 1.32 V 70 C, commit 131cb5f
+     - stopped at the 90-minute time-out
+     - 90 min
+   * - ss 1.08 V 0 C, commit 131cb5f
+     - stopped with "timestep too small" at 8.68 ns, in the supply ramp (item 13.3.9.5)
+     - 6.0 min
+
+The rows ``bank_function`` and ``bank_wake_time`` therefore stand in ``signoff/pending``. A scratch run of a shorter stimulus (two writes, to row 0 of T0 and row 15 of T3, and their reads) was started to check the read path with the column block powered (item 13.3.9.1), and had no result when this section was written.
 
 13.3.6 Read energy
 ~~~~~~~~~~~~~~~~~~
@@ -2364,7 +2388,7 @@ The footer deck lands within 4.6 mV of the whole bank's VVSS at every corner. Th
 
 ``make bank-full`` runs ``bench/bank_full.sp`` through the scratch configuration ``runs/bank_full.toml`` at tt 1.2 V 27 C. Its stimulus (``bench/bank_full_stimulus.spice``, 138 CLK cycles) resets the bank, writes the specification's pattern to all 64 words (10100011 at word 0, its complement at word 63, a checkerboard elsewhere, which runs on across the tile boundaries), sleeps 2 us with CLK stopped, wakes and reads every word. ``scripts/bank_check.py bank_full`` judges it as the bank bench.
 
-It was started once on commit 131cb5f, beside three runs of the bank bench. After 61.5 CPU-minutes ngspice was ended by a signal from outside the run (exit code -15), before any read, so it gave no result. At the speed of those runs the 138 cycles would take about five hours. It was not run again.
+It was started once on commit 131cb5f, beside three runs of the bank bench, and stopped after 61.5 CPU-minutes, before any read, to free its core for the clean-clone CI run, since at the speed of those runs the 138 cycles would take about five hours. It gave no result and was not run again.
 
 13.3.9 Failures met
 ~~~~~~~~~~~~~~~~~~~
@@ -2381,13 +2405,36 @@ It was started once on commit 131cb5f, beside three runs of the bank bench. Afte
 13.3.9.4 Energy bench under KLU
    A scratch copy of the energy bench under KLU, made while the column block had no VDD, had not finished after 30 minutes, where the same deck under the default solver took 24.1 CPU-minutes (8,253 iterations). The bench keeps the default solver, as ``davret``'s does (item 2.39).
 
-13.3.9.5 Whole-bank power-up at ss
-   At ss 1.08 V 0 C the whole-bank bench stopped at 8.7 ns, during the supply ramp, with "timestep too small", after 6 CPU-minutes. It is not yet mended.
+13.3.9.5 Power-up stop at ss 1.08 V 0 C
+   The bank bench stopped with "timestep too small" at 8.68 ns at ss, in the supply ramp, naming an internal gate node of a device of T3 (``n.xdut.xcore.xt3.x302.nsg13_lv_nmos#GP``), the signature of item 2.32. ``davret``'s macro bench passes there with the same breakpoints every 90 ps (item 2.27). A scratch copy of five cycles with breakpoints every 45 ps up to 20 ns had not reached its end at 70 ns after 30 minutes. The cause is not found.
+
+13.3.9.6 Whole-pattern run stopped
+   ``make bank-full`` was stopped after 61.5 CPU-minutes (ngspice's exit code -15), to free its core for the clean-clone CI run, because it would have needed about five hours (section 13.3.8).
 
 13.3.10 Run times
 ~~~~~~~~~~~~~~~~~
 
-The CPU time of each run is given with its figures above. Section 13.4 sums them against the plan's budget for the bank.
+The CPU time of every run named in this section is listed below, from the shell's ``time`` around ``signoff sim`` on a machine shared with five to ten other ngspice runs, so the figures are not comparable with section 3.
+
+.. list-table:: CPU time of the bank's runs
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+   * - ``bank_sleep``, tt, ss, ff
+     - 4.5, 5.5 and 1.5 min
+   * - ``bank_energy``, tt
+     - 26.9 min
+   * - ``bank_model``, tt, ss, ff
+     - 9.1, 11.2 and 6.5 min
+   * - ``bank``, tt, ss, ff
+     - over 90 min at tt and ff (time-out), 6.0 min at ss (stopped)
+   * - ``bank_sleep_split``, ff
+     - 1.7 min
+   * - ``bank_full``, tt
+     - 61.5 min (stopped)
+
+Without the bank bench the bank's own runs take about 65 CPU-minutes, over the 60 CPU-minutes that architecture section 10.3 gives the whole bank with the bench at three corners and the other parts' benches. A bank bench that runs past 90 minutes at one corner on this machine misses that budget by itself, and only a smaller circuit or far fewer time points could bring it in.
 
 13.4 Status and run time
 ------------------------
