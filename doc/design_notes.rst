@@ -2478,3 +2478,5 @@ The configuration's runs together would take well over 400 CPU-minutes (three wh
 The time goes to different places in the two long benches. The decode bench holds 1,436 devices and no extracted tile, and spends 90% of its time evaluating them over 108,000 Newton iterations, because its 50 ps step limit holds over 1,290 ns. The whole-bank bench holds four extracted tiles in a matrix of 22,399 equations, and in its run at ss the factorization took 396 s against 250 s of device evaluation over 5,122 iterations, so each iteration cost about 130 ms. The levers that remain to be measured are the decode bench's step limit outside the edges of each cycle, the ordering and refactorization of the bank's matrix, and fewer cycles in the energy bench.
 
 ``make bank-full`` has no result yet (section 13.3.8).
+
+A clean-clone run of ``.ci/run`` on commit 89f04a6, which adds the bank's blocks and benches but leaves every circuit and bench of ``davret`` as it was, was made while three to four runs of the bank's benches shared the machine, eleven to twelve ngspice runs on eight cores. ``array_core`` ended SIGNOFF PASS. ``davret`` ended SIGNOFF FAIL, because the macro bench at ff 1.32 V 70 C had not finished within its time-out of 30 minutes, and the rows ``function_corners``, ``retain_entry`` and ``wake_edges`` had no value there. The four other corners of the macro bench took 1,744 to 1,762 s each (57,126 to 59,637 iterations, as in section 3.4), so every corner ran about 1.6 times slower than in the run of commit c5f5c1c. The 23 other rows passed, and the four planted faults were caught. The run took 58 minutes 48 seconds of wall time and 315 CPU-minutes. The macro bench's time-out is now 60 minutes.
