@@ -2321,7 +2321,7 @@ The rows ``bank_function`` and ``bank_wake_time`` therefore stand in ``signoff/p
 
 ``bench/bank_energy.sp`` holds ``davret64_core`` with the sequencer's outputs held in ACTIVE and its supplies ramped from 0 V. Word 53 (row 5 of tile 3, the tile farthest from the output stage) is written with 00000000 and read four times, and ``e_read_pj`` is the mean of the last three reads, each with its precharge, the worse of the two patterns of ``davret``'s energy bench at every corner (section 7.3). Every read is checked before a figure is printed.
 
-At tt 1.2 V 27 C the bench gave 1.985 pJ, under the 2 pJ row and over the 1.4 pJ target, with a VDDP dip of 78.1 mV, in 26.9 CPU-minutes (9,193 Newton iterations, 54% of the time in factorization and 40% in device evaluation). That run was made on commit f18e160, with four ``footer`` cells in place of the footer of section 13.3.2. The footer's switches are the same in both, and the clamp carries no current while FOOT_ON is high, so the figure stands for the present footer, but the bench was not run again on it. Against ``davret``'s 1.15 pJ, every PRE_N edge now reaches the 32 read precharge gates of four tiles and the four ``wpre``, and each ``wpre`` drives the 16 write precharge gates of its tile in every cycle, selected or not. A first run in which the column block had no VDD (item 13.3.9.1) gave 1.463 pJ, so the VDD side of the column block draws about 0.5 pJ of every read. Holding the unselected tiles' write precharge on, in place of pulsing it, would save much of it.
+At tt 1.2 V 27 C the bench gave 1.985 pJ, under the 2 pJ row and over the 1.4 pJ target, with a VDDP dip of 78.1 mV, in 26.9 CPU-minutes (9,193 Newton iterations, 54% of the time in factorization and 40% in device evaluation). That run was made on commit f18e160, with four ``footer`` cells in place of the footer of section 13.3.2, and a run on commit 131cb5f, with that footer, gave the same 1.9848 pJ and 78.10 mV in 24.1 CPU-minutes. Against ``davret``'s 1.15 pJ, every PRE_N edge now reaches the 32 read precharge gates of four tiles and the four ``wpre``, and each ``wpre`` drives the 16 write precharge gates of its tile in every cycle, selected or not. A first run in which the column block had no VDD (item 13.3.9.1) gave 1.463 pJ, so the VDD side of the column block draws about 0.5 pJ of every read. Holding the unselected tiles' write precharge on, in place of pulsing it, would save much of it.
 
 13.3.7 Retention fail of the bank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2418,8 +2418,8 @@ The CPU time of every run named in this section is listed below, from the shell'
      - CPU time
    * - ``bank_sleep``, tt, ss, ff
      - 4.5, 5.5 and 1.5 min
-   * - ``bank_energy``, tt
-     - 26.9 min
+   * - ``bank_energy``, tt, on commits f18e160 and 131cb5f
+     - 26.9 and 24.1 min
    * - ``bank_model``, tt, ss, ff
      - 9.1, 11.2 and 6.5 min
    * - ``bank``, tt, ss, ff
