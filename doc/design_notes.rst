@@ -2319,14 +2319,14 @@ No run of the bank bench has given its figures on the present design. The runs a
      - stopped with "timestep too small" at 8.68 ns, in the supply ramp (item 13.3.9.5)
      - 6.0 min
 
-The rows ``bank_function`` and ``bank_wake_time`` therefore stand in ``signoff/pending``. A scratch run of a shorter stimulus (two writes, to row 0 of T0 and row 15 of T3, and their reads) was started to check the read path with the column block powered (item 13.3.9.1), and had no result when this section was written.
+The rows ``bank_function`` and ``bank_wake_time`` therefore stand in ``signoff/pending``. A scratch run of a shorter stimulus (two writes, to row 0 of T0 and row 15 of T3, and their reads, 100 ns in all) had not finished after 30 minutes at tt with the column block powered either, so no whole-bank read has been seen on the present design. The read path from tile 3 through the column multiplexer to Q is shown by the bank read bench (section 13.2).
 
 13.3.6 Read energy
 ~~~~~~~~~~~~~~~~~~
 
 ``bench/bank_energy.sp`` holds ``davret64_core`` with the sequencer's outputs held in ACTIVE and its supplies ramped from 0 V. Word 53 (row 5 of tile 3, the tile farthest from the output stage) is written with 00000000 and read four times, and ``e_read_pj`` is the mean of the last three reads, each with its precharge, the worse of the two patterns of ``davret``'s energy bench at every corner (section 7.3). Every read is checked before a figure is printed.
 
-At tt 1.2 V 27 C the bench gave 1.985 pJ, under the 2 pJ row and over the 1.4 pJ target, with a VDDP dip of 78.1 mV, in 26.9 CPU-minutes (9,193 Newton iterations, 54% of the time in factorization and 40% in device evaluation). That run was made on commit f18e160, with four ``footer`` cells in place of the footer of section 13.3.2. The footer's switches are the same in both, and the clamp carries no current while FOOT_ON is high, so the figure stands for the present footer, but the bench was not run again on it. Against ``davret``'s 1.15 pJ, every PRE_N edge now reaches the 32 read precharge gates of four tiles and the four ``wpre``, and each ``wpre`` drives the 16 write precharge gates of its tile in every cycle, selected or not. A first run in which the column block had no VDD (item 13.3.9.1) gave 1.463 pJ, so the VDD side of the column block draws about 0.5 pJ of every read. Holding the unselected tiles' write precharge on, in place of pulsing it, would save much of it.
+At tt 1.2 V 27 C the bench gave 1.985 pJ, under the 2 pJ row and over the 1.4 pJ target, with a VDDP dip of 78.1 mV, in 26.9 CPU-minutes (9,193 Newton iterations, 54% of the time in factorization and 40% in device evaluation). That run was made on commit f18e160, with four ``footer`` cells in place of the footer of section 13.3.2, and a run on commit 131cb5f, with that footer, gave the same 1.9848 pJ and 78.10 mV in 24.1 CPU-minutes. Against ``davret``'s 1.15 pJ, every PRE_N edge now reaches the 32 read precharge gates of four tiles and the four ``wpre``, and each ``wpre`` drives the 16 write precharge gates of its tile in every cycle, selected or not. A first run in which the column block had no VDD (item 13.3.9.1) gave 1.463 pJ, so the VDD side of the column block draws about 0.5 pJ of every read. Holding the unselected tiles' write precharge on, in place of pulsing it, would save much of it.
 
 13.3.7 Retention fail of the bank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2400,7 +2400,7 @@ It was started once on commit 131cb5f, beside three runs of the bank bench, and 
    The first bank sleep deck had neither the latch switches nor nodesets. At ss its first point failed dynamic and true gmin stepping and source stepping, and the transient operating point stopped with "timestep too small" after 7.2 CPU-minutes. With the column block still unpowered, nodesets on VVSS and the clamp strings alone failed in the same way in 9.6 CPU-minutes, and scratch runs with the default solver in place of KLU and with the latch switches alone had failed dynamic gmin stepping when they were stopped. Once the column block had its VDD, the deck without switches and nodesets failed at ff too. The latch switches together with nodesets on all 1024 storage nodes, VVSS, the strings, the write bitlines and WL_HOLD gave the point at ff and ss in 208 and 163 Newton iterations. With the clamp of 32 the first point at ss fell back to gmin stepping again, and a switch that holds VVSS at 0.47 V for the first point brought it back. At tt the first point then went to gmin stepping, and a Newton limit of 500 in place of 100 let Newton finish the first point there.
 
 13.3.9.3 Whole-bank run over its time-out
-   The first run with the column block powered ran past the bench's 60-minute time-out at tt, with five to seven other ngspice runs on the eight cores. The run before it, with the block unpowered, took 30 minutes (5,076 time points, 20,876 Newton iterations, 71% of the time in device evaluation). The time-out is now 90 minutes.
+   The first run with the column block powered ran past the bench's 60-minute time-out at tt, with five to seven other ngspice runs on the eight cores. The run before it, with the block unpowered, took 30 minutes (5,076 time points, 20,876 Newton iterations, 71% of the time in device evaluation). The time-out is now 90 minutes, and the runs at tt and ff passed it too. The scratch run of two writes and two reads took 10 minutes with the block unpowered and had not finished after 30 minutes with it powered, so the powered column block, and not the machine's load alone, slows the run. The energy bench, under the default solver at reltol 1e-4, took about the same time both ways (24.1 and 26.9 minutes), so the slowdown may lie in the whole-bank settings (KLU at reltol 1e-3). The cause is not found.
 
 13.3.9.4 Energy bench under KLU
    A scratch copy of the energy bench under KLU, made while the column block had no VDD, had not finished after 30 minutes, where the same deck under the default solver took 24.1 CPU-minutes (8,253 iterations). The bench keeps the default solver, as ``davret``'s does (item 2.39).
@@ -2423,8 +2423,8 @@ The CPU time of every run named in this section is listed below, from the shell'
      - CPU time
    * - ``bank_sleep``, tt, ss, ff
      - 4.5, 5.5 and 1.5 min
-   * - ``bank_energy``, tt
-     - 26.9 min
+   * - ``bank_energy``, tt, on commits f18e160 and 131cb5f
+     - 26.9 and 24.1 min
    * - ``bank_model``, tt, ss, ff
      - 9.1, 11.2 and 6.5 min
    * - ``bank``, tt, ss, ff
