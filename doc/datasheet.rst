@@ -1194,7 +1194,7 @@ The bank's figures are given in the table below. Each comes from one ``signoff s
      - tt 1.2 V 27 C
      - 2 pJ
      - 1.4 pJ
-     - 1.985 pJ, on the footer before its last change
+     - 1.984 pJ
      - ``bank_energy``
    * - Whole-bank pattern, bit errors
      - tt, ss 1.08 V 0 C, ff 1.32 V 70 C

@@ -2462,7 +2462,7 @@ The bank's cells, netlists, benches and configuration are built, and each bench 
      - 1.5 to 4.9 minutes
    * - ``bank_energy``
      - tt
-     - 1.985 pJ, against 2 pJ, on the footer before its last change (section 13.3)
+     - 1.985 pJ on the footer before its last change and 1.984 pJ on the final one, against 2 pJ (section 13.3)
      - 26.9 minutes
    * - ``bank``
      - tt, ff, ss

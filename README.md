@@ -122,7 +122,7 @@ Sign-off plants each of the faults below in a copy of the project and requires t
 | Read access of tile 3, RWL rise to Q | ss 1.08 V, 0 and 70 C | at most 5 ns | 1.426 ns at 0 C, 1.401 ns at 70 C | extracted tiles |
 | Sleep current | ff 1.32 V 70 C | at most 200 nA | 193.8 nA | extracted tiles |
 | VDDP at the DC retention point | tt, ss 1.08 V 0 C, ff 1.32 V 70 C | at most 100 mV | 0.029 mV (ff 1.32 V 70 C) | extracted tiles |
-| Read energy per 8-bit access | tt 1.2 V 27 C | at most 2 pJ | 1.985 pJ | extracted tiles |
+| Read energy per 8-bit access | tt 1.2 V 27 C | at most 2 pJ | 1.984 pJ | extracted tiles |
 | Retention fail of the bank at its DC retention point, -log10 | tt, ss 1.08 V 0 C, ff 1.32 V 70 C | at least 9 | 263.7 (ss 1.08 V 0 C) | model |
 
 The planted fault `tsel_dropped` drops the tile select from the local write wordline gate, so every write also raises the write wordline of the same row in the three other tiles. It must fail the row on unselected pulses, and in one bench run at tt it gave 192 pulses.
