@@ -2479,4 +2479,4 @@ The time goes to different places in the two long benches. The decode bench hold
 
 ``make bank-full`` has no result yet (section 13.3.8).
 
-A clean-clone run of ``.ci/run`` on commit 89f04a6, which adds the bank's blocks and benches but leaves every circuit and bench of ``davret`` as it was, was made while three to four runs of the bank's benches shared the machine, eleven to twelve ngspice runs on eight cores. ``array_core`` ended SIGNOFF PASS. ``davret`` ended SIGNOFF FAIL, because the macro bench at ff 1.32 V 70 C had not finished within its time-out of 30 minutes, and the rows ``function_corners``, ``retain_entry`` and ``wake_edges`` had no value there. The four other corners of the macro bench took 1,744 to 1,762 s each (57,126 to 59,637 iterations, as in section 3.4), so every corner ran about 1.6 times slower than in the run of commit c5f5c1c. The 23 other rows passed, and the four planted faults were caught. The run took 58 minutes 48 seconds of wall time and 315 CPU-minutes. The macro bench's time-out is now 60 minutes.
+A clean-clone run of ``.ci/run`` on commit 89f04a6, which adds the bank's blocks and benches but leaves every circuit and bench of ``davret`` as it was, was made while three to four runs of the bank's benches shared the machine, eleven to twelve ngspice runs on eight cores. ``array_core`` ended SIGNOFF PASS. ``davret`` ended SIGNOFF FAIL, because the macro bench at ff 1.32 V 70 C had not finished within its time-out of 30 minutes, and the rows ``function_corners``, ``retain_entry`` and ``wake_edges`` had no value there. The four other corners of the macro bench took 1,744 to 1,762 s each (57,126 to 59,637 iterations, as in section 3.4), so every corner ran about 1.6 times slower than in the run of commit c5f5c1c. The 23 other rows passed, and the four planted faults were caught. The run took 58 minutes 48 seconds of wall time and 315 CPU-minutes. The macro bench's time-out is now 60 minutes. The macro bench at ff 1.32 V 70 C was then run alone on the same clone (``signoff sim signoff/davret.toml macro --corner ff_1p32V_70C -j 1``) with one other ngspice run on the machine. It met every row there (0 bit errors, 0 entry and READY edge errors, wake 18.24 ns) in about 20 minutes. The whole CI was not run again.
