@@ -2314,7 +2314,7 @@ No run of the bank bench has given its figures on the present design. The runs a
      - stopped with "timestep too small" at 8.68 ns, in the supply ramp (item 13.3.9.5)
      - 6.0 min
 
-The rows ``bank_function`` and ``bank_wake_time`` therefore stand in ``signoff/pending``. A scratch run of a shorter stimulus (two writes, to row 0 of T0 and row 15 of T3, and their reads, 100 ns in all) had not finished after 30 minutes at tt with the column block powered either, so no whole-bank read has been seen on the present design. The read path from tile 3 through the column multiplexer to Q is shown by the bank read bench (section 13.2).
+The rows ``bank_function`` and ``bank_wake_time`` therefore stand in ``signoff/pending``. A scratch run of a shorter stimulus (two writes, to row 0 of T0 and row 15 of T3, and their reads, 100 ns in all) had not finished after 30 minutes at tt under KLU with the column block powered. The same scratch run under the default solver, still at reltol 1e-3, ended in 16.8 CPU-minutes, and both words read back correctly (10100011 and 10110101 in bits 0 and 1), with the write bitlines precharged to VDD. The read path of the whole bank therefore works on the present design, but the bank bench has not been run under the default solver.
 
 13.3.6 Read energy
 ~~~~~~~~~~~~~~~~~~
@@ -2395,7 +2395,7 @@ It was started once on commit 131cb5f, beside three runs of the bank bench. Afte
    The first bank sleep deck had neither the latch switches nor nodesets. At ss its first point failed dynamic and true gmin stepping and source stepping, and the transient operating point stopped with "timestep too small" after 7.2 CPU-minutes. With the column block still unpowered, nodesets on VVSS and the clamp strings alone failed in the same way in 9.6 CPU-minutes, and scratch runs with the default solver in place of KLU and with the latch switches alone had failed dynamic gmin stepping when they were stopped. Once the column block had its VDD, the deck without switches and nodesets failed at ff too. The latch switches together with nodesets on all 1024 storage nodes, VVSS, the strings, the write bitlines and WL_HOLD gave the point at ff and ss in 208 and 163 Newton iterations. With the clamp of 32 the first point at ss fell back to gmin stepping again, and a switch that holds VVSS at 0.47 V for the first point brought it back. At tt the first point then went to gmin stepping, and a Newton limit of 500 in place of 100 let Newton finish the first point there.
 
 13.3.9.3 Whole-bank run over its time-out
-   The first run with the column block powered ran past the bench's 60-minute time-out at tt, with five to seven other ngspice runs on the eight cores. The run before it, with the block unpowered, took 30 minutes (5,076 time points, 20,876 Newton iterations, 71% of the time in device evaluation). The time-out is now 90 minutes, and the runs at tt and ff passed it too. The scratch run of two writes and two reads took 10 minutes with the block unpowered and had not finished after 30 minutes with it powered, so the powered column block, and not the machine's load alone, slows the run. The energy bench, under the default solver at reltol 1e-4, took about the same time both ways (24.1 and 26.9 minutes), so the slowdown may lie in the whole-bank settings (KLU at reltol 1e-3). The cause is not found.
+   The first run with the column block powered ran past the bench's 60-minute time-out at tt, with five to seven other ngspice runs on the eight cores. The run before it, with the block unpowered, took 30 minutes (5,076 time points, 20,876 Newton iterations, 71% of the time in device evaluation). The time-out is now 90 minutes, and the runs at tt and ff passed it too. The scratch run of two writes and two reads took 10 minutes with the block unpowered and had not finished after 30 minutes with it powered, so the powered column block, and not the machine's load alone, slows the run. The energy bench, under the default solver at reltol 1e-4, took about the same time both ways (24.1 and 26.9 minutes), and the short scratch run under the default solver ended in 16.8 minutes, so KLU is the likely cause of the slowdown. Its cause within KLU is not found, and the bench still runs under KLU.
 
 13.3.9.4 Energy bench under KLU
    A scratch copy of the energy bench under KLU, made while the column block had no VDD, had not finished after 30 minutes, where the same deck under the default solver took 24.1 CPU-minutes (8,253 iterations). The bench keeps the default solver, as ``davret``'s does (item 2.39).
