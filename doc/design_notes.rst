@@ -2314,7 +2314,7 @@ No run of the bank bench has given its figures on the present design. The runs a
      - stopped with "timestep too small" at 8.68 ns, in the supply ramp (item 13.3.9.5)
      - 6.0 min
 
-The rows ``bank_function`` and ``bank_wake_time`` therefore stand in ``signoff/pending``. A scratch run of a shorter stimulus (two writes, to row 0 of T0 and row 15 of T3, and their reads, 100 ns in all) had not finished after 30 minutes at tt under KLU with the column block powered. The same scratch run under the default solver, still at reltol 1e-3, ended in 16.8 CPU-minutes, and both words read back correctly (10100011 and 10110101 in bits 0 and 1), with the write bitlines precharged to VDD. The read path of the whole bank therefore works on the present design, but the bank bench has not been run under the default solver.
+The rows ``bank_function`` and ``bank_wake_time`` therefore stand in ``signoff/pending``. A scratch run of a shorter stimulus (two writes, to row 0 of T0 and row 15 of T3, and their reads, 100 ns in all) had not finished after 30 minutes at tt under KLU with the column block powered. The same scratch run under the default solver, still at reltol 1e-3, ended in 16.8 CPU-minutes, and Q0 and Q1, the two outputs saved, read both words correctly (1 and 1 for 10100011, 1 and 0 for 10110101), with the write bitlines precharged to VDD. The read path of the whole bank therefore works on the present design, but the bank bench has not been run under the default solver.
 
 13.3.6 Read energy
 ~~~~~~~~~~~~~~~~~~
