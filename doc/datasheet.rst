@@ -207,7 +207,7 @@ When SLEEP is sampled low again, the edge at which READY rises depends on the st
    * - RETAIN
      - the second falling edge, through WAKE
 
-The wake time from RETAIN is therefore set by two falling edges of the 100 MHz clock. Its limit and its values are given in sections 6.2 and 6.3.
+The wake time from RETAIN is therefore set by two falling edges of the 100 MHz clock. It also depends on where SLEEP falls in the cycle. The figures of sections 6.2 and 6.3 are for SLEEP falling 8 ns before the CLK fall that samples it. A request that comes just after a CLK fall waits almost one more period, so the wake then takes up to two clock periods plus the READY delay and fails the stretch row of 20 ns. The wake time's limits and values are given in sections 6.2 and 6.3.
 
 Q is not restored by a wake. The output latches sit on VDDP, which collapses in RETAIN, and from the end of isolation until the first read Q shows whatever each latch holds. After a short sleep that can still be the last word read, but after a settled RETAIN it is the state that each latch took as VDDP came back. A host must therefore not use Q after a wake until the access time of the first read.
 
@@ -351,7 +351,7 @@ The rows of the specification and the project's own rows are given in the table 
      - 69.4 nA
      - extracted core
    * - Wake time, whole macro
-     - ss 1.08 V 0 C
+     - ss 1.08 V 0 C, SLEEP falling 8 ns before the CLK fall that samples it
      - at most 40 ns
      - 18.37 ns
      - extracted core
@@ -386,7 +386,7 @@ The rows of the specification and the project's own rows are given in the table 
      - 0
      - extracted core
    * - Wake time from the DC retention point (own row)
-     - every corner
+     - every corner, SLEEP 8 ns before the sampling fall
      - at most 40 ns
      - 18.39 ns (ss 1.08 V 0 C)
      - extracted core
@@ -438,7 +438,7 @@ The rows of the specification and the project's own rows are given in the table 
    * - Wake time (stretch)
      - ss 1.08 V 0 C
      - at most 20 ns
-     - 18.37 ns
+     - 18.37 ns with SLEEP 8 ns before the sampling CLK fall; failing for a request just after a CLK fall
      - extracted core
 
 The RBL margin is the smaller of two gaps against the sense inverter's own trip point at the sense instant: a read 1 with the 15 unselected stacks of the column conducting, and a read 0. The read energy is the worse of repeated reads of a word that discharges every RBL and alternate reads of two complementary words, each read counted with its precharge.
@@ -500,7 +500,7 @@ The nominal figures of the benches at every corner are given in the table below,
      - 0
      - 0
      - 0
-   * - Wake request to READY from the DC retention point (ns)
+   * - Wake request to READY from the DC retention point, SLEEP 8 ns before the sampling fall (ns)
      - extracted core
      - 18.30
      - 18.39
@@ -1112,6 +1112,7 @@ Every run printed all of its figures, with no retention, read or measure error a
 - The read noise is an estimate from ``.noise`` on RBL, integrated over the read phase, because ngspice's devices make no noise in transient.
 - The model's probabilities far below 1e-9 are Gaussian extrapolations (section 8.6).
 - The macro has no Liberty view and no column multiplexer. The 64-word bank of section 13 has not been signed off.
+- The stretch wake row of 20 ns fails for a wake request just after a CLK fall.
 
 13. The 64-word bank davret64
 =============================

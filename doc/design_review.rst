@@ -200,3 +200,8 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - minor
      - The keeper is tested at DC, with a planted fault that removes it.
      - ``keeper`` bench (own row ``keeper_hold``); planted fault ``keeper_removed``.
+   * - W1
+     - Wake benches drop SLEEP 8 ns before the sampling CLK fall; a request just after a fall waits almost a period more.
+     - minor
+     - Documents state the phase; the stretch wake row fails there.
+     - none; no bench requests just after a fall.

@@ -60,7 +60,7 @@ The table below gives each row of the specification, and the project's own rows,
 | RBL margin, mismatch minimum | ff 1.32 V 70 C, 50 samples | at least 200 mV | 473.5 mV | extracted core |
 | Hold SNM, mismatch minimum | 100 samples at each corner | at least 80 mV | 222.7 mV (sf 1.08 V 70 C) | schematic cells |
 | Sleep current | ff 1.32 V 70 C | at most 200 nA | 69.4 nA | extracted core |
-| Wake time, whole macro | ss 1.08 V 0 C | at most 40 ns | 18.37 ns | extracted core |
+| Wake time, whole macro | ss 1.08 V 0 C, SLEEP falling 8 ns before the CLK fall that samples it | at most 40 ns | 18.37 ns | extracted core |
 | Read energy per 8-bit access | tt 1.2 V 27 C | at most 2 pJ | 1.15 pJ | extracted core |
 | Whole-macro pattern, bit errors | tt 1.2 V 27 C | 0 | 0 | extracted core |
 | Whole-macro pattern, bit errors | every corner | 0 | 0 | extracted core |
@@ -68,7 +68,7 @@ The table below gives each row of the specification, and the project's own rows,
 | FOOT_ON low once CLK stops (own row) | every corner | 0 | 0 | extracted core |
 | READY edge against the state left (own row) | every corner | 0 | 0 | extracted core |
 | Reads after a wake from the DC retention point (own row) | every corner | 0 | 0 | extracted core |
-| Wake time from the DC retention point (own row) | every corner | at most 40 ns | 18.39 ns (ss 1.08 V 0 C) | extracted core |
+| Wake time from the DC retention point (own row) | every corner, SLEEP 8 ns before the sampling fall | at most 40 ns | 18.39 ns (ss 1.08 V 0 C) | extracted core |
 | Reads with inputs valid only from 1.0 ns before to 0.3 ns after CLK rise (own row) | every corner | 0 | 0 | extracted core |
 | VDDP at the DC retention point (own row) | every corner | at most 100 mV | 0.028 mV (ff 1.32 V 70 C) | extracted core |
 | Retention point solved from opposite states of the VDDP latches, larger gap of VVSS and VDDP (own row) | every corner | at most 1 mV | 0.00004 mV (ss 1.08 V 0 C) | extracted core |
@@ -79,7 +79,7 @@ The table below gives each row of the specification, and the project's own rows,
 | Model against extracted keeper hold margin (own row) | ff 1.32 V 70 C | within 15% | 0.0012% (497.136 mV against 497.142 mV) | model against extracted core |
 | Retention fail of a 64-word bank at the DC retention point, -log10 (own row) | every corner | at least 9 | 116.7 (sf 1.08 V 70 C) | model |
 | Data retention voltage (stretch) | tt, 100 samples | at most 0.55 V | 120 mV | schematic cells |
-| Wake time (stretch) | ss 1.08 V 0 C | at most 20 ns | 18.37 ns | extracted core |
+| Wake time (stretch) | ss 1.08 V 0 C | at most 20 ns | 18.37 ns with SLEEP 8 ns before the sampling CLK fall; failing for a request just after a CLK fall | extracted core |
 
 The run took 37 minutes of wall time and 266 CPU-minutes on eight cores with no other work on the machine. The same benches took 23 minutes and 166 CPU-minutes in the run of commit 43bcfe4 on another machine, and this machine is slower: the unchanged retention-voltage bench took 2.6 s a run here against 1.8 s there with the same 25,073 iterations. Counted in Newton iterations, which do not depend on the machine, the changes since that run add at most 5% to any bench. Design notes section 3.4 gives the split. Both runs miss the plan's budget of 140 CPU-minutes for the macro, and this one misses the 200 CPU-minutes within which CI would finish on two cores. A second clean-clone run on commit 52328a0, whose changes since are documents and plots only, also passed, in 44 minutes and 320 CPU-minutes on the same idle machine with the same iterations.
 
